@@ -1,0 +1,23 @@
+TCLSH ?= tclsh
+YOSYS ?= yosys
+
+library := build/rtl/bleska_sequencer_cosim.so
+netlist := build/synth/bleska_sequencer.spice
+
+.PHONY: all rtl synth clean
+
+all: rtl synth
+
+rtl: $(library)
+
+synth: $(netlist)
+
+$(library): rtl/bleska_sequencer.sv rtl/bleska_sequencer_cosim.sv scripts/build_sequencer.tcl
+	$(TCLSH) scripts/build_sequencer.tcl
+
+$(netlist): rtl/bleska_sequencer.sv scripts/synth_sequencer.tcl scripts/cell_netlist.tcl
+	mkdir -p build
+	$(YOSYS) -q -l build/synth.log -c scripts/synth_sequencer.tcl
+
+clean:
+	rm -rf build

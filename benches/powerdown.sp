@@ -1,0 +1,17 @@
+powerdown: en low, clocks stopped, sequencer as its netlist of kit cells
+
+.include $ROOT/benches/include/fixture.spice
+.include $ROOT/build/synth/bleska_sequencer.spice
+
+ven en_source 0 0
+vclk_c clk_c_source 0 0
+vclk_s clk_s_source 0 0
+vin vin_source 0 0.54
+
+.control
+save i(vmeasure)
+tran 2n 3u
+set wr_singlescale
+set wr_vecnames
+wrdata powerdown.txt i(vmeasure)
+.endc

@@ -1,0 +1,22 @@
+wakeup: from power-down, the first hold 5 ns after ready, then a settled reference
+
+.include $ROOT/benches/include/fixture.spice
+.include $ROOT/spice/bleska_sequencer_cosim.spice
+
+* en rises at 0.2 us; ready follows on the 27th converter clock (1.8326 us)
+ven en_source 0 pwl(0 0 0.2u 0 0.2002u {vdd})
+vclk_c clk_c_source 0 pulse(0 {vdd} 20n 200p 200p 31.05n 62.5n)
+vin vin_source 0 0.84
+
+* clk_s stays high (track) through the wake-up; its first falling edge at the
+* pin comes 5 ns after ready, and the second hold is stretched to 3 us
+vclk_s clk_s_source 0 pwl(0 {vdd} 1.8375u {vdd} 1.8377u 0 2.3375u 0 2.3377u {vdd}
++ 2.8375u {vdd} 2.8377u 0)
+
+.control
+save v(en) v(ready) v(clk_s) v(vout) v(xdut.vcm) v(xdut.ibias) v(xdut.xamp.vbn) v(xdut.xamp.vbp)
+tran 1n 5.85u
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt v(en) v(ready) v(clk_s) v(vout) v(xdut.vcm) v(xdut.ibias) v(xdut.xamp.vbn) v(xdut.xamp.vbp)
+.endc

@@ -1,0 +1,64 @@
+module bleska_sequencer #(
+    // Converter clocks from bias_en to ready. At 62.5 ns each, 25 clocks (1.56 us)
+    // cover the 1.2 us settling of the bias lines and vcm, while the synchroniser
+    // (125 ns) and one period of clock phase still bring ready within 1.75 us of en.
+    parameter int unsigned N = 25
+) (
+    input  logic clk,
+    input  logic en,
+    output logic bias_en,
+    output logic ready
+);
+
+  localparam int unsigned WIDTH = 5;
+
+  // The clocks are counted by a maximal-length shift register (period 31)
+  // instead of a binary counter, because it needs far fewer gates and every
+  // gate leaks in power-down.
+  function automatic logic [WIDTH-1:0] advance(logic [WIDTH-1:0] state);
+    return {state[WIDTH-2:0], state[4] ~^ state[2]};
+  endfunction
+
+  function automatic logic [WIDTH-1:0] state_after(int unsigned steps);
+    logic [WIDTH-1:0] state = '0;
+    for (int unsigned step = 0; step < steps; step++) state = advance(state);
+    return state;
+  endfunction
+
+  localparam logic [WIDTH-1:0] LAST = state_after(N - 1);
+
+  if (N < 2 || N > 31) begin : g_range
+    $error("N must lie from 2 to 31");
+  end
+
+  logic             sync;
+  logic [WIDTH-1:0] state;
+  logic [WIDTH-1:0] next_state;
+
+  assign next_state = advance(state);
+
+  // enable synchroniser
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      sync    <= 1'b0;
+      bias_en <= 1'b0;
+    end else begin
+      sync    <= 1'b1;
+      bias_en <= sync;
+    end
+  end
+
+  // settling count
+  // Zeros are shifted in until bias_en and again after ready, so the register
+  // rests at zero and stops toggling once ready is set.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      state <= '0;
+      ready <= 1'b0;
+    end else begin
+      state <= {next_state[WIDTH-1:1], bias_en && !ready && next_state[0]};
+      ready <= ready || (state == LAST);
+    end
+  end
+
+endmodule

@@ -1,0 +1,162 @@
+# figures of the whole-circuit benches, from their wrdata tables
+
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval hold {
+    # hold begins at the 50% point of the falling clk_s edge at the pin
+    variable sample_delay 400e-9
+    variable settled_delay 3e-6
+    variable roles {preset step_up settled_high step_down settled_low settled_middle}
+}
+
+# beginnings of the holds, from the pin's clk_s
+proc hold::edges {table supply} {
+    set times [waveform::column $table time]
+    return [waveform::crossings $times [waveform::column $table v(clk_s)] [expr {$supply / 2.0}] fall]
+}
+
+proc hold::figures {table supply} {
+    variable sample_delay
+    variable settled_delay
+    variable roles
+    set times [waveform::column $table time]
+    set out [waveform::column $table v(vout)]
+    set input [waveform::column $table v(vin_source)]
+    set x [waveform::column $table v(xdut.x)]
+    set edges [hold::edges $table $supply]
+    if {[llength $edges] != [llength $roles]} {
+        error "hold: found [llength $edges] holds, expected [llength $roles]"
+    }
+    foreach role $roles edge $edges {
+        set begin($role) $edge
+        set level($role) [waveform::at $times $input $edge]
+        set delay [expr {[string match settled_* $role] ? $settled_delay : $sample_delay}]
+        set held($role) [waveform::at $times $out [expr {$edge + $delay}]]
+    }
+
+    set settle_up [expr {1e3 * ($held(step_up) - $held(settled_high))}]
+    set settle_down [expr {1e3 * ($held(step_down) - $held(settled_low))}]
+    set errors {}
+    foreach role {settled_low settled_middle settled_high} {
+        lappend errors [expr {1e3 * ($held($role) - $level($role))}]
+    }
+
+    # x must stay inside the rails while the flip settles
+    set x_low 1e9
+    set x_high -1e9
+    foreach role $roles {
+        lassign [waveform::extremes $times $x $begin($role) [expr {$begin($role) + $sample_delay}]] low high
+        set x_low [expr {min($x_low, $low)}]
+        set x_high [expr {max($x_high, $high)}]
+    }
+
+    set worst_settle [waveform::worst [list $settle_up $settle_down]]
+    set worst_error [waveform::worst $errors]
+    return [dict create \
+        settle_error_mv [expr {abs($worst_settle)}] \
+        held_error_mv [expr {abs($worst_error)}] \
+        settle_up_mv $settle_up \
+        settle_down_mv $settle_down \
+        held_low_mv [lindex $errors 0] \
+        held_middle_mv [lindex $errors 1] \
+        held_high_mv [lindex $errors 2] \
+        x_min_v $x_low \
+        x_max_v $x_high]
+}
+
+# one sample at the first hold: held value against the input, signed
+proc hold::offset {table supply} {
+    variable sample_delay
+    set times [waveform::column $table time]
+    set edges [hold::edges $table $supply]
+    if {[llength $edges] != 1} {
+        error "offset: found [llength $edges] holds, expected 1"
+    }
+    set edge [lindex $edges 0]
+    set held [waveform::at $times [waveform::column $table v(vout)] [expr {$edge + $sample_delay}]]
+    set level [waveform::at $times [waveform::column $table v(vin_source)] $edge]
+    return [dict create offset_mv [expr {1e3 * ($held - $level)}]]
+}
+
+proc hold::print {figures} {
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# wake-up from power-down: the first hold begins just after ready and the
+# second, stretched hold samples the same input as its settled reference
+proc hold::wakeup {table supply lines} {
+    variable sample_delay
+    variable settled_delay
+    set times [waveform::column $table time]
+    set middle [expr {$supply / 2.0}]
+    set enable [lindex [waveform::crossings $times [waveform::column $table v(en)] $middle rise] 0]
+    set ready [lindex [waveform::crossings $times [waveform::column $table v(ready)] $middle rise] 0]
+    if {$enable eq "" || $ready eq ""} {
+        error "wakeup: en or ready never rises"
+    }
+    set edges [hold::edges $table $supply]
+    if {[llength $edges] != 2} {
+        error "wakeup: found [llength $edges] holds, expected 2"
+    }
+    lassign $edges first second
+    set lead [expr {$first - $ready}]
+    if {$lead < 3e-9 || $lead > 7e-9} {
+        error "wakeup: first hold begins [format %.2f [expr {$lead * 1e9}]] ns after ready, not 5 ns"
+    }
+
+    set out [waveform::column $table v(vout)]
+    set held [waveform::at $times $out [expr {$first + $sample_delay}]]
+    set settled [waveform::at $times $out [expr {$second + $settled_delay}]]
+
+    # each bias line settles within 1% of its level at the end of the record
+    set latest $enable
+    set end [lindex $times end]
+    foreach line $lines {
+        set values [waveform::column $table $line]
+        set final [waveform::at $times $values $end]
+        set tolerance [expr {0.01 * abs($final)}]
+        if {$tolerance == 0} {
+            error "wakeup: bias line $line ends at 0 V"
+        }
+        set settled_at [waveform::settled $times $values $enable $first $final $tolerance]
+        set latest [expr {max($latest, $settled_at)}]
+    }
+
+    return [dict create \
+        ready_us [expr {1e6 * ($ready - $enable)}] \
+        settle_error_mv [expr {1e3 * abs($held - $settled)}] \
+        startup_margin_us [expr {1e6 * ($ready - $latest)}] \
+        bias_settled_us [expr {1e6 * ($latest - $enable)}] \
+        first_edge_ns [expr {1e9 * $lead}]]
+}
+
+# mean supply current over whole sampling periods after ready
+proc hold::supply {table supply periods} {
+    set times [waveform::column $table time]
+    set middle [expr {$supply / 2.0}]
+    set ready [lindex [waveform::crossings $times [waveform::column $table v(ready)] $middle rise] 0]
+    if {$ready eq ""} {
+        error "supply: ready never rises"
+    }
+    set edges {}
+    foreach edge [hold::edges $table $supply] {
+        if {$edge > $ready} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < $periods + 1} {
+        error "supply: [llength $edges] holds after ready, need [expr {$periods + 1}]"
+    }
+    set current [waveform::mean $times [waveform::column $table i(vmeasure)] [lindex $edges 0] [lindex $edges $periods]]
+    return [dict create active_ua [expr {1e6 * $current}]]
+}
+
+# mean supply current over the last window of a power-down record
+proc hold::powerdown {table window} {
+    set times [waveform::column $table time]
+    set end [lindex $times end]
+    set current [waveform::mean $times [waveform::column $table i(vmeasure)] [expr {$end - $window}] $end]
+    return [dict create idd_na [expr {1e9 * $current}]]
+}

@@ -1,0 +1,37 @@
+# figures of a whole-circuit bench from the table that its deck wrote
+# usage: tclsh scripts/post.tcl BENCH, in the signoff run environment
+
+source [file join [file dirname [info script]] measure hold.tcl]
+
+set bench [lindex $argv 0]
+set table [waveform::read [file join $env(SIGNOFF_DIR) $bench.txt]]
+set supply $env(SIGNOFF_VDD)
+
+switch -- $bench {
+    hold {
+        set figures [hold::figures $table $supply]
+    }
+    offset {
+        set figures [hold::offset $table $supply]
+    }
+    wakeup {
+        # every column that the deck saved beyond these is a bias line
+        set lines {}
+        foreach name [dict keys $table] {
+            if {$name ni {time v(en) v(ready) v(clk_s) v(vout)}} {
+                lappend lines $name
+            }
+        }
+        set figures [hold::wakeup $table $supply $lines]
+    }
+    supply {
+        set figures [hold::supply $table $supply 2]
+    }
+    powerdown {
+        set figures [hold::powerdown $table 1e-6]
+    }
+    default {
+        error "post: unknown bench '$bench'"
+    }
+}
+hold::print $figures

@@ -1,0 +1,71 @@
+# runs one bench deck at one corner in build/sim/BENCH_CORNER with ngspice
+# usage: tclsh scripts/simulate.tcl BENCH CORNER; leaves folder and supply set
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set pdk [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+
+# process, supply, temperature, passives
+set corners {
+    tt        {tt 1.20 27  typ typ tt}
+    slow_cold {ss 1.08 -40 wcs wcs ss}
+    slow_hot  {ss 1.08 85  wcs wcs ss}
+    fast_hot  {ff 1.32 85  bcs bcs ff}
+}
+set cells {bleska_switch bleska_holdcap bleska_clockgen bleska_bias bleska_holdamp}
+
+lassign $argv bench corner
+if {![dict exists $corners $corner]} {
+    error "simulate: unknown corner '$corner' (have [dict keys $corners])"
+}
+lassign [dict get $corners $corner] process supply temperature resistors capacitors diodes
+set deck_path [file join $root benches $bench.sp]
+if {![file readable $deck_path]} {
+    error "simulate: no bench deck $deck_path"
+}
+
+set folder [file join $root build sim ${bench}_$corner]
+file delete -force $folder
+file mkdir $folder
+
+# ngspice start-up: one thread, the kit's compact models
+set init [open [file join $folder .spiceinit] w]
+puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+foreach model [lsort [glob [file join $pdk osdi *.osdi]]] {
+    puts $init "osdi $model"
+}
+close $init
+
+set channel [open $deck_path r]
+set body [read $channel]
+close $channel
+set lines [split $body \n]
+set title [lindex $lines 0]
+set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+
+set deck [open [file join $folder run.sp] w]
+puts $deck "$title at $corner"
+puts $deck ".lib [file join $pdk models cornerMOSlv.lib] mos_$process"
+puts $deck ".lib [file join $pdk models cornerRES.lib] res_$resistors"
+puts $deck ".lib [file join $pdk models cornerCAP.lib] cap_$capacitors"
+puts $deck ".lib [file join $pdk models cornerDIO.lib] dio_$diodes"
+puts $deck ".option method=gear reltol=1e-4"
+puts $deck ".temp $temperature"
+puts $deck ".param vdd=$supply"
+foreach cell $cells {
+    puts $deck ".include [file join $root spice $cell.spice]"
+}
+puts $deck $body
+puts $deck ".end"
+close $deck
+
+set started [clock milliseconds]
+cd $folder
+set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+set log [open run.log r]
+set text [read $log]
+close $log
+if {$status || [regexp -line {^\s*(Error|ERROR|Fatal)\M|Timestep too small|simulation\(s\) aborted} $text]} {
+    error "simulate: ngspice failed for $bench at $corner, see $folder/run.log"
+}
+puts "$bench at $corner: ngspice took $seconds s, results in $folder"

@@ -1,0 +1,109 @@
+* bleska_holdamp: current-mirror ota with adaptive tail boost
+.subckt bleska_holdamp inp inn out ibias en vdd vss
+
+* reference and tail
+xref ibias ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 1 ua reference diode, long l for tail matching
+xtail tail ibias vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ eight reference units, 8 ua tail
+
+* input pair
+xinl left inp tail tail sg13_lv_pmos w=40u l=0.5u ng=8 $ weak inversion for 100 us gm, short l keeps inn capacitance low
+xinr right inn tail tail sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xinl
+
+* load diodes, cascoded so that every copy sees the same drain voltage
+xloadl leftlow left vss vss sg13_lv_nmos w=10u l=2u ng=2 $ carries i_l, weak inversion so the output copy has headroom
+xcasl left vbn leftlow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ same cascode as every i_l copy
+xloadr rightlow right vss vss sg13_lv_nmos w=10u l=2u ng=2 $ carries i_r, matches xloadl
+xcasr right vbn rightlow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasl
+
+* i_r turned into a pmos diode
+xcopyr copylow right vss vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of i_r
+xcascr pgate vbn copylow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasr
+xpdiode pdlow pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ weak inversion, same size as the output pmos
+xcaspd pgate vbp pdlow vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ same cascode as every i_r copy
+
+* output stacks
+xsinkn sinkn left vss vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of i_l, sinks at out
+xcasn out vbn sinkn vss sg13_lv_nmos w=20u l=0.5u ng=4 $ weak inversion cascode
+xsrcp srcp pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 1:1 copy of i_r, sources at out
+xcasp out vbp srcp vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ weak inversion cascode
+
+* rectifier for i_l above i_r
+xsensepa senpa pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 1:1 sense copy of i_r
+xcaspa nodea vbp senpa vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xcasp
+xsensena senna left vss vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 sense copy of i_l
+xcasna nodea vbn senna vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasn, keeps the copy offset low
+xgatea diodea vbn2 nodea vss sg13_lv_nmos w=20u l=0.5u ng=4 $ common gate, passes only i_l - i_r, sized as xcasl
+xdiodea diodea diodea vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20 $ 20 units
+xboosta tail diodea vdd vdd sg13_lv_pmos w=34u l=0.5u ng=17 $ 17 of 20 units sets a = 0.85
+
+* rectifier for i_r above i_l
+xsensepb senpb pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 1:1 sense copy of i_r
+xcaspb nodeb vbp senpb vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xcasp, keeps the copy offset low
+xsensenb sennb left vss vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 sense copy of i_l
+xcasnb nodeb vbn sennb vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasn
+xgateb diodeb vbp2 nodeb vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ common gate, passes only i_r - i_l, sized as xcaspd
+xdiodeb diodeblow diodeb vss vss sg13_lv_nmos w=10u l=2u ng=2 $ cascoded diode, matches xturnb
+xcasdb diodeb vbn diodeblow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ equal drain voltages for xdiodeb and xturnb
+xturnb turnlow diodeb vss vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of xdiodeb
+xcasturn diodec vbn turnlow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasdb
+xdiodec diodec diodec vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20 $ 20 units, matches xdiodea
+xboostb tail diodec vdd vdd sg13_lv_pmos w=34u l=0.5u ng=17 $ 17 of 20 units sets a = 0.85
+
+* cascode bias
+xbiasp1 vbn2 ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 1 ua copy of the reference, an eighth of the idle tail
+xbiasa vbn2 diodea vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ 2 of 20 units, so vbn follows the boosted tail
+xbiasc vbn2 diodec vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ 2 of 20 units, so vbn follows the boosted tail
+xbiasn1 vbn vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 $ low w/l puts vbn one vdsat above the cascode vgs
+xbiasn1t vbn2 vbn2 vbn vss sg13_lv_nmos w=4u l=0.5u ng=1 $ lifts vbn2 about a vgs above vbn for the rectifier gates
+xbiasn2 vbp2 vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 $ 1 ua copy for the pmos side
+xbiasp2t vbp2 vbp2 vbp vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ drops vbp2 about a vsg below vbp for the rectifier gates
+xbiasp2 vbp vbp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ low w/l puts vbp one vdsat below the cascode vsg
+
+* enable inverter
+xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter
+xenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
+
+* power-down clamps
+xclref ibias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds the reference gate at vdd, also with ibias floating
+xclpd pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, gate nodes only
+xcla diodea en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, gate nodes only
+xclc diodec en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, gate nodes only
+xclvbp vbp2 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, gate nodes only
+xclleft left enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
+xclright right enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
+xclb diodeb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
+xclvbn vbn2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
+
+* wire loads
+xwire_inp inp vss cparasitic c=3f $ wire load, 30 um
+xwire_inn inn vss cparasitic c=3f $ wire load, 30 um
+xwire_out out vss cparasitic c=8f $ wire load, 80 um
+xwire_ibias ibias vss cparasitic c=6f $ wire load, 60 um
+xwire_en en vss cparasitic c=4f $ wire load, 40 um
+xwire_enb enb vss cparasitic c=6f $ wire load, 60 um
+xwire_tail tail vss cparasitic c=5f $ wire load, 50 um
+xwire_left left vss cparasitic c=6f $ wire load, 60 um
+xwire_right right vss cparasitic c=4f $ wire load, 40 um
+xwire_leftlow leftlow vss cparasitic c=1f $ wire load, 10 um
+xwire_rightlow rightlow vss cparasitic c=1f $ wire load, 10 um
+xwire_copylow copylow vss cparasitic c=1f $ wire load, 10 um
+xwire_pgate pgate vss cparasitic c=6f $ wire load, 60 um
+xwire_pdlow pdlow vss cparasitic c=1f $ wire load, 10 um
+xwire_senpa senpa vss cparasitic c=1f $ wire load, 10 um
+xwire_sennb sennb vss cparasitic c=1f $ wire load, 10 um
+xwire_sinkn sinkn vss cparasitic c=1f $ wire load, 10 um
+xwire_srcp srcp vss cparasitic c=1f $ wire load, 10 um
+xwire_nodea nodea vss cparasitic c=3f $ wire load, 30 um
+xwire_nodeb nodeb vss cparasitic c=3f $ wire load, 30 um
+xwire_diodea diodea vss cparasitic c=5f $ wire load, 50 um
+xwire_diodeb diodeb vss cparasitic c=3f $ wire load, 30 um
+xwire_diodec diodec vss cparasitic c=5f $ wire load, 50 um
+xwire_diodeblow diodeblow vss cparasitic c=1f $ wire load, 10 um
+xwire_turnlow turnlow vss cparasitic c=1f $ wire load, 10 um
+xwire_vbn vbn vss cparasitic c=4f $ wire load, 40 um
+xwire_vbp vbp vss cparasitic c=4f $ wire load, 40 um
+xwire_vbn2 vbn2 vss cparasitic c=3f $ wire load, 30 um
+xwire_vbp2 vbp2 vss cparasitic c=3f $ wire load, 30 um
+xwire_senna senna vss cparasitic c=1f $ wire load, 10 um
+xwire_senpb senpb vss cparasitic c=1f $ wire load, 10 um
+.ends bleska_holdamp

@@ -1,0 +1,83 @@
+source [file join $root scripts measure boost.tcl]
+
+# sweep with i_l + i_r = i0 + a|i_l - i_r| exactly, gain given per direction
+proc synthetic_sweep {idle gain_positive gain_negative} {
+    set points {}
+    for {set step -40} {$step <= 40} {incr step} {
+        set input [expr {$step * 0.002}]
+        set split [expr {tanh($input / 0.03)}]
+        set gain [expr {$split > 0 ? $gain_positive : $gain_negative}]
+        set total [expr {$idle / (1.0 - $gain * abs($split))}]
+        lappend points [list $input [expr {$total * (1 + $split) / 2}] [expr {$total * (1 - $split) / 2}]]
+    }
+    return $points
+}
+
+proc write_file {name text} {
+    set path [file join $::root tests cases $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc sweep_gain {points} {
+    set idle [boost::idle_current $points]
+    return [boost::loop_gain [boost::gains $points $idle]]
+}
+
+set idle 8e-6
+check boost_idle {boost::idle_current [synthetic_sweep $idle 0.85 0.85]} 8e-6 1e-12
+check boost_gain_known {sweep_gain [synthetic_sweep $idle 0.85 0.85]} 0.85 0.005
+check boost_gain_worst_first {sweep_gain [synthetic_sweep $idle 0.9 0.6]} 0.6 0.005
+check boost_gain_worst_second {sweep_gain [synthetic_sweep $idle 0.6 0.9]} 0.6 0.005
+check boost_gain_runaway {sweep_gain [synthetic_sweep $idle 1.05 0.85]} 1.05 0.005
+check boost_gain_runaway_other {sweep_gain [synthetic_sweep $idle 0.85 1.05]} 1.05 0.005
+check boost_gain_positive {dict get [boost::gains [synthetic_sweep $idle 0.9 0.6] $idle] positive} 0.9 0.005
+check boost_gain_negative {dict get [boost::gains [synthetic_sweep $idle 0.9 0.6] $idle] negative} 0.6 0.005
+check_error boost_one_direction {boost::gains [lrange [synthetic_sweep $idle 0.85 0.85] 40 end] $idle} "*both directions*"
+check_error boost_no_balance {boost::idle_current [lrange [synthetic_sweep $idle 0.85 0.85] 45 end]} "*never balances*"
+
+# tables as ngspice writes them
+set source_text " v-sweep source\n"
+set sink_text " v-sweep sink\n"
+foreach point [synthetic_sweep $idle 0.85 0.85] {
+    lassign $point input current_r current_l
+    append source_text " $input $current_r\n"
+    append sink_text " $input $current_l\n"
+}
+set source [boost::read_table [write_file boost_source.txt $source_text]]
+set sink [boost::read_table [write_file boost_sink.txt $sink_text]]
+check boost_table_gain {sweep_gain [boost::sweep $source $sink]} 0.85 0.005
+check_error boost_missing {boost::read_table [file join $root tests cases boost_none.txt]} "*cannot read*"
+check_error boost_empty {boost::read_table [write_file boost_empty.txt ""]} "*no data*"
+check_error boost_header_only {boost::read_table [write_file boost_header.txt " v-sweep source\n"]} "*no data*"
+check_error boost_garbled {boost::read_table [write_file boost_garbled.txt " v-sweep source\n 0.1 2e-6\n 0.2 x7\n"]} "*not a number*"
+check_error boost_short_line {boost::read_table [write_file boost_short.txt " v-sweep source\n 0.1 2e-6\n 0.2\n"]} "*fields*"
+
+# kick record: time, kick, output current, supply current
+proc kick_record {sign} {
+    set rows {}
+    for {set step 0} {$step <= 5000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set kick [expr {$time < 1e-6 ? 0.0 : 0.6}]
+        set output 0.0
+        set supply 20e-6
+        if {$time >= 1e-6 && $time < 1.1e-6} {
+            set output [expr {$sign * 40e-6}]
+            set supply 60e-6
+        }
+        if {$time >= 4.0e-6} {
+            set supply 21e-6
+        }
+        lappend rows [list $time $kick $output $supply]
+    }
+    return $rows
+}
+check boost_peak_sink {lindex [boost::peak_ratios [kick_record -1] 8e-6] 0} 10.0 1e-9
+check boost_peak_source {lindex [boost::peak_ratios [kick_record 1] 8e-6] 0} 10.0 1e-9
+check boost_peak_sign {lindex [boost::peak_ratios [kick_record -1] 8e-6] 1} -1
+check boost_release {boost::release_pct [kick_record 1]} 5.0 1e-6
+check boost_release_flipped {boost::release_pct [kick_record -1]} 5.0 1e-6
+check_error boost_release_short {boost::release_pct [lrange [kick_record 1] 0 3000]} "*ends before*"
+check_error boost_no_kick {boost::peak_ratios [lrange [kick_record 1] 0 900] 8e-6} "*no kick*"

@@ -1,0 +1,67 @@
+source [file join $root scripts measure hold.tcl]
+
+# a made-up bench record on a 1 ns grid: holds begin at the given falling
+# edges, the output sits at a known level in each hold and at 0.45 V in track
+proc synthetic_hold {edges lengths inputs helds {x_dips {}}} {
+    set table [dict create time {} v(clk_s) {} v(vout) {} v(vin_source) {} v(xdut.x) {}]
+    set end [expr {[lindex $edges end] + [lindex $lengths end]}]
+    set steps [expr {int(round($end / 1e-9))}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set t [expr {$step * 1e-9}]
+        set clock 1.2
+        set out 0.45
+        set x 0.45
+        set input [lindex $inputs 0]
+        foreach edge $edges length $lengths level $inputs held $helds dip [concat $x_dips {}] {
+            if {$t >= $edge - 400e-9} {
+                set input $level
+            }
+            if {$t >= $edge && $t < $edge + $length} {
+                set clock [expr {$t < $edge + 0.5e-9 ? 0.6 : 0.0}]
+                set out $held
+                if {$dip ne "" && $t < $edge + 20e-9} {
+                    set x $dip
+                }
+            }
+        }
+        dict lappend table time $t
+        dict lappend table v(clk_s) $clock
+        dict lappend table v(vout) $out
+        dict lappend table v(vin_source) $input
+        dict lappend table v(xdut.x) $x
+    }
+    return $table
+}
+
+set edges {1.9e-6 2.9e-6 3.9e-6 7.45e-6 8.45e-6 12.0e-6}
+set lengths {0.5e-6 0.5e-6 3.05e-6 0.5e-6 3.05e-6 3.01e-6}
+set inputs {0.24 0.84 0.84 0.24 0.24 0.54}
+
+# settling 0.4 mV up and -0.5 mV down, held errors 0.3, -0.9 and 0.8 mV
+set table [synthetic_hold $edges $lengths $inputs {0.2405 0.8412 0.8408 0.2398 0.2403 0.5391} {{} 0.06 {} 0.9 {} {}}]
+set figures [hold::figures $table 1.2]
+check "hold: settling, down worse" {dict get $figures settle_error_mv} 0.5 1e-6
+check "hold: settling up, signed" {dict get $figures settle_up_mv} 0.4 1e-6
+check "hold: settling down, signed" {dict get $figures settle_down_mv} -0.5 1e-6
+check "hold: held error, middle worst" {dict get $figures held_error_mv} 0.9 1e-6
+check "hold: held error at 0.84 V" {dict get $figures held_high_mv} 0.8 1e-6
+check "hold: x low" {dict get $figures x_min_v} 0.06 1e-9
+check "hold: x high" {dict get $figures x_max_v} 0.9 1e-9
+
+# the same with the larger figures swapped between the steps and levels
+set table [synthetic_hold $edges $lengths $inputs {0.2405 0.8415 0.8408 0.2398 0.2403 0.5397} ]
+set figures [hold::figures $table 1.2]
+check "hold: settling, up worse" {dict get $figures settle_error_mv} 0.7 1e-6
+check "hold: held error, high worst" {dict get $figures held_error_mv} 0.8 1e-6
+
+# a record with one hold missing cannot be judged
+set table [synthetic_hold [lrange $edges 0 4] [lrange $lengths 0 4] [lrange $inputs 0 4] {0.24 0.84 0.84 0.24 0.24}]
+check_error "hold: a hold missing" {hold::figures $table 1.2} "*found 5 holds*"
+
+# offset: one hold, read 400 ns in, signed, in both directions
+set table [synthetic_hold {1.5e-6} {0.5e-6} {0.54} {0.5463}]
+check "offset: positive" {dict get [hold::offset $table 1.2] offset_mv} 6.3 1e-6
+set table [synthetic_hold {1.5e-6} {0.5e-6} {0.54} {0.5321}]
+check "offset: negative" {dict get [hold::offset $table 1.2] offset_mv} -7.9 1e-6
+set table [synthetic_hold {1.5e-6 2.5e-6} {0.5e-6 0.5e-6} {0.54 0.54} {0.54 0.54}]
+check_error "offset: two holds" {hold::offset $table 1.2} "*expected 1*"
