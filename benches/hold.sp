@@ -20,7 +20,7 @@ vin vin_source 0 pwl(0 0.24 2.42u 0.24 2.421u 0.84 6.97u 0.84 6.971u 0.24 11.52u
 
 .control
 save v(clk_s) v(vout) v(vin_source) v(xdut.x)
-tran 1n 15.01u
+tran 1n 15.01u uic
 set wr_singlescale
 set wr_vecnames
 wrdata hold.txt v(clk_s) v(vout) v(vin_source) v(xdut.x)

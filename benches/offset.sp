@@ -12,7 +12,7 @@ vclk_s clk_s_source 0 pwl(0 {vdd} 1.9u {vdd} 1.9002u 0)
 
 .control
 save v(clk_s) v(vout) v(vin_source)
-tran 1n 2.35u
+tran 1n 2.35u uic
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(clk_s) v(vout) v(vin_source)

@@ -10,7 +10,7 @@ vin vin_source 0 0.54
 
 .control
 save i(vmeasure)
-tran 2n 3u
+tran 2n 3u uic
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.txt i(vmeasure)

@@ -12,7 +12,7 @@ vin vin_source 0 pulse(0.24 0.84 1.42u 1n 1n 999n 2u)
 
 .control
 save v(clk_s) v(ready) i(vmeasure)
-tran 1n 4.0u
+tran 1n 4.0u uic
 set wr_singlescale
 set wr_vecnames
 wrdata supply.txt v(clk_s) v(ready) i(vmeasure)

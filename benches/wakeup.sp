@@ -15,7 +15,7 @@ vclk_s clk_s_source 0 pwl(0 {vdd} 1.8375u {vdd} 1.8377u 0 2.3375u 0 2.3377u {vdd
 
 .control
 save v(en) v(ready) v(clk_s) v(vout) v(xdut.vcm) v(xdut.ibias) v(xdut.xamp.vbn) v(xdut.xamp.vbp)
-tran 1n 5.85u
+tran 1n 5.85u uic
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt v(en) v(ready) v(clk_s) v(vout) v(xdut.vcm) v(xdut.ibias) v(xdut.xamp.vbn) v(xdut.xamp.vbp)

@@ -35,12 +35,26 @@ foreach model [lsort [glob [file join $pdk osdi *.osdi]]] {
 }
 close $init
 
-set channel [open $deck_path r]
-set body [read $channel]
-close $channel
-set lines [split $body \n]
+# the deck with every .include of the project read in, and $ROOT replaced
+# in it too, because d_cosim takes its library path as a plain string
+proc expand {path root} {
+    set channel [open $path r]
+    set text [string map [list {$ROOT} $root] [read $channel]]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\.include\s+"?([^"\s]+)"?} $line -> included] && [string match $root/* $included]} {
+            lappend lines [expand $included $root]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+set lines [split [expand $deck_path $root] \n]
 set title [lindex $lines 0]
-set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+set body [join [lrange $lines 1 end] \n]
 
 set deck [open [file join $folder run.sp] w]
 puts $deck "$title at $corner"

@@ -33,18 +33,7 @@ xhold a x y vout vcm phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdd vss bleska_holdca
 xamp y x vout ibias bias_en vdd vss bleska_holdamp
 
 * wire loads between blocks
-xwire_a a vss cparasitic c=6f         $ wire load, 60 um
-xwire_x x vss cparasitic c=3f         $ wire load, 30 um, kept short beside the amplifier
-xwire_y y vss cparasitic c=3f         $ wire load, 30 um
-xwire_vout vout vss cparasitic c=15f  $ wire load, 150 um to the pin
-xwire_vcm vcm vss cparasitic c=8f     $ wire load, 80 um
-xwire_ibias ibias vss cparasitic c=8f $ wire load, 80 um
-xwire_phi1 phi1 vss cparasitic c=8f   $ wire load, 80 um
-xwire_phi1_b phi1_b vss cparasitic c=8f
-xwire_phi1e phi1e vss cparasitic c=8f
-xwire_phi1e_b phi1e_b vss cparasitic c=8f
-xwire_phi2 phi2 vss cparasitic c=8f
-xwire_phi2_b phi2_b vss cparasitic c=8f
+* The blocks load their own port nets, so only nets that no block loads are here.
 xwire_bias_en bias_en vss cparasitic c=12f $ wire load, 120 um to three blocks
 xwire_clk_s clk_s_int vss cparasitic c=6f
 xwire_clk_c clk_c_int vss cparasitic c=6f

@@ -14,11 +14,11 @@ xreference_cap y vss cap_cmim w=44.7u l=44.7u ; 3.0 pf, matches the hold capacit
 xflip_n a phi2 out vss sg13_lv_nmos w=20u l=0.13u ng=2 ; under 3 kohm at mid-span with the pmos, slow_cold, wide fingers conduct better there
 xflip_p a phi2_b out vdd sg13_lv_pmos w=40u l=0.13u ng=4 ; twice the nmos, carries the upper span
 
-* noise capacitor, on out in hold and precharged to vcm in track
-xnoise_n out phi2 noise vss sg13_lv_nmos w=10u l=0.13u ; half the flip switch, about 5 kohm at mid-span against 1 pf
-xnoise_p out phi2_b noise vdd sg13_lv_pmos w=20u l=0.13u ng=2 ; twice the nmos
-xprecharge noise phi1 vcm vss sg13_lv_nmos w=10u l=0.13u ng=2 ; dumps the noise capacitor charge early in track, so vcm recovers before the sampling edge
-xnoise_cap noise vss cap_cmim w=25.8u l=25.8u ; 1.0 pf
+* noise capacitor, fixed on out
+* It stays on out in track too. Precharged from vcm it moved vcm by up to
+* 70 mv each track, and the amplifier lagged the recovering level by 3 to 5 mv
+* at the sampling edge.
+xnoise_cap out vss cap_cmim w=25.8u l=25.8u ; 1.0 pf, cuts the held noise bandwidth in hold and track
 
 * wire loads
 xwire_a a vss cparasitic c=10f ; wire load, 100 um to the input switch
@@ -26,7 +26,6 @@ xwire_x x vss cparasitic c=3f ; wire load, 30 um to the amplifier
 xwire_y y vss cparasitic c=3f ; wire load, 30 um to the amplifier
 xwire_out out vss cparasitic c=10f ; wire load, 100 um
 xwire_vcm vcm vss cparasitic c=20f ; wire load, 200 um from the bias block
-xwire_noise noise vss cparasitic c=3f ; wire load, 30 um
 xwire_phi1 phi1 vss cparasitic c=2f ; wire load, 20 um
 xwire_phi1_b phi1_b vss cparasitic c=1f ; wire load, 10 um, unused here
 xwire_phi1e phi1e vss cparasitic c=3f ; wire load, 30 um
