@@ -11,6 +11,7 @@ ibias_track ibias_track 0 1u
 ibias_hold ibias_hold 0 1u
 ibias_boost ibias_boost 0 1u
 ibias_step ibias_step 0 1u
+ibias_gain ibias_gain 0 1u
 vin vin 0 0.24
 
 * track: follower, out loaded by the array and the hold capacitor through the input switch
@@ -55,11 +56,18 @@ vmeas outs force 0
 vforce force 0 0
 vstep xs 0 {vcm}
 
+* open loop, inp swept finely around the point where out crosses the span
+xgain gin y outg ibias_gain en vdd vss bleska_holdamp
+xloadg outg vss cap_cmim w=36.5u l=36.5u
+vgin gin 0 {vcm}
+
 .control
 set num_threads=1
 op
 let supply = v(vdd)
 set supplyvalue = "$&supply"
+let common = v(y)
+set commonvalue = "$&common"
 
 * idle and peak tail from the output currents of the dc step
 dc vstep 0.15 0.75 0.002
@@ -136,5 +144,44 @@ echo "fc_hold_mhz = $&fc_hold_mhz"
 echo "fc_boosted_mhz = $&fc_boost_mhz"
 echo "loop_dc_track_db = $&gain_track"
 echo "loop_dc_hold_db = $&gain_hold"
+
+* open-loop gain at seven levels of out across the span
+let low = $commonvalue - 0.03
+let high = $commonvalue + 0.03
+set lowvalue = "$&low"
+set highvalue = "$&high"
+dc vgin $lowvalue $highvalue 50u
+meas dc crossing find v(gin) when v(outg)=0.54
+let low = crossing - 0.8m
+let high = crossing + 0.8m
+set lowvalue = "$&low"
+set highvalue = "$&high"
+dc vgin $lowvalue $highvalue 0.5u
+if vecmin(v(outg)) > 0.24 or vecmax(v(outg)) < 0.84
+  echo "error: the fine sweep does not take out across the span"
+  quit 1
+end
+let slope = deriv(v(outg))
+let gain_min = 1000
+let gain_min_at = 0
+set gainplot = $curplot
+foreach millivolts 240 340 440 540 640 740 840
+  let level = $millivolts/1000
+  set levelvalue = "$&level"
+  let point = 0
+  meas dc point find slope when v(outg)=$levelvalue
+  if point <= 0
+    echo "error: no slope found at $millivolts mV"
+    quit 1
+  end
+  let gain = db(point)
+  echo "gain_db_$millivolts = $&gain"
+  if gain < gain_min
+    let gain_min = gain
+    let gain_min_at = level
+  end
+end
+echo "gain_min_db = $&gain_min"
+echo "gain_min_at_v = $&gain_min_at"
 .endc
 .end

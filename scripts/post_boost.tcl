@@ -11,6 +11,7 @@ set gains [boost::gains $points $idle]
 puts [format "loop_gain = %.4f" [boost::loop_gain $gains]]
 puts [format "loop_gain_pos = %.4f" [dict get $gains positive]]
 puts [format "loop_gain_neg = %.4f" [dict get $gains negative]]
+puts [format "loop_gain_small_min = %.4f" [dict get $gains small_min]]
 puts [format "loop_gain_max = %.4f" [dict get $gains highest]]
 puts [format "idle_tail_ua = %.4f" [expr {$idle * 1e6}]]
 

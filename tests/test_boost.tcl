@@ -1,13 +1,17 @@
 source [file join $root scripts measure boost.tcl]
 
-# sweep with i_l + i_r = i0 + a|i_l - i_r| exactly, gain given per direction
-proc synthetic_sweep {idle gain_positive gain_negative} {
+# sweep with i_l + i_r = i0 + a|i_l - i_r| exactly, gain given per direction,
+# and the tail clipped as a runaway loop clips it
+proc synthetic_sweep {idle gain_positive gain_negative {clip 200e-6}} {
     set points {}
     for {set step -40} {$step <= 40} {incr step} {
         set input [expr {$step * 0.002}]
         set split [expr {tanh($input / 0.03)}]
         set gain [expr {$split > 0 ? $gain_positive : $gain_negative}]
-        set total [expr {$idle / (1.0 - $gain * abs($split))}]
+        set total $clip
+        if {$gain * abs($split) < 1 - $idle / $clip} {
+            set total [expr {$idle / (1.0 - $gain * abs($split))}]
+        }
         lappend points [list $input [expr {$total * (1 + $split) / 2}] [expr {$total * (1 - $split) / 2}]]
     }
     return $points
@@ -26,7 +30,30 @@ proc sweep_gain {points} {
     return [boost::loop_gain [boost::gains $points $idle]]
 }
 
+proc sweep_figure {points name} {
+    set idle [boost::idle_current $points]
+    return [dict get [boost::gains $points $idle] $name]
+}
+
+# points from {input difference gain}, so that each point reads exactly its gain
+proc crafted_sweep {idle rows} {
+    set points {}
+    foreach row $rows {
+        lassign $row input difference gain
+        set total [expr {$idle + $gain * abs($difference)}]
+        lappend points [list $input [expr {($total + $difference) / 2}] [expr {($total - $difference) / 2}]]
+    }
+    return $points
+}
+
+# a rectifier dead zone near balance, full switch at both ends
+set dead_zone {
+    {-0.30 -40e-6 0.82} {-0.20 -20e-6 0.80} {-0.10 -2e-6 0.30} {-0.05 -0.5e-6 0.10}
+    {0.00 0.0 0.0}
+    {0.05 0.5e-6 5.0} {0.10 2e-6 0.45} {0.20 20e-6 0.84} {0.30 44e-6 0.86}
+}
 set idle 8e-6
+set points [crafted_sweep $idle $dead_zone]
 check boost_idle {boost::idle_current [synthetic_sweep $idle 0.85 0.85]} 8e-6 1e-12
 check boost_gain_known {sweep_gain [synthetic_sweep $idle 0.85 0.85]} 0.85 0.005
 check boost_gain_worst_first {sweep_gain [synthetic_sweep $idle 0.9 0.6]} 0.6 0.005
@@ -35,8 +62,32 @@ check boost_gain_runaway {sweep_gain [synthetic_sweep $idle 1.05 0.85]} 1.05 0.0
 check boost_gain_runaway_other {sweep_gain [synthetic_sweep $idle 0.85 1.05]} 1.05 0.005
 check boost_gain_positive {dict get [boost::gains [synthetic_sweep $idle 0.9 0.6] $idle] positive} 0.9 0.005
 check boost_gain_negative {dict get [boost::gains [synthetic_sweep $idle 0.9 0.6] $idle] negative} 0.6 0.005
+check boost_dead_zone_gain {sweep_gain $points} 0.82 1e-9
+check boost_dead_zone_positive {sweep_figure $points positive} 0.86 1e-9
+check boost_dead_zone_negative {sweep_figure $points negative} 0.82 1e-9
+check boost_dead_zone_small {sweep_figure $points small_min} 0.30 1e-9
+check boost_dead_zone_highest {sweep_figure $points highest} 0.86 1e-9
+check boost_dead_zone_reversed {sweep_gain [lreverse $points]} 0.82 1e-9
+set mirrored [crafted_sweep $idle [lmap row $dead_zone {
+    lassign $row input difference gain
+    list [expr {-$input}] [expr {-$difference}] $gain
+}]]
+check boost_mirrored_gain {sweep_gain $mirrored} 0.82 1e-9
+check boost_mirrored_positive {sweep_figure $mirrored positive} 0.82 1e-9
+check boost_mirrored_negative {sweep_figure $mirrored negative} 0.86 1e-9
+
+# a runaway between balance and full switch must show although both ends read below 1
+set bulge [lreplace $dead_zone 7 7 {0.20 20e-6 1.2}]
+check boost_runaway_inside {sweep_gain [crafted_sweep $idle $bulge]} 1.2 1e-9
+check boost_runaway_inside_reversed {sweep_gain [lreverse [crafted_sweep $idle $bulge]]} 1.2 1e-9
+set tip [lreplace $dead_zone 0 0 {-0.30 -40e-6 1.05}]
+check boost_runaway_switched {sweep_gain [crafted_sweep $idle $tip]} 1.05 1e-9
+
 check_error boost_one_direction {boost::gains [lrange [synthetic_sweep $idle 0.85 0.85] 40 end] $idle} "*both directions*"
 check_error boost_no_balance {boost::idle_current [lrange [synthetic_sweep $idle 0.85 0.85] 45 end]} "*never balances*"
+check_error boost_not_switched {sweep_gain [lrange $points 1 end]} "*negative*not fully switched*"
+check_error boost_not_switched_other {sweep_gain [lrange $points 0 end-2]} "*positive*not fully switched*"
+check_error boost_no_idle {boost::gains $points 0} "*not positive*"
 
 # tables as ngspice writes them
 set source_text " v-sweep source\n"
@@ -48,11 +99,12 @@ foreach point [synthetic_sweep $idle 0.85 0.85] {
 }
 set source [boost::read_table [write_file boost_source.txt $source_text]]
 set sink [boost::read_table [write_file boost_sink.txt $sink_text]]
+check boost_table_names {dict get $source names} {v-sweep source}
 check boost_table_gain {sweep_gain [boost::sweep $source $sink]} 0.85 0.005
 check_error boost_missing {boost::read_table [file join $root tests cases boost_none.txt]} "*cannot read*"
 check_error boost_empty {boost::read_table [write_file boost_empty.txt ""]} "*no data*"
 check_error boost_header_only {boost::read_table [write_file boost_header.txt " v-sweep source\n"]} "*no data*"
-check_error boost_garbled {boost::read_table [write_file boost_garbled.txt " v-sweep source\n 0.1 2e-6\n 0.2 x7\n"]} "*not a number*"
+check_error boost_garbled {boost::read_table [write_file boost_garbled.txt " v-sweep source\n 0.1 2e-6\n 0.2 x7\n"]} "*no number*"
 check_error boost_short_line {boost::read_table [write_file boost_short.txt " v-sweep source\n 0.1 2e-6\n 0.2\n"]} "*fields*"
 
 # kick record: time, kick, output current, supply current

@@ -65,3 +65,25 @@ set table [synthetic_hold {1.5e-6} {0.5e-6} {0.54} {0.5321}]
 check "offset: negative" {dict get [hold::offset $table 1.2] offset_mv} -7.9 1e-6
 set table [synthetic_hold {1.5e-6 2.5e-6} {0.5e-6 0.5e-6} {0.54 0.54} {0.54 0.54}]
 check_error "offset: two holds" {hold::offset $table 1.2} "*expected 1*"
+
+# overshoot: the step up rings 2 mV past its settled level for 20 ns
+proc ringing_hold {edges lengths inputs helds ring} {
+    set table [synthetic_hold $edges $lengths $inputs $helds]
+    set times [dict get $table time]
+    set out [dict get $table v(vout)]
+    set ringed {}
+    foreach t $times v $out {
+        if {$t >= [lindex $edges 1] + 100e-9 && $t < [lindex $edges 1] + 120e-9} {
+            set v [expr {$v + $ring}]
+        }
+        lappend ringed $v
+    }
+    dict set table v(vout) $ringed
+    return $table
+}
+set helds {0.2405 0.8412 0.8408 0.2398 0.2403 0.5391}
+set figures [hold::figures [ringing_hold $edges $lengths $inputs $helds 0.002] 1.2]
+check "hold: overshoot of the step up" {dict get $figures overshoot_mv} 2.4 1e-6
+# with no ring the step down, held 0.5 mV under its settled level, is the worse
+set figures [hold::figures [synthetic_hold $edges $lengths $inputs $helds] 1.2]
+check "hold: overshoot of the step down" {dict get $figures overshoot_mv} 0.5 1e-6

@@ -1,37 +1,19 @@
+source [file join [file dirname [info script]] waveform.tcl]
+
 namespace eval boost {}
 
-# table written by ngspice wrdata with wr_singlescale and wr_vecnames
+# rows of a wrdata table, columns in the order of its header
 proc boost::read_table {path} {
-    if {![file readable $path]} {
-        error "boost: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string trim $line] ne ""} {
-            lappend lines [string trim $line]
-        }
-    }
-    if {[llength $lines] < 2} {
-        error "boost: $path holds no data"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [waveform::read $path]
+    set names [dict keys $columns]
+    set count [llength [dict get $columns [lindex $names 0]]]
     set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "boost: $path line $number has [llength $fields] fields, expected [llength $names]"
+    for {set index 0} {$index < $count} {incr index} {
+        set row {}
+        foreach name $names {
+            lappend row [lindex [dict get $columns $name] $index]
         }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "boost: $path line $number: not a number: $field"
-            }
-        }
-        lappend rows $fields
+        lappend rows $row
     }
     return [dict create names $names rows $rows]
 }
@@ -77,13 +59,16 @@ proc boost::idle_current {points} {
     error "boost: the sweep never balances i_l and i_r"
 }
 
-# a = (i_l + i_r - i0)/|i_l - i_r| wherever |i_l - i_r| > i0/10
+# a = (i_l + i_r - i0)/|i_l - i_r| at each point past i0/10 of imbalance.
+# positive and negative are read where each direction is most unbalanced, the
+# fully switched pair that sets the peak tail, because near i0/10 the ratio
+# reads the dead zone of the rectifier instead of the mirror gain.
 proc boost::gains {points idle} {
     if {$idle <= 0} {
         error "boost: idle current $idle is not positive"
     }
-    set positive {}
-    set negative {}
+    set all {}
+    set widest [dict create positive {} negative {}]
     foreach point $points {
         lassign $point input current_r current_l
         set difference [expr {$current_r - $current_l}]
@@ -91,29 +76,42 @@ proc boost::gains {points idle} {
             continue
         }
         set gain [expr {($current_r + $current_l - $idle) / abs($difference)}]
-        if {$difference > 0} {
-            lappend positive $gain
-        } else {
-            lappend negative $gain
+        lappend all $gain
+        set direction [expr {$difference > 0 ? "positive" : "negative"}]
+        set best [dict get $widest $direction]
+        if {$best eq "" || abs($difference) > [lindex $best 0]} {
+            set fraction [expr {min($current_r, $current_l) / max($current_r, $current_l)}]
+            dict set widest $direction [list [expr {abs($difference)}] $gain $fraction $input]
         }
     }
-    if {[llength $positive] == 0 || [llength $negative] == 0} {
-        error "boost: the sweep does not reach i0/10 of imbalance in both directions"
+    set result [dict create]
+    foreach direction {positive negative} {
+        set best [dict get $widest $direction]
+        if {$best eq ""} {
+            error "boost: the sweep does not reach i0/10 of imbalance in both directions"
+        }
+        lassign $best difference gain fraction input
+        dict set result $direction $gain
+        dict set result ${direction}_end [list $input $fraction]
     }
-    set all [concat $positive $negative]
-    return [dict create \
-        positive [tcl::mathfunc::min {*}$positive] \
-        negative [tcl::mathfunc::min {*}$negative] \
-        lowest [tcl::mathfunc::min {*}$all] \
-        highest [tcl::mathfunc::max {*}$all]]
+    dict set result small_min [tcl::mathfunc::min {*}$all]
+    dict set result highest [tcl::mathfunc::max {*}$all]
+    return $result
 }
 
-# a runaway shows as its largest gain, a healthy loop as its smallest
-proc boost::loop_gain {gains} {
+# a runaway anywhere shows as its largest gain, a healthy loop as its weaker
+# direction, read only where the smaller current is under a fraction of the larger
+proc boost::loop_gain {gains {switched 0.05}} {
     if {[dict get $gains highest] > 1} {
         return [dict get $gains highest]
     }
-    return [dict get $gains lowest]
+    foreach direction {positive negative} {
+        lassign [dict get $gains ${direction}_end] input fraction
+        if {$fraction > $switched} {
+            error "boost: the $direction sweep ends at input $input with the pair not fully switched"
+        }
+    }
+    return [expr {min([dict get $gains positive], [dict get $gains negative])}]
 }
 
 # times at which the kick column steps by more than 0.1 V

@@ -50,6 +50,12 @@ proc hold::figures {table supply} {
         set x_high [expr {max($x_high, $high)}]
     }
 
+    # largest excursion past the settled level while a step settles
+    lassign [waveform::extremes $times $out $begin(step_up) [expr {$begin(step_up) + $sample_delay}]] low high
+    set overshoot_up [expr {1e3 * ($high - $held(settled_high))}]
+    lassign [waveform::extremes $times $out $begin(step_down) [expr {$begin(step_down) + $sample_delay}]] low high
+    set overshoot_down [expr {1e3 * ($held(settled_low) - $low)}]
+
     set worst_settle [waveform::worst [list $settle_up $settle_down]]
     set worst_error [waveform::worst $errors]
     return [dict create \
@@ -60,6 +66,7 @@ proc hold::figures {table supply} {
         held_low_mv [lindex $errors 0] \
         held_middle_mv [lindex $errors 1] \
         held_high_mv [lindex $errors 2] \
+        overshoot_mv [expr {max($overshoot_up, $overshoot_down)}] \
         x_min_v $x_low \
         x_max_v $x_high]
 }
