@@ -4,7 +4,7 @@ YOSYS ?= yosys
 library := build/rtl/bleska_sequencer_cosim.so
 netlist := build/synth/bleska_sequencer.spice
 
-.PHONY: all rtl synth clean
+.PHONY: all rtl synth sim test clean
 
 all: rtl synth
 
@@ -18,6 +18,12 @@ $(library): rtl/bleska_sequencer.sv rtl/bleska_sequencer_cosim.sv scripts/build_
 $(netlist): rtl/bleska_sequencer.sv scripts/synth_sequencer.tcl scripts/cell_netlist.tcl
 	mkdir -p build
 	$(YOSYS) -q -l build/synth.log -c scripts/synth_sequencer.tcl
+
+sim: $(library)
+	$(TCLSH) scripts/main.tcl
+
+test:
+	$(TCLSH) tests/run.tcl
 
 clean:
 	rm -rf build

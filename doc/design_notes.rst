@@ -35,6 +35,60 @@ Noise spectrum in another plot
    ``onoise_spectrum`` lives in a different plot from ``onoise_total``. The
    deck keeps both plot names.
 
+Input switch, hold capacitor, clock generator and bias
+-----------------------------------------------------
+
+Gate-discharge stack overstressed
+   The bootstrapped gate discharged through its protect device while the
+   middle node fell to 0 V, which put 1.52 V across a device at slow_cold. A
+   PMOS now holds the middle node at vdd in track, and a strong bottom-plate
+   reset pulls the gate down to about vdd through the boost path before a
+   weaker gate reset finishes the discharge.
+
+Bootstrap crowbar at slow_cold
+   The weak pull-up of the steering node left the boost path on for 25 ns
+   into hold, so 55 uA ran from vdd through the recharge PMOS into the gate
+   reset, and the bootstrap drew 1.85 uA against 0.26 uA at tt. The pull-up
+   and the start device were widened, which gave 0.22 uA.
+
+Wide single fingers
+   A transmission gate drawn as 40 um and 80 um single fingers read 123 kOhm
+   at 0.7 V, which does not fit a sweep of narrower devices. Fingers are now
+   10 um at most. Narrow 4 um fingers conducted about 40% worse at mid-span
+   at slow_cold, so the flip switch uses 10 um fingers.
+
+Non-overlap gap spread
+   The first clock generator gave gaps of 2.2 to 5.0 ns across corners,
+   because the NOR inputs switched near vdd/4 on slow RC edges and the RC of
+   a cap_cmim moves by about 21% across corners. Squaring inverters, a MOS
+   gate capacitor whose charge above vdd/2 falls at the slow corners, and
+   wider NOR pull-ups bring every gap within 2 to 4 ns.
+
+Clock generator leakage
+   Minimum-length PMOS leaks 4.3 nA/um at fast_hot against 1.0 nA/um at
+   0.2 um, and the block leaked 50.7 nA against its 40 nA share. The PMOS
+   that are off in power-down now have L = 0.2 um, giving 34.8 nA.
+
+Operating point at slow_cold
+   Gmin and source stepping both failed at slow_cold, in the clock generator
+   alone and in the whole circuit. Every transient that starts the macro now
+   starts from zero with ``uic``, which is also how the macro powers up.
+
+ibias 22% high
+   With L = 2 um the copy of the reference sat about 0.3 V above the diode.
+   L = 8 um gives 1.03 to 1.11 uA over the corners.
+
+Noise capacitor charge on vcm
+   Precharged to vcm in track, the noise capacitor returned up to 0.4 pC to
+   vcm at each track. With a 2 um precharge switch vcm was still 42 mV off
+   at the sampling edge at slow_cold, and with a 10 um switch and a 4.4 uA
+   divider it recovered sooner but was still moving when x and y were
+   sampled. The OTA in track lagged the moving level, so the held value at
+   tt was 3 to 5 mV off its settled value. The noise capacitor now stays on
+   out in both phases, which keeps the charge off vcm, adds 1 pF to the
+   track load and lowers the OTA noise sampled in track. The held value at
+   tt is now 0.02 mV off its settled value.
+
 Sequencer
 ---------
 
@@ -63,4 +117,8 @@ Constants taken for nets
 Counter leakage
    A binary counter leaked 236 nA at fast_hot. A five-bit shift-register
    counter brought the sequencer to 192 nA, which is still over its 60 nA
-   share because each kit flip-flop leaks about 20 nA there.
+   share because each kit flip-flop leaks about 20 nA there. The macro read
+   452 nA in power-down. The sequencer now sits on its own rail behind two
+   series PMOS that are off while en is low, its clear is released a few ns
+   after the rail comes up, and bias_en and ready are gated by en at the top
+   level. The macro then read 279 nA.

@@ -21,7 +21,7 @@ foreach {name label} {
 # plot of the output over the step holds
 set plot [file join $root build sim hold_waveform.png]
 set script [open [file join $folder plot.gp] w]
-puts $script "set terminal pngcairo size 800,450 font ',10'
+puts $script "set terminal pngcairo size 800,450 font ',10' noenhanced
 set output '$plot'
 set xlabel 'time (us)'
 set ylabel 'voltage (V)'
@@ -33,3 +33,7 @@ plot '[file join $folder hold.txt]' using (\$1*1e6):3 with lines title 'vout', \
 close $script
 exec gnuplot [file join $folder plot.gp]
 puts "plot: $plot"
+
+# cost of the whole circuit in ngspice
+set simulated [lindex [waveform::column $table time] end]
+puts [format "ngspice: %.1f s for %.1f us, %.1f s per simulated us" $seconds [expr {$simulated * 1e6}] [expr {$seconds / ($simulated * 1e6)}]]

@@ -27,6 +27,9 @@ switch -- $bench {
     supply {
         set figures [hold::supply $table $supply 2]
     }
+    track {
+        set figures [hold::track $table $supply 490e3 0.3]
+    }
     powerdown {
         set figures [hold::powerdown $table 1e-6]
     }

@@ -87,3 +87,30 @@ check "hold: overshoot of the step up" {dict get $figures overshoot_mv} 2.4 1e-6
 # with no ring the step down, held 0.5 mV under its settled level, is the worse
 set figures [hold::figures [synthetic_hold $edges $lengths $inputs $helds] 1.2]
 check "hold: overshoot of the step down" {dict get $figures overshoot_mv} 0.5 1e-6
+
+# track: twelve holds 7/12 of a 490 kHz period apart, with an error of
+# 0.5 mV offset, 2 mV at the fundamental and 0.7 mV at the third harmonic
+set frequency 490e3
+set spacing [expr {7.0 / 12 / $frequency}]
+set pi [expr {acos(-1)}]
+set track_edges {}
+set track_lengths {}
+set track_inputs {}
+set track_helds {}
+for {set n 0} {$n < 12} {incr n} {
+    set edge [expr {1.9e-6 + $n * $spacing}]
+    set phase [expr {2 * $pi * $frequency * ($edge - 1.9e-6)}]
+    set level [expr {0.54 + 0.3 * sin($phase)}]
+    lappend track_edges $edge
+    lappend track_lengths 0.5e-6
+    lappend track_inputs $level
+    lappend track_helds [expr {$level + 0.5e-3 + 2e-3 * cos($phase + 0.3) + 0.7e-3 * sin(3 * $phase)}]
+}
+# edges on the 1 ns grid of the made-up record shift the phases slightly
+set figures [hold::track [synthetic_hold $track_edges $track_lengths $track_inputs $track_helds] 1.2 $frequency 0.3]
+check "track: offset" {dict get $figures track_offset_mv} 0.5 1e-6
+check "track: fundamental" {dict get $figures track_h1_mv} 2.0 1e-3
+check "track: second harmonic" {dict get $figures track_h2_mv} 0.0 1e-3
+check "track: third harmonic" {dict get $figures track_h3_mv} 0.7 1e-3
+check "track: spur-free range" {dict get $figures track_sfdr_db} [expr {20 * log10(0.3 / 0.7e-3)}] 0.02
+check_error "track: too few holds" {hold::track [synthetic_hold [lrange $track_edges 0 9] [lrange $track_lengths 0 9] [lrange $track_inputs 0 9] [lrange $track_helds 0 9]] 1.2 $frequency 0.3} "*resolve no more than 4*"

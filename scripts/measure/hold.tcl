@@ -167,3 +167,46 @@ proc hold::powerdown {table window} {
     set current [waveform::mean $times [waveform::column $table i(vmeasure)] [expr {$end - $window}] $end]
     return [dict create idd_na [expr {1e9 * $current}]]
 }
+
+# a sine of the given frequency and amplitude sampled at every hold: the held
+# error against the input at each falling edge, resolved into harmonics of
+# the input by a discrete Fourier transform over the samples' phases
+proc hold::track {table supply frequency amplitude {harmonics 5}} {
+    variable sample_delay
+    set times [waveform::column $table time]
+    set out [waveform::column $table v(vout)]
+    set input [waveform::column $table v(vin_source)]
+    set edges [hold::edges $table $supply]
+    set count [llength $edges]
+    if {$count < 2 * $harmonics + 2} {
+        error "track: $count holds resolve no more than [expr {($count - 2) / 2}] harmonics"
+    }
+    set first [lindex $edges 0]
+    set pi [expr {acos(-1)}]
+    for {set k 0} {$k <= $harmonics} {incr k} {
+        set real($k) 0.0
+        set imaginary($k) 0.0
+    }
+    foreach edge $edges {
+        set error [expr {[waveform::at $times $out [expr {$edge + $sample_delay}]] - [waveform::at $times $input $edge]}]
+        set phase [expr {2 * $pi * $frequency * ($edge - $first)}]
+        for {set k 0} {$k <= $harmonics} {incr k} {
+            set real($k) [expr {$real($k) + $error * cos($k * $phase)}]
+            set imaginary($k) [expr {$imaginary($k) - $error * sin($k * $phase)}]
+        }
+    }
+    set figures [dict create track_offset_mv [expr {1e3 * $real(0) / $count}]]
+    set spur 0.0
+    for {set k 1} {$k <= $harmonics} {incr k} {
+        set magnitude [expr {2.0 * hypot($real($k), $imaginary($k)) / $count}]
+        dict set figures track_h${k}_mv [expr {1e3 * $magnitude}]
+        if {$k > 1} {
+            set spur [expr {max($spur, $magnitude)}]
+        }
+    }
+    if {$spur <= 0} {
+        error "track: no harmonic above zero"
+    }
+    dict set figures track_sfdr_db [expr {20 * log10($amplitude / $spur)}]
+    return $figures
+}

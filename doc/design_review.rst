@@ -1,0 +1,188 @@
+Design review
+=============
+
+The plan was reviewed twice before the first circuit was built, by reading
+and hand calculation only. The table keeps each finding that held for the
+plan, its severity, the fix that was taken or the reason for none, and the run
+that covers it. Findings that came out of the first simulations of the whole
+circuit follow in a second table. Runs named here are ``signoff sim`` or
+``signoff run`` on ``signoff/bleska.toml``, on the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Subtracting a replica of the quiescent branch current gives a fully
+       switched tail of I0(1 - A/2)/(1 - A), and the loop-gain figure then
+       reads A/(2 - A), 0.739 at A = 0.85.
+     - high
+     - The boost senses the rectified difference abs(I_L - I_R) through two
+       rectifiers, each feeding the tail with ratio 17/20, so the tail is
+       I0/(1 - A) and the loop has no gain at balance.
+     - ``boost`` at four corners and 40 seeds (rows boost, boost_loop_gain);
+       the nominal tt run against the designed A is in the results table.
+   * - R2
+     - A loop with A at or above 1 clips at its headroom and passes both boost
+       rows with a ratio of 13 and a loop gain of 0.85.
+     - high
+     - A is read along DC sweeps with out held at 0 V and at vdd, so a runaway
+       reads above 1, and the row boost_release bounds the tail 3 us after the
+       kick.
+     - The planted fault ``tests/faults/boost_mirror_runaway.patch`` (A about
+       1.05) must fail boost_loop_gain in the faults check of ``signoff run``.
+   * - R3
+     - Eight weak-inversion OTA devices into 2.2 pF give 114 uV in hold, and
+       the total reaches 150 to 160 uV against 150 uV.
+     - high
+     - 3 pF hold capacitor and a 1 pF noise capacitor on out. The noise
+       capacitor now stays on out in track too (second table, S1), which also
+       lowers the noise sampled in track.
+     - ``noise`` at every corner at 85 C, printing the hold, track, hold
+       capacitor, reference and total terms (row noise).
+   * - R4
+     - A 1 uA vcm source cannot be both quiet and settled for the first sample
+       after ready.
+     - high
+     - The reference switch samples vcm onto 3 pF at y at the same instant as
+       the autozero switch opens.
+     - ``wakeup`` at every corner with the first hold 5 ns after ready (rows
+       wakeup, wakeup_settling, startup).
+   * - R5
+     - The sequencer draws nothing in d_cosim, while its kit cells leak about
+       120 to 150 nA at fast_hot.
+     - high
+     - The power-down bench simulates the sequencer as its Yosys netlist of
+       kit cells at transistor level. Its flip-flops leaked 192 nA there, so
+       the sequencer now sits on a rail that is cut in power-down (S2).
+     - ``powerdown`` at fast_hot (row powerdown_current).
+   * - R6
+     - A reference current drawn from the measured supply reads 1000 nA, and
+       an iref pin with no path in power-down floats.
+     - medium
+     - The macro current is read through a 0 V source in its own supply, iref
+       comes from its own source returning through vss, and the input diode
+       of the bias block stays connected in power-down.
+     - ``powerdown`` at fast_hot.
+   * - R7
+     - A DC load left the pair unbalanced, so the boosted margin was read in a
+       state the OTA never settles in.
+     - medium
+     - The boosted margin is read with the pair balanced and ibias raised
+       until the tail equals the peak tail of the boost bench, found in the
+       same deck.
+     - ``stability`` at four corners (rows phase_margin_idle and
+       phase_margin_boosted), and ``overshoot_mv`` of ``hold`` at slow_cold.
+   * - R8
+     - About 350 us of whole-circuit transient against a 30-minute aim, with
+       no measured cost of a simulated microsecond.
+     - medium
+     - The offset bench starts with en high and takes one sample, and only the
+       hold bench stretches its holds. The README gives the CPU time of each
+       bench in CI and the cost of one simulated microsecond at tt.
+     - The CI run named in the README.
+   * - R9
+     - Quarter-size sense copies spread A by about 0.07 at slow_cold.
+     - medium
+     - 1:1 sense copies, cascoded like the loads, and ``idle_tail_ua``
+       printed for every seed (row idle_tail).
+     - ``boost`` with 40 seeds at slow_cold.
+   * - R10
+     - In track the OTA carries about 5.2 pF, so the 0.1 mV point of x comes
+       near 400 ns of a 490 ns track.
+     - low
+     - Track budget of 400 ns with the boost acting in track. With the noise
+       capacitor on out the track load is about 6.2 pF.
+     - ``hold`` at slow_hot, whose settled reference includes track settling.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - A 490 kHz full-scale sine near mid-span drives 2.8 uA through the hold
+       capacitor into x in track, which only the OTA can absorb, so x is about
+       18 mV off balance when phi1e falls. The error grows less than linearly
+       with slope because the tail boost rises with it, which gives a third
+       harmonic near -53 dB.
+     - high
+     - Not built yet. No bench samples a moving input, and the model is not
+       built. Listed in the pending list.
+     - None yet.
+   * - C2
+     - Charge left on the converter's array, or a noise capacitor discharged
+       to vss, pulls out down when the flip switch closes, and x then falls
+       below vss for a 0.84 V sample.
+     - high
+     - The noise capacitor is never discharged; it stays on out. The array's
+       connection time and starting voltage are not yet agreed in the pin
+       table, and the benches keep the array connected.
+     - ``x_min_v`` of ``hold`` at every corner (lowest x while a hold
+       settles). The array behind a switch at its worst starting voltage is
+       listed in the pending list.
+   * - C3
+     - With the PMOS output cascode out of saturation at slow_cold and a 0.84
+       V sample, the gain falls to 40 dB and the held value is 4 mV off, yet
+       no row fails, because settling is judged against its own settled value
+       and the offset bench samples only 0.54 V.
+     - medium
+     - The lowest open-loop gain over out from 0.24 to 0.84 V is printed by
+       ``stability``.
+     - ``stability.gain_min_db`` at slow_cold, and ``held_low_mv`` and
+       ``held_high_mv`` of ``hold``.
+   * - C4
+     - The loop gain was the largest of the sweep, so a loop with A of 0.90
+       in one direction and 0.60 in the other passed both limits.
+     - medium
+     - Each direction of imbalance is read where the pair is fully switched,
+       and ``loop_gain`` is the largest ratio of the sweep where that exceeds
+       1 and the smaller direction otherwise.
+     - ``boost`` at four corners and 40 seeds, and the tests of
+       ``scripts/measure/boost.tcl``.
+
+Findings of the first simulations
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The noise capacitor, precharged to vcm in track, moved vcm by up to
+       70 mV at each track. vcm recovered through its divider with a time
+       constant near 300 ns, and the OTA in track lagged the moving level, so
+       the held value at tt was 3 to 5 mV off its settled value.
+     - high
+     - The noise capacitor stays on out in both phases and its switches are
+       gone. The settling error at tt fell from 5.0 mV to 0.02 mV.
+     - ``hold`` at every corner (rows function_typical, function, settling).
+   * - S2
+     - Eight kit flip-flops of the sequencer leak about 20 nA each at
+       fast_hot, 192 nA in all against a 60 nA share, and the macro read
+       452 nA.
+     - high
+     - The sequencer has its own rail behind two series sg13_lv PMOS that are
+       off while en is low. Its clear is released a few ns after the rail is
+       up, and bias_en and ready are gated by en. The macro then read 279 nA.
+     - ``powerdown`` at fast_hot.
