@@ -151,12 +151,16 @@ let high = $commonvalue + 0.03
 set lowvalue = "$&low"
 set highvalue = "$&high"
 dc vgin $lowvalue $highvalue 50u
-meas dc crossing find v(gin) when v(outg)=0.54
-let low = crossing - 0.8m
-let high = crossing + 0.8m
+meas dc bottom find v(gin) when v(outg)=0.2
+meas dc top find v(gin) when v(outg)=0.88
+let margin = (top - bottom)*0.2
+let low = bottom - margin
+let high = top + margin
+let step = (high - low)/1500
 set lowvalue = "$&low"
 set highvalue = "$&high"
-dc vgin $lowvalue $highvalue 0.5u
+set stepvalue = "$&step"
+dc vgin $lowvalue $highvalue $stepvalue
 if vecmin(v(outg)) > 0.24 or vecmax(v(outg)) < 0.84
   echo "error: the fine sweep does not take out across the span"
   quit 1

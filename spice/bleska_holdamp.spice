@@ -10,19 +10,19 @@ xinl left inp tail tail sg13_lv_pmos w=40u l=0.5u ng=8 $ weak inversion for 100 
 xinr right inn tail tail sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xinl
 
 * load diodes, cascoded so that every copy sees the same drain voltage
-xloadl leftlow left vss vss sg13_lv_nmos w=10u l=2u ng=2 $ carries i_l, weak inversion so the output copy has headroom
+xloadl leftlow left footl vss sg13_lv_nmos w=10u l=2u ng=2 $ carries i_l, weak inversion so the output copy has headroom
 xcasl left vbn leftlow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ same cascode as every i_l copy
-xloadr rightlow right vss vss sg13_lv_nmos w=10u l=2u ng=2 $ carries i_r, matches xloadl
+xloadr rightlow right footr vss sg13_lv_nmos w=10u l=2u ng=2 $ carries i_r, matches xloadl
 xcasr right vbn rightlow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasl
 
 * i_r turned into a pmos diode
-xcopyr copylow right vss vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of i_r
+xcopyr copylow right footc vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of i_r
 xcascr pgate vbn copylow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasr
 xpdiode pdlow pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ weak inversion, same size as the output pmos
 xcaspd pgate vbp pdlow vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ same cascode as every i_r copy
 
 * output stacks
-xsinkn sinkn left vss vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of i_l, sinks at out
+xsinkn sinkn left foots vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of i_l, sinks at out
 xcasn out vbn sinkn vss sg13_lv_nmos w=20u l=0.5u ng=4 $ weak inversion cascode
 xsrcp srcp pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 1:1 copy of i_r, sources at out
 xcasp out vbp srcp vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ weak inversion cascode
@@ -30,7 +30,7 @@ xcasp out vbp srcp vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ weak inversion cascode
 * rectifier for i_l above i_r
 xsensepa senpa pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 1:1 sense copy of i_r
 xcaspa nodea vbp senpa vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xcasp
-xsensena senna left vss vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 sense copy of i_l
+xsensena senna left foota vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 sense copy of i_l
 xcasna nodea vbn senna vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasn, keeps the copy offset low
 xgatea diodea vbn2 nodea vss sg13_lv_nmos w=20u l=0.5u ng=4 $ common gate, passes only i_l - i_r, sized as xcasl
 xdiodea diodea diodea vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20 $ 20 units
@@ -39,12 +39,12 @@ xboosta tail diodea vdd vdd sg13_lv_pmos w=34u l=0.5u ng=17 $ 17 of 20 units set
 * rectifier for i_r above i_l
 xsensepb senpb pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 1:1 sense copy of i_r
 xcaspb nodeb vbp senpb vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xcasp, keeps the copy offset low
-xsensenb sennb left vss vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 sense copy of i_l
+xsensenb sennb left footb vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 sense copy of i_l
 xcasnb nodeb vbn sennb vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasn
 xgateb diodeb vbp2 nodeb vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ common gate, passes only i_r - i_l, sized as xcaspd
-xdiodeb diodeblow diodeb vss vss sg13_lv_nmos w=10u l=2u ng=2 $ cascoded diode, matches xturnb
+xdiodeb diodeblow diodeb footd vss sg13_lv_nmos w=10u l=2u ng=2 $ cascoded diode, matches xturnb
 xcasdb diodeb vbn diodeblow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ equal drain voltages for xdiodeb and xturnb
-xturnb turnlow diodeb vss vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of xdiodeb
+xturnb turnlow diodeb foott vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of xdiodeb
 xcasturn diodec vbn turnlow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasdb
 xdiodec diodec diodec vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20 $ 20 units, matches xdiodea
 xboostb tail diodec vdd vdd sg13_lv_pmos w=34u l=0.5u ng=17 $ 17 of 20 units sets a = 0.85
@@ -62,6 +62,19 @@ xbiasp2 vbp vbp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ low w/l puts vbp one vds
 * enable inverter
 xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter
 xenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum inverter
+
+* power-down footers
+* every nmos mirror device sits on a short-l footer that opens in power-down, because the long-l
+* devices leak about 8 na/um at vgs = 0 at fast_hot and the clamps to vdd would feed that leak.
+* each device of a mirror has its own equal footer, so the equal drops keep the mirror 1:1.
+xfootl footl en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ 10 mv at 45 ua, l = 0.13u leaks least per um
+xfoots foots en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
+xfoota foota en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
+xfootb footb en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
+xfootr footr en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
+xfootc footc en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
+xfootd footd en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
+xfoott foott en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
 
 * power-down clamps
 xclref ibias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds the reference gate at vdd, also with ibias floating
@@ -106,4 +119,12 @@ xwire_vbn2 vbn2 vss cparasitic c=3f $ wire load, 30 um
 xwire_vbp2 vbp2 vss cparasitic c=3f $ wire load, 30 um
 xwire_senna senna vss cparasitic c=1f $ wire load, 10 um
 xwire_senpb senpb vss cparasitic c=1f $ wire load, 10 um
+xwire_footr footr vss cparasitic c=1f $ wire load, 10 um
+xwire_footc footc vss cparasitic c=1f $ wire load, 10 um
+xwire_footl footl vss cparasitic c=1f $ wire load, 10 um
+xwire_foots foots vss cparasitic c=1f $ wire load, 10 um
+xwire_foota foota vss cparasitic c=1f $ wire load, 10 um
+xwire_footb footb vss cparasitic c=1f $ wire load, 10 um
+xwire_footd footd vss cparasitic c=1f $ wire load, 10 um
+xwire_foott foott vss cparasitic c=1f $ wire load, 10 um
 .ends bleska_holdamp
