@@ -16,11 +16,12 @@ vref y 0 dc {vcm} ac 0
 ibias_track ibias_track 0 1u
 ibias_hold ibias_hold 0 1u
 
-* track: follower loaded by the array and the hold capacitor
+* track: follower loaded by the array, the noise capacitor and the hold capacitor
 xtrack y xt outt ibias_track en vdd vss bleska_holdamp
 vzero outt xt 0
 xarrayt outt vss cap_cmim w=36.5u l=36.5u
 xholdt xt vss cap_cmim w=44.7u l=44.7u
+xnoiset outt vss cap_cmim w=25.8u l=25.8u
 xwire_outt outt vss cparasitic c=0.2p
 
 * hold: feedback through the flip switch and the hold capacitor

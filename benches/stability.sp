@@ -14,11 +14,12 @@ ibias_step ibias_step 0 1u
 ibias_gain ibias_gain 0 1u
 vin vin 0 0.24
 
-* track: follower, out loaded by the array and the hold capacitor through the input switch
+* track: follower, out loaded by the array, the noise capacitor, and the hold capacitor through the input switch
 xtrack y xt drvt ibias_track en vdd vss bleska_holdamp
 vzt outt drvt dc 0 ac 1
 izt 0 outt dc 0 ac 0
 xarrayt outt vss cap_cmim w=36.5u l=36.5u
+xnoiset outt vss cap_cmim w=25.8u l=25.8u
 xwire_outt outt vss cparasitic c=0.2p
 xzerot outt vdd xt vss sg13_lv_nmos w=2u l=0.13u
 xholdt xt at cap_cmim w=44.7u l=44.7u

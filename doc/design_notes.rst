@@ -26,6 +26,34 @@ Rectifier thresholds moved with headroom
    biases (vbn2 a Vgs above vbn, vbp2 a Vsg below vbp) are taken from stacked
    diodes that carry no extra current.
 
+Power-down leakage through the mirrors
+   At fast_hot, long-channel sg13_lv NMOS leak about 8.4 nA/um at Vgs = 0
+   (L = 2 um) against 1.9 nA/um at L = 0.13 um, because of the reverse
+   short-channel effect. The PMOS clamps that hold the diode nodes at vdd fed
+   that leak through the NMOS mirrors, 177 nA in all. Every NMOS mirror device
+   now sits on its own short footer that opens in power-down, equal in each
+   mirror so that the mirrors stay 1:1, which gave 44 nA. Series PMOS breaks
+   at the diode nodes were tried first and cost loop gain and peak current.
+
+Cascode bias recovered slowly
+   The cascode bias lines ran at 1 uA through low W/L diodes, with about
+   1 pF of cascode gates on each. Every step of out coupled into them, and
+   their slow recovery moved the amplifier offset between the sampling edge
+   and the read 400 ns later: 0.45 mV at fast_hot in the hold bench, and the
+   bias lines settled only 5 ns before ready at fast_hot. The bias legs now
+   run at 4 uA with four times the width, at the same current density.
+
+Boost decayed slowly near balance
+   As the pair approaches balance the rectifier diodes fall into deep weak
+   inversion, so the last part of the boost current decays slowly and the
+   amplifier state at a sampling edge depends on the cycle before. A fixed
+   0.6 uA bleed in each rectifier diode keeps them in a faster region. The
+   first bleed took its gate from the cascode bias, which follows the boost,
+   so the bleed grew with the boost and the loop gain read 1.02 at tt; the
+   bleed now has its own reference. The tail was cut from eight to seven
+   reference units to hold the idle tail near 8 uA. The boosted phase margin
+   at slow_cold rose from 43.9 to 47.5 degrees with the bleed.
+
 Stability deck lost its vectors
    Vectors made in one plot were gone after the next analysis. One pair of
    Tian runs now serves all three loops, and vectors are named through

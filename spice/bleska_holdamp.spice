@@ -3,7 +3,7 @@
 
 * reference and tail
 xref ibias ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 1 ua reference diode, long l for tail matching
-xtail tail ibias vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ eight reference units, 8 ua tail
+xtail tail ibias vdd vdd sg13_lv_pmos w=28u l=2u ng=7 $ seven reference units, with the two bleeds an idle tail of about 8 ua
 
 * input pair
 xinl left inp tail tail sg13_lv_pmos w=40u l=0.5u ng=8 $ weak inversion for 100 us gm, short l keeps inn capacitance low
@@ -35,6 +35,7 @@ xcasna nodea vbn senna vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasn, keeps
 xgatea diodea vbn2 nodea vss sg13_lv_nmos w=20u l=0.5u ng=4 $ common gate, passes only i_l - i_r, sized as xcasl
 xdiodea diodea diodea vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20 $ 20 units
 xboosta tail diodea vdd vdd sg13_lv_pmos w=34u l=0.5u ng=17 $ 17 of 20 units sets a = 0.85
+xbleeda diodea bleed footba vss sg13_lv_nmos w=1.2u l=4u ng=1 $ 0.6 ua keeps the diode out of deep weak inversion, so the boost decays in tens of ns
 
 * rectifier for i_r above i_l
 xsensepb senpb pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 1:1 sense copy of i_r
@@ -48,16 +49,21 @@ xturnb turnlow diodeb foott vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of xdiod
 xcasturn diodec vbn turnlow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasdb
 xdiodec diodec diodec vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20 $ 20 units, matches xdiodea
 xboostb tail diodec vdd vdd sg13_lv_pmos w=34u l=0.5u ng=17 $ 17 of 20 units sets a = 0.85
+xbleedc diodec bleed footbc vss sg13_lv_nmos w=1.2u l=4u ng=1 $ matches xbleeda
 
 * cascode bias
-xbiasp1 vbn2 ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 1 ua copy of the reference, an eighth of the idle tail
-xbiasa vbn2 diodea vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ 2 of 20 units, so vbn follows the boosted tail
-xbiasc vbn2 diodec vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ 2 of 20 units, so vbn follows the boosted tail
-xbiasn1 vbn vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 $ low w/l puts vbn one vdsat above the cascode vgs
-xbiasn1t vbn2 vbn2 vbn vss sg13_lv_nmos w=4u l=0.5u ng=1 $ lifts vbn2 about a vgs above vbn for the rectifier gates
-xbiasn2 vbp2 vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 $ 1 ua copy for the pmos side
-xbiasp2t vbp2 vbp2 vbp vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ drops vbp2 about a vsg below vbp for the rectifier gates
-xbiasp2 vbp vbp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ low w/l puts vbp one vdsat below the cascode vsg
+xbiasp1 vbn2 ibias vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ 4 ua, four reference units, so the bias lines recover from a step within 100 ns
+xbiasa vbn2 diodea vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ 8 of 20 units, so vbn follows the boosted tail
+xbiasc vbn2 diodec vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ 8 of 20 units, so vbn follows the boosted tail
+xbiasn1 vbn vbn footn vss sg13_lv_nmos w=2u l=4u ng=1 $ low w/l puts vbn one vdsat above the cascode vgs
+xbiasn1t vbn2 vbn2 vbn vss sg13_lv_nmos w=16u l=0.5u ng=4 $ lifts vbn2 about a vgs above vbn for the rectifier gates
+xbiasn2 vbp2 vbn footp vss sg13_lv_nmos w=2u l=4u ng=1 $ 4 ua copy for the pmos side
+xbiasp2t vbp2 vbp2 vbp vdd sg13_lv_pmos w=32u l=0.5u ng=4 $ drops vbp2 about a vsg below vbp for the rectifier gates
+xbiasp2 vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 $ low w/l puts vbp one vdsat below the cascode vsg
+
+* bleed bias, fixed so that the bleeds do not follow the boost
+xbleedref bleed ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 1 ua copy of the reference
+xbleeddiode bleed bleed footbr vss sg13_lv_nmos w=2u l=4u ng=1 $ 1 ua, 5/3 of each bleed device
 
 * enable inverter
 xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter
@@ -75,6 +81,11 @@ xfootr footr en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
 xfootc footc en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
 xfootd footd en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
 xfoott foott en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
+xfootn footn en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
+xfootp footp en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootn
+xfootba footba en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ opens the bleed in power-down
+xfootbc footbc en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches xfootba
+xfootbr footbr en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootn
 
 * power-down clamps
 xclref ibias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds the reference gate at vdd, also with ibias floating
@@ -86,6 +97,7 @@ xclleft left enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes on
 xclright right enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
 xclb diodeb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
 xclvbn vbn2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
+xclbleed bleed enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
 
 * wire loads
 xwire_inp inp vss cparasitic c=3f $ wire load, 30 um
@@ -127,4 +139,10 @@ xwire_foota foota vss cparasitic c=1f $ wire load, 10 um
 xwire_footb footb vss cparasitic c=1f $ wire load, 10 um
 xwire_footd footd vss cparasitic c=1f $ wire load, 10 um
 xwire_foott foott vss cparasitic c=1f $ wire load, 10 um
+xwire_footn footn vss cparasitic c=1f $ wire load, 10 um
+xwire_footp footp vss cparasitic c=1f $ wire load, 10 um
+xwire_bleed bleed vss cparasitic c=2f $ wire load, 20 um
+xwire_footba footba vss cparasitic c=1f $ wire load, 10 um
+xwire_footbc footbc vss cparasitic c=1f $ wire load, 10 um
+xwire_footbr footbr vss cparasitic c=1f $ wire load, 10 um
 .ends bleska_holdamp
