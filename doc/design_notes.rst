@@ -54,6 +54,27 @@ Boost decayed slowly near balance
    reference units to hold the idle tail near 8 uA. The boosted phase margin
    at slow_cold rose from 43.9 to 47.5 degrees with the bleed.
 
+Attempts on the noise row
+   Held noise is 149 to 167 uV at 85 C against 150 uV, worst at fast_hot.
+   Three changes were simulated. The I_R mirror in strong inversion (2/4 um)
+   gave 161 uV at fast_hot but the pair no longer switched fully under boost.
+   A 2 pF noise capacitor on out gave 141 uV at tt and 150.1 uV at fast_hot,
+   and it slowed the track settling, so the first sample after ready at
+   slow_hot moved from 0.32 to 0.53 mV off its settled value. A 2.5 pF noise
+   capacitor alone gave 153 uV. None was kept. A lower noise factor of the
+   amplifier is needed together with more capacitance on out.
+
+Attempts on the boost loop gain
+   With each direction read fully switched, the direction in which the input
+   device at vcm carries the whole tail reads 0.69 to 0.76 at slow_cold,
+   because the tail and boost devices keep about 0.13 V at 1.08 V. A doubled
+   input pair with four-times boost mirrors at 69/80 gave 0.745 to 0.806 over
+   40 seeds but cut the boosted margin to 39.6 degrees at fast_hot and raised
+   the power-down current to 109 nA. Wider boost mirrors and diodes made the
+   other direction worse (0.43). The bleeds of the rectifier diodes left it
+   at 0.73. At fast_hot some seeds read a local ratio above 1 in mid-sweep
+   while the release stays under 3 %, so the loop does not latch.
+
 Stability deck lost its vectors
    Vectors made in one plot were gone after the next analysis. One pair of
    Tian runs now serves all three loops, and vectors are named through

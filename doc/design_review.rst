@@ -28,8 +28,11 @@ First review
      - The boost senses the rectified difference abs(I_L - I_R) through two
        rectifiers, each feeding the tail with ratio 17/20, so the tail is
        I0/(1 - A) and the loop has no gain at balance.
-     - ``boost`` at four corners and 40 seeds (rows boost, boost_loop_gain);
-       the nominal tt run against the designed A is in the results table.
+     - ``boost`` at four corners and 40 seeds (rows boost, boost_loop_gain).
+       The nominal tt run reads 0.861 with the pair fully switched one way,
+       within 0.02 of the designed 17/20, and 0.816 the other way, 0.034 low
+       because the tail loses headroom when the input device at vcm carries
+       it all. Row boost_loop_gain is listed in the pending list.
    * - R2
      - A loop with A at or above 1 clips at its headroom and passes both boost
        rows with a ratio of 13 and a loop gain of 0.85.
@@ -122,9 +125,14 @@ Second review
        with slope because the tail boost rises with it, which gives a third
        harmonic near -53 dB.
      - high
-     - Not built yet. No bench samples a moving input, and the model is not
-       built. Listed in the pending list.
-     - None yet.
+     - Still open. The ``track`` bench holds a 490 kHz full-scale sine at
+       twelve phases 30 degrees apart and resolves the held error into
+       harmonics. At tt it gives 25 mV at the fundamental, a third harmonic of
+       0.77 mV and 52.3 dB spur-free, which confirms the case. The suggested
+       fix (x held by a low-impedance vcm in track) needs a vcm buffer and
+       gives up the autozero, so it waits for its own review. Listed in the
+       pending list.
+     - Stretch row track_linearity on ``track`` at tt; the model is not built.
    * - C2
      - Charge left on the converter's array, or a noise capacitor discharged
        to vss, pulls out down when the flip switch closes, and x then falls
@@ -133,8 +141,8 @@ Second review
      - The noise capacitor is never discharged; it stays on out. The array's
        connection time and starting voltage are not yet agreed in the pin
        table, and the benches keep the array connected.
-     - ``x_min_v`` of ``hold`` at every corner (lowest x while a hold
-       settles). The array behind a switch at its worst starting voltage is
+     - Row x_headroom on ``hold.x_min_v`` at every corner, 0.056 V at
+       fast_hot. The array behind a switch at its worst starting voltage is
        listed in the pending list.
    * - C3
      - With the PMOS output cascode out of saturation at slow_cold and a 0.84
@@ -142,10 +150,13 @@ Second review
        no row fails, because settling is judged against its own settled value
        and the offset bench samples only 0.54 V.
      - medium
-     - The lowest open-loop gain over out from 0.24 to 0.84 V is printed by
-       ``stability``.
-     - ``stability.gain_min_db`` at slow_cold, and ``held_low_mv`` and
-       ``held_high_mv`` of ``hold``.
+     - Still open. The lowest open-loop gain over out from 0.24 to 0.84 V
+       is printed by ``stability``. It is 58.3 dB at slow_cold, lowest at
+       0.24 V, because the bottom devices of the output stacks sit at the
+       weak-inversion knee. Longer cascodes gained 1 to 2 dB at mid-span and
+       lost 6 dB at 0.24 V, so a regulated cascode is the next step.
+     - Row open_loop_gain on ``stability.gain_min_db`` at slow_cold, listed in
+       the pending list.
    * - C4
      - The loop gain was the largest of the sweep, so a loop with A of 0.90
        in one direction and 0.60 in the other passed both limits.
@@ -154,7 +165,10 @@ Second review
        and ``loop_gain`` is the largest ratio of the sweep where that exceeds
        1 and the smaller direction otherwise.
      - ``boost`` at four corners and 40 seeds, and the tests of
-       ``scripts/measure/boost.tcl``.
+       ``scripts/measure/boost.tcl``. The smallest ratio just past I0/10 is
+       still printed as ``loop_gain_small_min``. It reads the dead zone of the
+       rectifiers rather than the loop gain, 0.73 at tt against 0.82 to 0.86
+       fully switched, so it is not the row's figure.
 
 Findings of the first simulations
 ---------------------------------

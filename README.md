@@ -48,7 +48,51 @@ may follow it by 5 ns.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (no layout is extracted yet), from the CI run of
+`signoff run signoff/bleska.toml` on a clean clone on 2026-12-25, worst value over the
+corners tt, slow_cold, slow_hot and fast_hot unless a row names fewer. Rows that are missed or
+not built are listed with their reasons in `signoff/pending`.
+
+| row | figure | limit | worst | status |
+|---|---|---|---|---|
+| function_typical | 0.6 V step held 400 ns into hold, against its settled value, tt | at most 0.3 mV | 0.023 mV | met |
+| function | settled held value against the input at 0.24, 0.54 and 0.84 V | at most 15 mV | 1.00 mV (fast_hot) | met |
+| settling | as function_typical, every corner | at most 0.3 mV | 0.117 mV (fast_hot) | met on the schematic; the extracted core is not built |
+| offset | held offset with pedestal, 3 sigma of 40 seeds, slow_cold | within 15 mV | 0.031 mV | met |
+| boost | peak over quiescent output current, 40 seeds, every corner | at least 4 | 5.19 (fast_hot) | met |
+| idle_tail | quiescent OTA tail, 40 seeds, every corner | at most 10 uA | 9.53 uA (fast_hot) | met |
+| boost_loop_gain | loop gain A, each direction fully switched, 40 seeds | 0.75 to 1 | 0.685 to 1.094 | missed |
+| boost_release | tail 3 us after a kick against the tail before it | at most 10 % | 2.1 % (slow_hot) | met |
+| noise | held-output noise at 85 C, estimate from .noise and kT/C | at most 150 uV | 167 uV (fast_hot) | missed |
+| phase_margin_idle | OTA loop, track and hold connections, idle | at least 60 deg | 61.0 deg (fast_hot) | met |
+| phase_margin_boosted | hold connection, pair balanced, tail at its boosted peak | at least 45 deg | 47.2 deg (fast_hot) | met |
+| open_loop_gain | lowest open-loop gain, out from 0.24 to 0.84 V, slow_cold | at least 66 dB | 58.3 dB | missed |
+| wakeup | en to ready | at most 2 us | 1.633 us | met |
+| wakeup_settling | first held sample after ready, against its settled value | at most 0.3 mV | 0.3025 mV (slow_hot) | missed |
+| startup | ready after every bias line settled within 1 % | at least 0 us | 0.449 us (slow_hot) | met |
+| active_current | supply current at 1 MS/s, tt | at most 60 uA | 50.3 uA | met |
+| powerdown_current | supply current, en low, clocks stopped, fast_hot | at most 300 nA | 163 nA | met |
+| x_headroom | lowest level of x while a hold settles | at least 0.05 V | 0.056 V (fast_hot) | met |
+| switch_resistance | input switch resistance, 0.24 to 0.84 V, slow corners (stretch) | at most 400 Ohm | 219 Ohm (slow_hot) | met |
+| track_linearity | 490 kHz sine held at twelve phases, spur-free range, tt (stretch) | at least 66 dB | 52.3 dB | missed |
+| model_agreement, sfdr | real-number model |  |  | not built |
+| sequencer_bench, sequencer_unknowns | sequencer bench and reset test |  |  | not built |
+| flow_setup_slack, flow_hold_slack, flow_violations | OpenROAD flow of the sequencer |  |  | not built |
+
+The CPU time of each bench in that run, one ngspice thread a run, is given below.
+One simulated microsecond of the whole circuit costs about 10 s at tt (`make sim`,
+154 s for the 15 us hold bench on one thread).
+
+| bench | runs | CPU minutes |
+|---|---|---|
+BENCH_TIMES
+
+The planted fault of the faults check reruns the boost bench at every corner and
+seed, which adds about 27 CPU minutes.
+
+![hold waveform at tt](doc/hold_waveform.png)
+
+The plot is written by `make sim` (schematic, tt) and copied to `doc/`.
 
 ## Using it
 
