@@ -158,25 +158,6 @@ proc boost::peak_ratios {rows idle} {
     return $ratios
 }
 
-# value of column at time, linear between samples
-proc boost::value_at {rows column time} {
-    set previous {}
-    foreach row $rows {
-        set now [lindex $row 0]
-        if {$now >= $time} {
-            if {$previous eq ""} {
-                return [lindex $row $column]
-            }
-            set then [lindex $previous 0]
-            set fraction [expr {$now == $then ? 1.0 : ($time - $then) / ($now - $then)}]
-            set first [lindex $previous $column]
-            return [expr {$first + $fraction * ([lindex $row $column] - $first)}]
-        }
-        set previous $row
-    }
-    error "boost: the record ends before [format %g $time] s"
-}
-
 # supply current 3 us after the last kick against the 100 ns before it, in %
 proc boost::release_pct {rows {delay 3e-6}} {
     set edge [lindex [boost::kick_edges $rows] end]
@@ -196,6 +177,12 @@ proc boost::release_pct {rows {delay 3e-6}} {
     if {$before <= 0} {
         error "boost: supply current before the kick is $before"
     }
-    set after [boost::value_at $rows 3 [expr {$edge + $delay}]]
+    set times [lmap row $rows {lindex $row 0}]
+    set currents [lmap row $rows {lindex $row 3}]
+    set time [expr {$edge + $delay}]
+    if {$time > [lindex $times end]} {
+        error "boost: the record ends before [format %g $time] s"
+    }
+    set after [waveform::at $times $currents $time]
     return [expr {100.0 * abs($after - $before) / $before}]
 }
