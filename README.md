@@ -28,24 +28,6 @@ valid.
              +-------------------------------------------------------------+
 ```
 
-## Pins
-
-| pin | direction | description |
-|---|---|---|
-| `vin` | in | 0.24 to 0.84 V, from a source of up to 1 kOhm |
-| `vout` | out | held sample into the converter's 2 pF array |
-| `clk_s` | in | 1 MHz sample clock, high for track, 50% duty |
-| `clk_c` | in | 16 MHz converter clock, counted by the sequencer |
-| `iref` | in | 1 uA reference current into the pin and on to `vss`, also in power-down |
-| `en` | in | high to run, low for power-down |
-| `ready` | out | high once the next held sample is valid |
-| `vdd`, `vss` | supply | 1.08 to 1.32 V |
-
-Hold begins at the 50% point of the falling `clk_s` edge at the pin. The held
-value is valid 400 ns later. `ready` rises 1.63 us after `en` (25 converter
-clocks after the two-stage synchroniser), and the first falling `clk_s` edge
-may follow it by 5 ns.
-
 ## Results
 
 Figures are from the schematic (no layout is extracted yet), from the CI run of
@@ -85,14 +67,44 @@ One simulated microsecond of the whole circuit costs about 10 s at tt (`make sim
 
 | bench | runs | CPU minutes |
 |---|---|---|
-BENCH_TIMES
+| boost | 160 | 22.6 |
+| hold | 4 | 10.7 |
+| noise | 4 | 0.1 |
+| offset | 40 | 17.8 |
+| powerdown | 1 | 0.2 |
+| stability | 4 | 2.1 |
+| supply | 1 | 0.8 |
+| switch | 2 | 0.1 |
+| track | 1 | 2.7 |
+| wakeup | 4 | 4.5 |
+| all benches | 221 | 61.6 |
 
 The planted fault of the faults check reruns the boost bench at every corner and
-seed, which adds about 27 CPU minutes.
+seed, which adds about 22 CPU minutes, so a whole CI run costs about 85 CPU
+minutes. On eight cores it took 13 minutes of sign-off and about a minute of
+build and tests.
 
 ![hold waveform at tt](doc/hold_waveform.png)
 
 The plot is written by `make sim` (schematic, tt) and copied to `doc/`.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| `vin` | in | 0.24 to 0.84 V, from a source of up to 1 kOhm |
+| `vout` | out | held sample into the converter's 2 pF array |
+| `clk_s` | in | 1 MHz sample clock, high for track, 50% duty |
+| `clk_c` | in | 16 MHz converter clock, counted by the sequencer |
+| `iref` | in | 1 uA reference current into the pin and on to `vss`, also in power-down |
+| `en` | in | high to run, low for power-down |
+| `ready` | out | high once the next held sample is valid |
+| `vdd`, `vss` | supply | 1.08 to 1.32 V |
+
+Hold begins at the 50% point of the falling `clk_s` edge at the pin. The held
+value is valid 400 ns later. `ready` rises 1.63 us after `en` (25 converter
+clocks after the two-stage synchroniser), and the first falling `clk_s` edge
+may follow it by 5 ns.
 
 ## Using it
 
