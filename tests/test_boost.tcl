@@ -17,8 +17,11 @@ proc synthetic_sweep {idle gain_positive gain_negative {clip 200e-6}} {
     return $points
 }
 
+# tables made here go to a scratch folder, never into the sources
 proc write_file {name text} {
-    set path [file join $::root tests cases $name]
+    set folder [file join $::root build tests]
+    file mkdir $folder
+    set path [file join $folder $name]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -101,7 +104,7 @@ set source [boost::read_table [write_file boost_source.txt $source_text]]
 set sink [boost::read_table [write_file boost_sink.txt $sink_text]]
 check boost_table_names {dict get $source names} {v-sweep source}
 check boost_table_gain {sweep_gain [boost::sweep $source $sink]} 0.85 0.005
-check_error boost_missing {boost::read_table [file join $root tests cases boost_none.txt]} "*cannot read*"
+check_error boost_missing {boost::read_table [file join $root build tests boost_none.txt]} "*cannot read*"
 check_error boost_empty {boost::read_table [write_file boost_empty.txt ""]} "*no data*"
 check_error boost_header_only {boost::read_table [write_file boost_header.txt " v-sweep source\n"]} "*no data*"
 check_error boost_garbled {boost::read_table [write_file boost_garbled.txt " v-sweep source\n 0.1 2e-6\n 0.2 x7\n"]} "*no number*"
