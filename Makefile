@@ -4,7 +4,7 @@ YOSYS ?= yosys
 library := build/rtl/bleska_sequencer_cosim.so
 netlist := build/synth/bleska_sequencer.spice
 
-.PHONY: all rtl synth sim test clean
+.PHONY: all rtl synth sim test sequencer clean
 
 all: rtl synth
 
@@ -21,6 +21,12 @@ $(netlist): rtl/bleska_sequencer.sv scripts/synth_sequencer.tcl scripts/cell_net
 
 sim: $(library)
 	$(TCLSH) scripts/main.tcl
+
+sequencer: $(library) $(netlist)
+	$(TCLSH) scripts/simulate.tcl tests/cases/sequencer_cosim.sp tt
+	grep '=' build/sim/sequencer_cosim_tt/run.log
+	$(TCLSH) scripts/simulate.tcl tests/cases/sequencer_netlist.sp fast_hot
+	grep '=' build/sim/sequencer_netlist_fast_hot/run.log
 
 test:
 	$(TCLSH) tests/run.tcl

@@ -1,5 +1,5 @@
 # runs one bench deck at one corner in build/sim/BENCH_CORNER with ngspice
-# usage: tclsh scripts/simulate.tcl BENCH CORNER; leaves folder and supply set
+# usage: tclsh scripts/simulate.tcl BENCH|DECK.sp CORNER; leaves folder and supply set
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set pdk [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
@@ -18,7 +18,13 @@ if {![dict exists $corners $corner]} {
     error "simulate: unknown corner '$corner' (have [dict keys $corners])"
 }
 lassign [dict get $corners $corner] process supply temperature resistors capacitors diodes
-set deck_path [file join $root benches $bench.sp]
+# a bench by name, or any deck by its path
+if {[file extension $bench] eq ".sp"} {
+    set deck_path [file normalize $bench]
+    set bench [file rootname [file tail $bench]]
+} else {
+    set deck_path [file join $root benches $bench.sp]
+}
 if {![file readable $deck_path]} {
     error "simulate: no bench deck $deck_path"
 }

@@ -1,5 +1,4 @@
 sequencer in d_cosim, wake-up and clear
-.param vdd=1.2
 .include $ROOT/spice/bleska_sequencer_cosim.spice
 
 xseq clk_c en bias_en ready vdd vss bleska_sequencer

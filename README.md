@@ -117,6 +117,7 @@ ngspice's `vlnggen` for d_cosim), Yosys, Tcl 8.6 with tcllib, and gnuplot.
 | `make all` | builds the sequencer for d_cosim and its netlist of kit cells |
 | `make sim` | the whole circuit at typical: prints the held values and writes `build/sim/hold_waveform.png` |
 | `make test` | the tests of the project's Tcl measurement code |
+| `make sequencer` | the sequencer in d_cosim at tt, and its netlist of kit cells at fast_hot: wake-up, clear and leakage |
 | `signoff run signoff/bleska.toml` | the sign-off |
 
 `signoff` is the sign-off command that the project needs. It is installed on
