@@ -67,21 +67,21 @@ One simulated microsecond of the whole circuit costs about 10 s at tt (`make sim
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| boost | 160 | 22.6 |
-| hold | 4 | 10.7 |
+| boost | 160 | 24.8 |
+| hold | 4 | 11.3 |
 | noise | 4 | 0.1 |
-| offset | 40 | 17.8 |
+| offset | 40 | 18.8 |
 | powerdown | 1 | 0.2 |
-| stability | 4 | 2.1 |
+| stability | 4 | 1.9 |
 | supply | 1 | 0.8 |
 | switch | 2 | 0.1 |
-| track | 1 | 2.7 |
-| wakeup | 4 | 4.5 |
-| all benches | 221 | 61.6 |
+| track | 1 | 2.9 |
+| wakeup | 4 | 4.3 |
+| all benches | 221 | 65.4 |
 
 The planted fault of the faults check reruns the boost bench at every corner and
-seed, which adds about 22 CPU minutes, so a whole CI run costs about 85 CPU
-minutes. On eight cores it took 13 minutes of sign-off and about a minute of
+seed, which adds about 24 CPU minutes, so a whole CI run costs about 90 CPU
+minutes. On eight cores it took 14 minutes of sign-off and about a minute of
 build and tests.
 
 ![hold waveform at tt](doc/hold_waveform.png)
