@@ -33,7 +33,8 @@ xhold a x y vout vcm phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdd vss bleska_holdca
 xamp y x vout ibias bias_en vdd vss bleska_holdamp
 
 * wire loads between blocks
-* The blocks load their own port nets, so only nets that no block loads are here.
+* The blocks load their own port nets with their share of the wire. These are
+* the longer routes from the pin buffers and the sequencer across the macro.
 xwire_bias_en bias_en vss cparasitic c=12f $ wire load, 120 um to three blocks
 xwire_clk_s clk_s_int vss cparasitic c=6f
 xwire_clk_c clk_c_int vss cparasitic c=6f
