@@ -109,14 +109,16 @@ may follow it by 5 ns.
 ## Using it
 
 The tools are ngspice 45 with the kit's PSP models, Verilator (through
-ngspice's `vlnggen` for d_cosim), Yosys, Tcl 8.6 with tcllib, and gnuplot.
-`PDK_ROOT` must point at a tree that holds `ihp-sg13g2`.
+ngspice's `vlnggen` for d_cosim), Yosys, Tcl 8.6 with tcllib, gnuplot, and
+KLayout's Python module for the layout rule measurement. `PDK_ROOT` must point
+at a tree that holds `ihp-sg13g2`, and `PYTHON_EXE` at a Python that imports
+`klayout.db`.
 
 | command | what it does |
 |---|---|
 | `make all` | builds the sequencer for d_cosim and its netlist of kit cells |
 | `make sim` | the whole circuit at typical: prints the held values and writes `build/sim/hold_waveform.png` |
-| `make test` | the tests of the project's Tcl measurement code |
+| `make test` | the tests of the project's measurement code, Tcl and the layout rule script |
 | `make sequencer` | the sequencer in d_cosim at tt, and its netlist of kit cells at fast_hot: wake-up, clear and leakage |
 | `signoff run signoff/bleska.toml` | the sign-off |
 
@@ -126,6 +128,56 @@ verdict, and only SIGNOFF PASS is signed off. Items that are not met yet are
 listed, each with its reason, in `signoff/pending`, and the run then ends in
 SIGNOFF OPEN.
 
+## Layout rules
+
+Two rules of the kit are measured on the drawn core by the project's own
+script as well as by the kit's DRC. It is run with the Python that has
+KLayout's module, on a GDS file and the name of a cell in it:
+
+```
+$PYTHON_EXE scripts/layout_rules.py build/layout/bleska_holdamp.gds bleska_holdamp
+```
+
+N+ is Activ outside pSD and nSD:block, and a substrate tie is Activ under pSD.
+Both count only outside NWell and PWell:block, as in the kit's derivations.
+LU.b requires every point of N+ to lie within 20 um of a tie. The distance is
+Euclidean, and a ring of ties reaches inward as well as outward. An N+ region
+is one violation when any part of it lies farther away. The kit's deck flags
+only regions that lie wholly beyond 20 um.
+
+A line is wide where a square wider than the given width fits inside it, and
+the space rule applies to any metal beside the wide part over the given
+parallel run. Only the drawing datatype of each layer is read.
+
+| layer | wide above (um) | parallel run above (um) | least space (um) | kit rule |
+|---|---|---|---|---|
+| Metal1 | 0.30 | 1.0 | 0.22 | M1.e |
+| Metal1 | 10.0 | 10.0 | 0.60 | M1.f |
+| Metal2 to Metal5 | 0.39 | 1.0 | 0.24 | Mn.e |
+| Metal2 to Metal5 | 10.0 | 10.0 | 0.60 | Mn.f |
+| TopMetal2 outside IND | 5.0 | 50.0 | 5.0 | TM2.bR |
+
+The script prints these figures:
+
+| figure | meaning |
+|---|---|
+| `lub_violations` | N+ regions with any part farther than 20 um from a tie |
+| `lub_worst_um` | largest distance from a point of N+ to its nearest tie, 0 without N+, `inf` with N+ but no tie |
+| `wide_spacing_violations` | sum of the counts below |
+| `wide_spacing_metal1` to `wide_spacing_metal5`, `wide_spacing_topmetal2` | gaps on that layer that break a rule in the table, each gap counted once |
+
+Distances are resolved to 0.01 um. The script exits with status 1 and a
+message when the file is missing or unreadable, when the cell is absent, and
+when the cell has none of the layers Activ, pSD, NWell, Metal1 to Metal5 and
+TopMetal2. `make test` writes the drawn cases of
+`tests/cases/layout_rules_cases.py` into `build/tests/layout_rules/` and checks
+the figures of each, just inside and just outside every rule.
+
+Note that the kit's KLayout deck flags M1.e, Mn.e, Mn.f and TM2.bR only where
+a narrow line faces a wide one. Two wide lines that are too close pass it,
+because in its separation check of a metal layer against its own wide lines
+the metal edge that lies on each wide edge shields that edge.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -133,7 +185,7 @@ SIGNOFF OPEN.
 | `spice/` | one hand-written subcircuit for each block, the top level `bleska.spice` and the d_cosim wrapper of the sequencer |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | plain ngspice decks, one for each bench of the sign-off |
-| `scripts/` | Tcl: build, synthesis, the runner behind `make sim`, and the measurements that the benches call |
+| `scripts/` | Tcl: build, synthesis, the runner behind `make sim`, and the measurements that the benches call. Python: the layout rule measurement |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the Tcl code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code, their inputs and the generator of the drawn rule cases in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | design review and design notes |
