@@ -1,10 +1,14 @@
 TCLSH ?= tclsh
 YOSYS ?= yosys
+MAGIC ?= magic
+PYTHON_EXE ?= python3
 
 library := build/rtl/bleska_sequencer_cosim.so
 netlist := build/synth/bleska_sequencer.spice
+magicrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+holdamp_gds := build/layout/bleska_holdamp.gds
 
-.PHONY: all rtl synth sim test sequencer clean
+.PHONY: all rtl synth sim test sequencer layout clean
 
 all: rtl synth
 
@@ -18,6 +22,18 @@ $(library): rtl/bleska_sequencer.sv rtl/bleska_sequencer_cosim.sv scripts/build_
 $(netlist): rtl/bleska_sequencer.sv scripts/synth_sequencer.tcl scripts/cell_netlist.tcl
 	mkdir -p build
 	$(YOSYS) -q -l build/synth.log -c scripts/synth_sequencer.tcl
+
+layout: $(holdamp_gds) doc/layout_holdamp.png
+
+$(holdamp_gds): layout/bleska_holdamp.tcl
+	rm -f $@
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(magicrc) layout/bleska_holdamp.tcl </dev/null >build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	grep '^bleska_holdamp:' build/layout/magic.log
+
+doc/layout_holdamp.png: $(holdamp_gds) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $(holdamp_gds) bleska_holdamp $@ 600
 
 sim: $(library)
 	$(TCLSH) scripts/main.tcl

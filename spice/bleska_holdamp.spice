@@ -98,51 +98,4 @@ xclright right enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes 
 xclb diodeb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
 xclvbn vbn2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
 xclbleed bleed enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
-
-* wire loads
-xwire_inp inp vss cparasitic c=3f $ wire load, 30 um
-xwire_inn inn vss cparasitic c=3f $ wire load, 30 um
-xwire_out out vss cparasitic c=8f $ wire load, 80 um
-xwire_ibias ibias vss cparasitic c=6f $ wire load, 60 um
-xwire_en en vss cparasitic c=4f $ wire load, 40 um
-xwire_enb enb vss cparasitic c=6f $ wire load, 60 um
-xwire_tail tail vss cparasitic c=5f $ wire load, 50 um
-xwire_left left vss cparasitic c=6f $ wire load, 60 um
-xwire_right right vss cparasitic c=4f $ wire load, 40 um
-xwire_leftlow leftlow vss cparasitic c=1f $ wire load, 10 um
-xwire_rightlow rightlow vss cparasitic c=1f $ wire load, 10 um
-xwire_copylow copylow vss cparasitic c=1f $ wire load, 10 um
-xwire_pgate pgate vss cparasitic c=6f $ wire load, 60 um
-xwire_pdlow pdlow vss cparasitic c=1f $ wire load, 10 um
-xwire_senpa senpa vss cparasitic c=1f $ wire load, 10 um
-xwire_sennb sennb vss cparasitic c=1f $ wire load, 10 um
-xwire_sinkn sinkn vss cparasitic c=1f $ wire load, 10 um
-xwire_srcp srcp vss cparasitic c=1f $ wire load, 10 um
-xwire_nodea nodea vss cparasitic c=3f $ wire load, 30 um
-xwire_nodeb nodeb vss cparasitic c=3f $ wire load, 30 um
-xwire_diodea diodea vss cparasitic c=5f $ wire load, 50 um
-xwire_diodeb diodeb vss cparasitic c=3f $ wire load, 30 um
-xwire_diodec diodec vss cparasitic c=5f $ wire load, 50 um
-xwire_diodeblow diodeblow vss cparasitic c=1f $ wire load, 10 um
-xwire_turnlow turnlow vss cparasitic c=1f $ wire load, 10 um
-xwire_vbn vbn vss cparasitic c=4f $ wire load, 40 um
-xwire_vbp vbp vss cparasitic c=4f $ wire load, 40 um
-xwire_vbn2 vbn2 vss cparasitic c=3f $ wire load, 30 um
-xwire_vbp2 vbp2 vss cparasitic c=3f $ wire load, 30 um
-xwire_senna senna vss cparasitic c=1f $ wire load, 10 um
-xwire_senpb senpb vss cparasitic c=1f $ wire load, 10 um
-xwire_footr footr vss cparasitic c=1f $ wire load, 10 um
-xwire_footc footc vss cparasitic c=1f $ wire load, 10 um
-xwire_footl footl vss cparasitic c=1f $ wire load, 10 um
-xwire_foots foots vss cparasitic c=1f $ wire load, 10 um
-xwire_foota foota vss cparasitic c=1f $ wire load, 10 um
-xwire_footb footb vss cparasitic c=1f $ wire load, 10 um
-xwire_footd footd vss cparasitic c=1f $ wire load, 10 um
-xwire_foott foott vss cparasitic c=1f $ wire load, 10 um
-xwire_footn footn vss cparasitic c=1f $ wire load, 10 um
-xwire_footp footp vss cparasitic c=1f $ wire load, 10 um
-xwire_bleed bleed vss cparasitic c=2f $ wire load, 20 um
-xwire_footba footba vss cparasitic c=1f $ wire load, 10 um
-xwire_footbc footbc vss cparasitic c=1f $ wire load, 10 um
-xwire_footbr footbr vss cparasitic c=1f $ wire load, 10 um
 .ends bleska_holdamp
