@@ -84,6 +84,16 @@ Noise spectrum in another plot
    ``onoise_spectrum`` lives in a different plot from ``onoise_total``. The
    deck keeps both plot names.
 
+Drawn core
+----------
+
+Via1 on the narrowest devices
+   The 0.3 um NMOS have contact columns only 0.16 um tall, so a Via1 with
+   its Metal1 endcaps does not fit on them. A Metal1 pad around the via gave
+   islands under the minimum area (M1.d) and spacing errors (M1.b) next to
+   the gate contact. The Metal1 of such a column now runs 0.25 um below the
+   diffusion, and the via is placed in that extension.
+
 Input switch, hold capacitor, clock generator and bias
 -----------------------------------------------------
 

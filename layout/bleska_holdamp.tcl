@@ -103,7 +103,7 @@ set nets {
     pgate pdlow srcp senpa senpb diodea diodec tail ibias inp inn vdd
 }
 
-# grid in um
+# spacings in um
 set gap 0.6
 set tapgap 0.6
 set tapheight 0.3
@@ -138,7 +138,7 @@ proc via {layer x y} {
 
 proc table {text} {
     set lines {}
-    foreach line [split $text \n] {
+    foreach line [split $text "\n"] {
         if {[llength $line] > 0} {
             lappend lines $line
         }
@@ -147,14 +147,14 @@ proc table {text} {
 }
 
 # one generated cell for each size, with its columns and gate contact read from the port labels
-proc device_cell {type wfinger l nf} {
+proc device_cell {type finger l nf} {
     global cells
-    set key "$type $wfinger $l $nf"
+    set key "$type $finger $l $nf"
     if {[info exists cells($key)]} {
         return $cells($key)
     }
     set generator [dict get {n sg13g2::sg13_lv_nmos p sg13g2::sg13_lv_pmos} $type]
-    set name [magic::gencell_makecell $generator w $wfinger l $l nf $nf guard 0 \
+    set name [magic::gencell_makecell $generator w $finger l $l nf $nf guard 0 \
         topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 1]
     load $name
     if {$nf == 1} {
@@ -174,10 +174,10 @@ proc device_cell {type wfinger l nf} {
     set bounds [select bbox]
     box values {*}[lmap value $bounds {string cat $value um}]
     erase labels
-    set contact [expr {$wfinger - 2 * [dict get $sg13g2::ruleset diff_surround]}]
+    set contact [expr {$finger - 2 * [dict get $sg13g2::ruleset diff_surround]}]
     set edge [expr {[dict get $sg13g2::ruleset contact_size] / 2.0 + [dict get $sg13g2::ruleset diff_surround]}]
     set cells($key) [dict create name $name x0 $x0 step $step center $center contact $contact \
-        gatey $gatey bottom [expr {$center - $wfinger / 2.0}] top [lindex $bounds 3] \
+        gatey $gatey bottom [expr {$center - $finger / 2.0}] top [lindex $bounds 3] \
         left [expr {$x0 - $edge}] right [expr {$x0 + $nf * $step + $edge}]]
     return $cells($key)
 }
@@ -188,9 +188,6 @@ proc main {} {
 
     file mkdir [file dirname $output]
     random seed 1
-    load $cell
-    cellname delete $cell
-    load $cell
 
     # device table
     set device {}
@@ -209,29 +206,35 @@ proc main {} {
     }
 
     # split every row into placements
-    set rowlist {}
-    set fingers {}
-    set plain {}
+    dict for {name entry} $device {
+        dict set given $name 0
+        dict set shares $name 0
+    }
     foreach line [table $rows] {
         foreach token [lrange $line 2 end] {
-            set name [lindex [split $token :] 0]
+            lassign [split $token :] name nf
             if {![dict exists $device $name]} {
                 error "row [lindex $line 0] places $name, which is not in the device table"
             }
-            if {[string match *:* $token]} {
-                dict incr fingers $name [lindex [split $token :] 1]
+            if {$nf eq ""} {
+                dict incr shares $name
             } else {
-                dict incr plain $name
+                dict incr given $name $nf
             }
         }
     }
     dict for {name entry} $device {
-        set left [expr {[dict get $entry ng] - ([dict exists $fingers $name] ? [dict get $fingers $name] : 0)}]
-        set count [expr {[dict exists $plain $name] ? [dict get $plain $name] : 0}]
-        if {$count == 0 && $left != 0 || $count > 0 && ($left <= 0 || $left % $count != 0)} {
-            error "$name has [dict get $entry ng] fingers, which its placements do not add up to"
+        set rest [expr {[dict get $entry ng] - [dict get $given $name]}]
+        set count [dict get $shares $name]
+        if {$count == 0 ? $rest != 0 : $rest <= 0 || $rest % $count != 0} {
+            error "the placements of $name do not add up to its [dict get $entry ng] fingers"
+        }
+        set finger [expr {double([dict get $entry w]) / [dict get $entry ng]}]
+        if {abs($finger / 0.005 - round($finger / 0.005)) > 1e-6} {
+            error "$name has fingers of $finger um, off the 5 nm grid"
         }
     }
+    set rowlist {}
     foreach line [table $rows] {
         set placements {}
         set tapnet [lindex $line 1]
@@ -239,13 +242,13 @@ proc main {} {
             lassign [split $token :] name nf
             set entry [dict get $device $name]
             if {$nf eq ""} {
-                set nf [expr {([dict get $entry ng] - ([dict exists $fingers $name] ? [dict get $fingers $name] : 0)) / [dict get $plain $name]}]
+                set nf [expr {([dict get $entry ng] - [dict get $given $name]) / [dict get $shares $name]}]
             }
             if {[dict get $entry b] ne $tapnet} {
                 error "$name has its bulk on [dict get $entry b], but row [lindex $line 0] is tied to $tapnet"
             }
-            set wfinger [expr {double([dict get $entry w]) / [dict get $entry ng]}]
-            lappend placements [list $name $nf [device_cell [dict get $entry type] $wfinger [dict get $entry l] $nf]]
+            set finger [expr {double([dict get $entry w]) / [dict get $entry ng]}]
+            lappend placements [list $name $nf [device_cell [dict get $entry type] $finger [dict get $entry l] $nf]]
         }
         lappend rowlist [dict create name [lindex $line 0] tap $tapnet placements $placements]
     }
@@ -308,7 +311,6 @@ proc main {} {
             lappend tops $y
         }
     }
-    set height $y
 
     # devices, taps and stubs, row by row
     set stubs {}
@@ -337,6 +339,8 @@ proc main {} {
             rect m1 $first [expr {$gatey - 0.08}] $last [expr {$gatey + 0.08}]
             for {set k 0} {$k <= $nf} {incr k} {
                 set columnx [snap [expr {$first + $k * $step}]]
+
+                # a column too short for the via endcaps gets its metal1 run on below the diffusion
                 if {2 * $half < 0.29} {
                     rect m1 [expr {$columnx - 0.13}] [expr {$center - $half - 0.25}] [expr {$columnx + 0.13}] [expr {$center + $half}]
                     set topvia [snap [expr {$center - $half - 0.105}]]
@@ -345,6 +349,8 @@ proc main {} {
                     set topvia [snap [expr {$center + $half - 0.145}]]
                     set bottomvia [snap [expr {$center - $half + 0.145}]]
                 }
+
+                # drains and gates leave upwards, sources downwards, and the gate via sits over a source column
                 if {$k % 2 == 0} {
                     via1 $columnx $topvia 0
                     lappend stubs [list $columnx $topvia [expr {$r + 1}] low [dict get $entry d]]
@@ -406,6 +412,7 @@ proc main {} {
 
     # trunks for nets with more than one track
     set spread {}
+    set trunk {}
     dict for {key xs} $reach {
         dict lappend spread [lindex $key 2] $key
     }
@@ -462,11 +469,19 @@ proc main {} {
 
     select top cell
     lassign [select bbox] x1 y1 x2 y2
+    puts [format "%s: %.2f x %.2f um, %.0f um2" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+        [expr {($x2 - $x1) * ($y2 - $y1)}]]
+
+    # no gds while magic finds errors, so that make never takes a stale one as built
     drc check
     drc catchup
     set errors [drc list count total]
-    puts [format "%s: %.2f x %.2f um, %.0f um2, magic drc %s" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
-        [expr {($x2 - $x1) * ($y2 - $y1)}] $errors]
+    if {$errors > 0} {
+        foreach {rule boxes} [drc listall why] {
+            puts stderr "[llength $boxes] x $rule, first at [lindex $boxes 0]"
+        }
+        error "magic finds $errors drc errors"
+    }
     gds write $output
 }
 
