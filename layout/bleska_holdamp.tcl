@@ -78,6 +78,7 @@ set devices {
     xclb        n     diodeb     enb      vss       vss   0.3   0.13  1
     xclvbn      n     vbn2       enb      vss       vss   0.3   0.13  1
     xclbleed    n     bleed      enb      vss       vss   0.3   0.13  1
+    # dummies at the ends of the input pair, every terminal on tail, so lvs drops them
     dpair       p     tail       tail     tail      tail  10    0.5   2
 }
 
@@ -139,7 +140,7 @@ proc via {layer x y} {
 proc table {text} {
     set lines {}
     foreach line [split $text "\n"] {
-        if {[llength $line] > 0} {
+        if {[llength $line] > 0 && ![string match #* [string trim $line]]} {
             lappend lines $line
         }
     }
