@@ -16,6 +16,16 @@ vclk_s clk_s_source 0 pwl(
 + 7.95u 0 7.9502u {vdd} 8.45u {vdd} 8.4502u 0
 + 11.5u 0 11.5002u {vdd} 12.0u {vdd} 12.0002u 0)
 
+* the array follows every hold; its plate starts the first at the first input
+varray array_source 0 pwl(0 0
++ {1.9u+array_connect} 0 {1.9u+array_connect+0.2n} {vdd} {1.9u+array_leave} {vdd} {1.9u+array_leave+0.2n} 0
++ {2.9u+array_connect} 0 {2.9u+array_connect+0.2n} {vdd} {2.9u+array_leave} {vdd} {2.9u+array_leave+0.2n} 0
++ {3.9u+array_connect} 0 {3.9u+array_connect+0.2n} {vdd} {3.9u+array_leave} {vdd} {3.9u+array_leave+0.2n} 0
++ {7.45u+array_connect} 0 {7.45u+array_connect+0.2n} {vdd} {7.45u+array_leave} {vdd} {7.45u+array_leave+0.2n} 0
++ {8.45u+array_connect} 0 {8.45u+array_connect+0.2n} {vdd} {8.45u+array_leave} {vdd} {8.45u+array_leave+0.2n} 0
++ {12.0u+array_connect} 0 {12.0u+array_connect+0.2n} {vdd} {12.0u+array_leave} {vdd} {12.0u+array_leave+0.2n} 0)
+.ic v(array_plate)=0.24
+
 vin vin_source 0 pwl(0 0.24 2.42u 0.24 2.421u 0.84 6.97u 0.84 6.971u 0.24 11.52u 0.24 11.521u 0.54)
 
 .control

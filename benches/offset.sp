@@ -9,6 +9,9 @@ vin vin_source 0 0.54
 
 * one hold, after ready
 vclk_s clk_s_source 0 pwl(0 {vdd} 1.9u {vdd} 1.9002u 0)
+varray array_source 0 pwl(0 0
++ {1.9u+array_connect} 0 {1.9u+array_connect+0.2n} {vdd} {1.9u+array_leave} {vdd} {1.9u+array_leave+0.2n} 0)
+.ic v(array_plate)=0.54
 
 .control
 save v(clk_s) v(vout) v(vin_source)

@@ -6,6 +6,7 @@ powerdown: en low, clocks stopped, sequencer as its netlist of kit cells
 ven en_source 0 0
 vclk_c clk_c_source 0 0
 vclk_s clk_s_source 0 0
+varray array_source 0 0
 vin vin_source 0 0.54
 
 .control

@@ -24,6 +24,20 @@ vclk_s clk_s_source 0 pwl(0 {vdd} 1.9000u {vdd} 1.9002u 0
 + 13.1143u 0 13.1145u {vdd} 13.8048u {vdd} 13.8050u 0
 + 14.3048u 0 14.3050u {vdd} 14.9952u {vdd} 14.9954u 0
 + 15.4952u 0 15.4954u {vdd})
+varray array_source 0 pwl(0 0
++ {1.9000u+array_connect} 0 {1.9000u+array_connect+0.2n} {vdd} {1.9000u+array_leave} {vdd} {1.9000u+array_leave+0.2n} 0
++ {3.0905u+array_connect} 0 {3.0905u+array_connect+0.2n} {vdd} {3.0905u+array_leave} {vdd} {3.0905u+array_leave+0.2n} 0
++ {4.2810u+array_connect} 0 {4.2810u+array_connect+0.2n} {vdd} {4.2810u+array_leave} {vdd} {4.2810u+array_leave+0.2n} 0
++ {5.4714u+array_connect} 0 {5.4714u+array_connect+0.2n} {vdd} {5.4714u+array_leave} {vdd} {5.4714u+array_leave+0.2n} 0
++ {6.6619u+array_connect} 0 {6.6619u+array_connect+0.2n} {vdd} {6.6619u+array_leave} {vdd} {6.6619u+array_leave+0.2n} 0
++ {7.8524u+array_connect} 0 {7.8524u+array_connect+0.2n} {vdd} {7.8524u+array_leave} {vdd} {7.8524u+array_leave+0.2n} 0
++ {9.0429u+array_connect} 0 {9.0429u+array_connect+0.2n} {vdd} {9.0429u+array_leave} {vdd} {9.0429u+array_leave+0.2n} 0
++ {10.2333u+array_connect} 0 {10.2333u+array_connect+0.2n} {vdd} {10.2333u+array_leave} {vdd} {10.2333u+array_leave+0.2n} 0
++ {11.4238u+array_connect} 0 {11.4238u+array_connect+0.2n} {vdd} {11.4238u+array_leave} {vdd} {11.4238u+array_leave+0.2n} 0
++ {12.6143u+array_connect} 0 {12.6143u+array_connect+0.2n} {vdd} {12.6143u+array_leave} {vdd} {12.6143u+array_leave+0.2n} 0
++ {13.8048u+array_connect} 0 {13.8048u+array_connect+0.2n} {vdd} {13.8048u+array_leave} {vdd} {13.8048u+array_leave+0.2n} 0
++ {14.9952u+array_connect} 0 {14.9952u+array_connect+0.2n} {vdd} {14.9952u+array_leave} {vdd} {14.9952u+array_leave+0.2n} 0)
+.ic v(array_plate)=0.54
 
 .control
 save v(clk_s) v(vout) v(vin_source)

@@ -12,6 +12,10 @@ vin vin_source 0 0.84
 * pin comes 5 ns after ready, and the second hold is stretched to 3 us
 vclk_s clk_s_source 0 pwl(0 {vdd} 1.8375u {vdd} 1.8377u 0 2.3375u 0 2.3377u {vdd}
 + 2.8375u {vdd} 2.8377u 0)
+varray array_source 0 pwl(0 0
++ {1.8375u+array_connect} 0 {1.8375u+array_connect+0.2n} {vdd} {1.8375u+array_leave} {vdd} {1.8375u+array_leave+0.2n} 0
++ {2.8375u+array_connect} 0 {2.8375u+array_connect+0.2n} {vdd} {2.8375u+array_leave} {vdd} {2.8375u+array_leave+0.2n} 0)
+.ic v(array_plate)=0.84
 
 .control
 save v(en) v(ready) v(clk_s) v(vout) v(xdut.vcm) v(xdut.ibias) v(xdut.xamp.vbn) v(xdut.xamp.vbp)

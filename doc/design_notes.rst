@@ -138,6 +138,58 @@ Noise capacitor charge on vcm
    track load and lowers the OTA noise sampled in track. The held value at
    tt is now 0.02 mV off its settled value.
 
+Converter array and supply
+--------------------------
+
+Array joined before out had slewed
+   With the switched array joined 40 ns into hold, out had reached only
+   0.70 V of a 0.84 V step at slow_hot, and the 2 pF plate left at the
+   previous sample (0.24 V) took x to 0.049 V, under the 0.05 V of
+   x_headroom. Out reaches 0.836 V 58 ns into hold there, so the array now
+   joins at 60 ns. The lowest x on the hold bench is then 0.116 V at
+   slow_hot.
+
+x falls before the flip
+   At fast_hot the lowest x on the hold bench is 0.056 to 0.060 V, where
+   2 vcm - vin predicts 0.31 V. The floor is set in the non-overlap gap,
+   before the flip switch closes. When phi1 falls the bootstrapped gate drops
+   from 2.02 V, and its channel charge lands on plate a, which has only about
+   0.2 pF to ground while x floats. In the step to 0.84 V plate a fell from
+   0.839 V to 0.536 V within 0.15 ns and on to 0.386 V as the gate
+   discharged, and x followed from 0.571 V to 0.128 V. phi2_b then fell
+   ahead of phi2, and the flip PMOS coupled a further 66 mV down, so x
+   reached 0.056 V at 3.5 ns. Once the flip switch conducted, x rose to
+   0.291 V, the 2 vcm - vin level. The fall of x before the flip is 0.29 V
+   for the same step at tt, and 0.18 V for a 0.24 V sample at fast_hot. The
+   held value does not see it, since x is frozen before phi1 falls. This is
+   not fixed. A half-size dummy on a driven by phi1_b, or phi2_b aligned with
+   phi2, would cut it.
+
+Reset plate read against a longer hold
+   A first array_start compared the reset hold, which followed a 0.5 us
+   hold, with a reference that followed a 3 us hold. At fast_hot the
+   amplifier settles in track to an x 0.83 mV lower after the short hold,
+   because the second rectifier's diode node is still decaying at the
+   sampling edge (1.139 V against 1.143 V after the long hold). The bench
+   read this as 0.9 and 1.3 mV of settling error. Every reset hold and its
+   reference now follow a 0.5 us hold at the same level. The dependence of
+   the held value on the length of the hold before it remains an amplifier
+   property.
+
+Supply ramp
+   The supply was ramped from 0 V to 1.08 V over 5 us at slow_cold with en
+   tied to it, and the first hold began 5 ns after ready::
+
+      tclsh scripts/simulate.tcl benches/blocks/supply_ramp.sp slow_cold
+
+   ready rose 4.65 us into the ramp with vdd at 1.00 V, and the first sample
+   was 8.1 mV off its settled value, because vcm was still 56 mV short of its
+   final level when the reference switch sampled it. The sequencer does not
+   watch the supply, so en may rise only once vdd is within 1.08 to 1.32 V.
+   Note that the sequencer in d_cosim counts at any supply above its fixed
+   0.65 V input threshold, so the run says nothing about kit flip-flops below
+   1.08 V.
+
 Sequencer
 ---------
 

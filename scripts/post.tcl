@@ -11,6 +11,9 @@ switch -- $bench {
     hold {
         set figures [hold::figures $table $supply]
     }
+    array_start {
+        set figures [hold::array_start $table $supply]
+    }
     offset {
         set figures [hold::offset $table $supply]
     }

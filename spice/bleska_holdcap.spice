@@ -20,11 +20,19 @@ xflip_p a phi2_b out vdd sg13_lv_pmos w=40u l=0.13u ng=4 ; twice the nmos, carri
 * at the sampling edge.
 xnoise_cap out vss cap_cmim w=25.8u l=25.8u ; 1.0 pf, cuts the held noise bandwidth in hold and track
 
+* track load, off in hold
+* The converter array leaves out in track, so this capacitor stands in for it
+* and keeps the noise sampled in track where it was. It is never reset, so the
+* amplifier charges it from out and it rests near vcm.
+xtrack_switch out phi1e track vss sg13_lv_nmos w=10u l=0.13u ng=2 ; same device as the autozero switch, under 5 kohm at vcm, slow_cold
+xtrack_cap track vss cap_cmim w=36.5u l=36.5u ; 2.0 pf, the converter array's share of the track load
+
 * wire loads
 xwire_a a vss cparasitic c=10f ; wire load, 100 um to the input switch
 xwire_x x vss cparasitic c=3f ; wire load, 30 um to the amplifier
 xwire_y y vss cparasitic c=3f ; wire load, 30 um to the amplifier
 xwire_out out vss cparasitic c=10f ; wire load, 100 um
+xwire_track track vss cparasitic c=5f ; wire load, 50 um
 xwire_vcm vcm vss cparasitic c=20f ; wire load, 200 um from the bias block
 xwire_phi1 phi1 vss cparasitic c=2f ; wire load, 20 um
 xwire_phi1_b phi1_b vss cparasitic c=1f ; wire load, 10 um, unused here

@@ -88,6 +88,33 @@ check "hold: overshoot of the step up" {dict get $figures overshoot_mv} 2.4 1e-6
 set figures [hold::figures [synthetic_hold $edges $lengths $inputs $helds] 1.2]
 check "hold: overshoot of the step down" {dict get $figures overshoot_mv} 0.5 1e-6
 
+# settling against time: the step up decays from 2 mV over 100 ns, the step
+# down from -6 mV over 50 ns, on top of their 0.4 and -0.5 mV at 400 ns
+proc tailed_hold {edges lengths inputs helds tails} {
+    set table [synthetic_hold $edges $lengths $inputs $helds]
+    set tailed {}
+    foreach t [dict get $table time] v [dict get $table v(vout)] {
+        foreach edge $edges length $lengths tail $tails {
+            if {$tail ne "" && $t >= $edge && $t < $edge + $length} {
+                lassign $tail amplitude tau
+                set v [expr {$v + $amplitude * exp(-($t - $edge) / $tau)}]
+            }
+        }
+        lappend tailed $v
+    }
+    dict set table v(vout) $tailed
+    return $table
+}
+set tails {{} {2e-3 100e-9} {} {-6e-3 50e-9} {} {}}
+set figures [hold::figures [tailed_hold $edges $lengths $inputs $helds $tails] 1.2]
+proc tail_mv {base amplitude tau delay} {
+    return [expr {$base + 1e3 * $amplitude * exp(-$delay / $tau)}]
+}
+check "hold: settling at 100 ns, down worse" {dict get $figures settle_100ns_mv} [expr {-[tail_mv -0.5 -6e-3 50e-9 100e-9]}] 1e-6
+check "hold: settling at 200 ns, up worse" {dict get $figures settle_200ns_mv} [tail_mv 0.4 2e-3 100e-9 200e-9] 1e-6
+check "hold: settling at 300 ns, down worse again" {dict get $figures settle_300ns_mv} [expr {-[tail_mv -0.5 -6e-3 50e-9 300e-9]}] 1e-6
+check "hold: settling at 400 ns keeps its name" {dict get $figures settle_error_mv} [expr {-[tail_mv -0.5 -6e-3 50e-9 400e-9]}] 1e-6
+
 # track: twelve holds 7/12 of a 490 kHz period apart, with an error of
 # 0.5 mV offset, 2 mV at the fundamental and 0.7 mV at the third harmonic
 set frequency 490e3

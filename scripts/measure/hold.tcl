@@ -58,7 +58,7 @@ proc hold::figures {table supply} {
 
     set worst_settle [waveform::worst [list $settle_up $settle_down]]
     set worst_error [waveform::worst $errors]
-    return [dict create \
+    set figures [dict create \
         settle_error_mv [expr {abs($worst_settle)}] \
         held_error_mv [expr {abs($worst_error)}] \
         settle_up_mv $settle_up \
@@ -69,6 +69,15 @@ proc hold::figures {table supply} {
         overshoot_mv [expr {max($overshoot_up, $overshoot_down)}] \
         x_min_v $x_low \
         x_max_v $x_high]
+
+    # the error against time shows a slow doublet that the 400 ns read hides
+    foreach delay {100 200 300} {
+        set up [waveform::at $times $out [expr {$begin(step_up) + $delay * 1e-9}]]
+        set down [waveform::at $times $out [expr {$begin(step_down) + $delay * 1e-9}]]
+        set worst [waveform::worst [list [expr {$up - $held(settled_high)}] [expr {$down - $held(settled_low)}]]]
+        dict set figures settle_${delay}ns_mv [expr {1e3 * abs($worst)}]
+    }
+    return $figures
 }
 
 # one sample at the first hold: held value against the input, signed
@@ -83,6 +92,50 @@ proc hold::offset {table supply} {
     set held [waveform::at $times [waveform::column $table v(vout)] [expr {$edge + $sample_delay}]]
     set level [waveform::at $times [waveform::column $table v(vin_source)] $edge]
     return [dict create offset_mv [expr {1e3 * ($held - $level)}]]
+}
+
+# converter array reset to vss before a 0.84 V sample and to vdd before a
+# 0.24 V sample. At each level a short hold sets the history, the reset hold
+# follows, and then a stretched hold whose plate starts at the sample. The
+# charge that x loses is the hold capacitor times the shift of the value held
+# 400 ns into the reset hold against that of the next hold, positive when out
+# ends high. What the reset disturbs and has not settled by then counts too.
+proc hold::array_start {table supply {hold_capacitor 3e-12}} {
+    variable sample_delay
+    variable settled_delay
+    set times [waveform::column $table time]
+    set out [waveform::column $table v(vout)]
+    set x [waveform::column $table v(xdut.x)]
+    set plate [waveform::column $table v(array_plate)]
+    set edges [hold::edges $table $supply]
+    if {[llength $edges] != 6} {
+        error "array_start: found [llength $edges] holds, expected 6"
+    }
+
+    set figures {}
+    set errors {}
+    set x_low 1e9
+    set x_high -1e9
+    foreach {preset reset reference} $edges name {low high} rail [list 0.0 $supply] {
+        set start [waveform::at $times $plate $reset]
+        if {abs($start - $rail) > 0.05} {
+            error "array_start: plate at [format %.3f $start] V when the $name reset hold begins, not $rail V"
+        }
+        set held [waveform::at $times $out [expr {$reset + $sample_delay}]]
+        set next [waveform::at $times $out [expr {$reference + $sample_delay}]]
+        set settled [waveform::at $times $out [expr {$reference + $settled_delay}]]
+        set error [expr {1e3 * ($held - $settled)}]
+        lappend errors $error
+        dict set figures settle_${name}_mv $error
+        dict set figures charge_${name}_fc [expr {1e15 * $hold_capacitor * ($held - $next)}]
+        lassign [waveform::extremes $times $x $reset [expr {$reset + $sample_delay}]] low high
+        set x_low [expr {min($x_low, $low)}]
+        set x_high [expr {max($x_high, $high)}]
+    }
+    return [dict merge [dict create \
+        settle_error_mv [expr {abs([waveform::worst $errors])}] \
+        x_min_v $x_low \
+        x_max_v $x_high] $figures]
 }
 
 proc hold::print {figures} {

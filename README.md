@@ -93,18 +93,37 @@ The plot is written by `make sim` (schematic, tt) and copied to `doc/`.
 | pin | direction | description |
 |---|---|---|
 | `vin` | in | 0.24 to 0.84 V, from a source of up to 1 kOhm |
-| `vout` | out | held sample into the converter's 2 pF array |
+| `vout` | out | held sample into the converter's 2 pF array, which is connected from 60 ns to 400 ns into hold |
 | `clk_s` | in | 1 MHz sample clock, high for track, 50% duty |
 | `clk_c` | in | 16 MHz converter clock, counted by the sequencer |
 | `iref` | in | 1 uA reference current into the pin and on to `vss`, also in power-down |
-| `en` | in | high to run, low for power-down |
+| `en` | in | high to run, low for power-down, and may rise only after `vdd` is within 1.08 to 1.32 V |
 | `ready` | out | high once the next held sample is valid |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
 Hold begins at the 50% point of the falling `clk_s` edge at the pin. The held
 value is valid 400 ns later. `ready` rises 1.63 us after `en` (25 converter
 clocks after the two-stage synchroniser), and the first falling `clk_s` edge
-may follow it by 5 ns.
+may follow it by 5 ns. The sequencer does not watch the supply. With `en`
+tied to a supply that ramps from 0 V over 5 us, `ready` rose at 1.00 V at
+slow_cold and the first sample was 8.1 mV off.
+
+The converter's sampling array must be open in track. It may connect to
+`vout` 60 ns after hold begins, when `out` has slewed to the sample at
+slow_hot, and it leaves at 400 ns. In track a 2 pF capacitor inside the macro
+takes its place on `out`. The array's plate may start a hold at the previous
+sample, or reset to `vss` or to `vdd`. The `array_start` bench resets it to
+`vss` before a 0.84 V sample and to `vdd` before a 0.24 V sample, and gives
+the figures below (schematic, `signoff sim`, not yet in a CI run).
+
+| corner | settling error | lowest `x` | highest `x` | charge lost, `vss` and `vdd` reset |
+|---|---|---|---|---|
+CORNER_ROWS
+
+A reset plate takes `x` below the 0.05 V that the hold bench holds with the
+plate at the previous sample, for under 10 ns. The junctions at `x` do not
+conduct at that level and the settling row still holds, so both resets are
+accepted.
 
 ## Using it
 
