@@ -1,65 +1,68 @@
 bleska_holdamp tail boost, dc sweeps and full-scale kick
 
-.param vcm=0.45
+.include $ROOT/spice/bleska.spice
 
-* supply and bias
+* supply, reference and bias block
 vsup vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
-ibias ibias 0 1u
+iref 0 iref 1u
+xbias iref en ibias vcm vdd vss bleska_bias
+irefk 0 irefk 1u
+xbiask irefk en ibiask vcmk vdd vss bleska_bias
 
-* amplifier, output current through vmeas
-xamp y x outpin ibias en vdd vss bleska_holdamp
-vmeas outpin out 0
-vref y 0 {vcm}
-
-* hold connection
-xload out vss cap_cmim w=36.5u l=36.5u
-xnoisecap out vss cap_cmim w=25.8u l=25.8u
-xflip out plate vss rppd w=0.5u l=9.6u
-vkick far plate pwl(0 0 0.5u 0 0.501u -0.39 1.5u -0.39 1.501u 0.21)
-xhold far x cap_cmim w=44.7u l=44.7u
-xwire_x x vss cparasitic c=0.1p
-
-* autozero switch, opens before the first kick
-xzero out zero x vss sg13_lv_nmos w=1u l=0.13u
-vzero zero 0 pwl(0 {vdd} 0.3u {vdd} 0.3002u 0)
-
-* dc forcing, opened for the transient
-rforce out force 1m
+* dc sweeps: y on vcm, x swept about it, out held at 0 V or vdd through vmeas
+xdc vcm x outdc ibias en vdd vss bleska_holdamp
+vmeas outdc force 0
 vforce force 0 0
-rinput x input 1m
-vinput input 0 {vcm}
+vinput x vcm 0
+
+* kick: the amplifier in its hold connection with its own supply, so that
+* release_pct reads the tail alone. The kick circuit is unpowered for the dc
+* sweeps, because the clock generator has no operating point at slow_cold.
+vsupk vddk 0 0
+vsupc vddc 0 0
+xkick y xk outk ibiask en vddk vss bleska_holdamp
+vmeask outk out 0
+xclock clk en phi1 phi1_b phi1e phi1e_b phi2 phi2_b vddc vss bleska_clockgen
+xswitch vin a phi1 phi1_b vddc vss bleska_switch
+xhold a xk y out vcmk phi1 phi1_b phi1e phi1e_b phi2 phi2_b vddc vss bleska_holdcap
+xarray out vss cap_cmim w=36.5u l=36.5u
+rsource vin_source vin 1k
+xdrive clk_source clk vddc vss bleska_buffer
+
+* track at 0.84 V, hold from 0.5 us, track at 0.24 V, then a long hold from
+* 2 us: the full-scale step down with 3 us for the release
+vclk clk_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0 1.5u 0 1.5002u {vdd} 2u {vdd} 2.0002u 0)
+vin vin_source 0 pwl(0 0.84 1.5u 0.84 1.5002u 0.24)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vmeas) i(vsup) v(far) v(plate)
+save v(vdd) v(vcm) i(vmeas) v(phi2) i(vmeask) i(vsupk)
 op
 let supply = v(vdd)
 set supplyvalue = "$&supply"
 
 * out held at 0 V, the source current is i_r
-dc vinput 0.15 0.75 0.002
+dc vinput -0.3 0.3 0.002
 let source = i(vmeas)
 wrdata boost_source.txt source
 
 * out held at vdd, the sink current is i_l
 alter vforce dc = $supplyvalue
-dc vinput 0.15 0.75 0.002
+dc vinput -0.3 0.3 0.002
 let sink = -i(vmeas)
 wrdata boost_sink.txt sink
 
-* kick in the hold connection
-* the first kick takes out to 0.84 V, the second is the 0.6 V full-scale step to 0.24 V.
-* release_pct reads the tail as the supply current of xamp, which carries no other load.
-alter rforce = 1e15
-alter rinput = 1e15
-tran 0.5n 4.6u
-let kick = v(far) - v(plate)
-let output = i(vmeas)
-let supplycurrent = -i(vsup)
+* kick in the hold connection, from zero as the macro powers up
+alter vsupk dc = $supplyvalue
+alter vsupc dc = $supplyvalue
+tran 0.5n 5.1u uic
+let kick = v(phi2)
+let output = i(vmeask)
+let supplycurrent = -i(vsupk)
 wrdata boost_kick.txt kick output supplycurrent
 .endc
 .end

@@ -18,9 +18,9 @@ puts [format "idle_tail_ua = %.4f" [expr {$idle * 1e6}]]
 # one ratio for each kick, the worst is judged
 set rows [dict get $kick rows]
 set ratios {}
-foreach {ratio sign} [boost::peak_ratios $rows $idle] {
+foreach {ratio sign} [boost::peak_ratios $rows $idle rising] {
     lappend ratios $ratio
     puts [format "peak_ratio_%s = %.3f" [expr {$sign > 0 ? "source" : "sink"}] $ratio]
 }
 puts [format "peak_ratio = %.3f" [tcl::mathfunc::min {*}$ratios]]
-puts [format "release_pct = %.4f" [boost::release_pct $rows]]
+puts [format "release_pct = %.4f" [boost::release_pct $rows 3e-6 rising]]

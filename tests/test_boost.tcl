@@ -135,4 +135,30 @@ check boost_peak_sign {lindex [boost::peak_ratios [kick_record -1] 8e-6] 1} -1
 check boost_release {boost::release_pct [kick_record 1]} 5.0 1e-6
 check boost_release_flipped {boost::release_pct [kick_record -1]} 5.0 1e-6
 check_error boost_release_short {boost::release_pct [lrange [kick_record 1] 0 3000]} "*ends before*"
+# a flip phase: up at each hold, down at each track
+proc phase_record {} {
+    set rows {}
+    for {set step 0} {$step <= 3000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set phase [expr {($time >= 0.5e-6 && $time < 1.5e-6) || $time >= 2e-6 ? 1.2 : 0.0}]
+        lappend rows [list $time $phase 0.0 20e-6]
+    }
+    return $rows
+}
+check boost_edges_both {llength [boost::kick_edges [phase_record]]} 3
+check boost_edges_rising_first {lindex [boost::kick_edges [phase_record] rising] 0} 0.5e-6 1e-12
+check boost_edges_rising_last {lindex [boost::kick_edges [phase_record] rising] end} 2e-6 1e-12
+check boost_edges_rising_count {llength [boost::kick_edges [phase_record] rising]} 2
+# the clock generator powering up: phi2 starts at 0.1 V and wobbles near 0 V
+proc powerup_record {} {
+    set rows [phase_record]
+    lset rows 0 1 0.1045
+    lset rows 1 1 0.0
+    lset rows 2 1 0.25
+    lset rows 3 1 0.0
+    return $rows
+}
+check boost_edges_powerup {lindex [boost::kick_edges [powerup_record] rising] 0} 0.5e-6 1e-12
+check boost_edges_powerup_count {llength [boost::kick_edges [powerup_record] rising]} 2
+check_error boost_edges_direction {boost::kick_edges [phase_record] falling} "*unknown edge*"
 check_error boost_no_kick {boost::peak_ratios [lrange [kick_record 1] 0 900] 8e-6} "*no kick*"

@@ -114,8 +114,15 @@ proc boost::loop_gain {gains {switched 0.05}} {
     return [expr {min([dict get $gains positive], [dict get $gains negative])}]
 }
 
-# times at which the kick column steps by more than 0.1 V
-proc boost::kick_edges {rows} {
+# times at which the kick column steps by more than 0.1 V, either way or
+# only upward ("rising") where the column is the flip phase of a real hold
+proc boost::kick_edges {rows {direction both}} {
+    if {$direction ni {both rising}} {
+        error "boost: unknown edge direction '$direction'"
+    }
+    if {$direction eq "rising"} {
+        return [boost::rising_edges $rows]
+    }
     set edges {}
     set level [lindex $rows 0 1]
     set count [llength $rows]
@@ -135,12 +142,35 @@ proc boost::kick_edges {rows} {
     return $edges
 }
 
+# rising crossings of half the highest kick level: a clock phase whose
+# power-up wobble near 0 V is no kick
+proc boost::rising_edges {rows} {
+    set high -1e9
+    foreach row $rows {
+        set high [expr {max($high, [lindex $row 1])}]
+    }
+    set threshold [expr {$high / 2.0}]
+    set edges {}
+    set previous [lindex $rows 0 1]
+    foreach row [lrange $rows 1 end] {
+        lassign $row time kick
+        if {$previous < $threshold && $kick >= $threshold} {
+            lappend edges $time
+        }
+        set previous $kick
+    }
+    if {[llength $edges] == 0} {
+        error "boost: no kick found"
+    }
+    return $edges
+}
+
 # peak |output current| after each kick, over i0/2, with the sign of that peak
-proc boost::peak_ratios {rows idle} {
+proc boost::peak_ratios {rows idle {direction both}} {
     if {$idle <= 0} {
         error "boost: idle current $idle is not positive"
     }
-    set edges [boost::kick_edges $rows]
+    set edges [boost::kick_edges $rows $direction]
     set ratios {}
     foreach start $edges stop [lrange $edges 1 end] {
         set peak 0.0
@@ -159,8 +189,8 @@ proc boost::peak_ratios {rows idle} {
 }
 
 # supply current 3 us after the last kick against the 100 ns before it, in %
-proc boost::release_pct {rows {delay 3e-6}} {
-    set edge [lindex [boost::kick_edges $rows] end]
+proc boost::release_pct {rows {delay 3e-6} {direction both}} {
+    set edge [lindex [boost::kick_edges $rows $direction] end]
     set sum 0.0
     set count 0
     foreach row $rows {
