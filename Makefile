@@ -7,10 +7,11 @@ library := build/rtl/bleska_sequencer_cosim.so
 netlist := build/synth/bleska_sequencer.spice
 magicrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 holdamp_gds := build/layout/bleska_holdamp.gds
+holdamp_spice := build/layout/bleska_holdamp.spice
 
-.PHONY: all rtl synth sim test sequencer layout clean
+.PHONY: all rtl synth sim test sequencer layout rules clean
 
-all: rtl synth
+all: rtl synth layout
 
 rtl: $(library)
 
@@ -23,7 +24,7 @@ $(netlist): rtl/bleska_sequencer.sv scripts/synth_sequencer.tcl scripts/cell_net
 	mkdir -p build
 	$(YOSYS) -q -l build/synth.log -c scripts/synth_sequencer.tcl
 
-layout: $(holdamp_gds) doc/layout_holdamp.png
+layout: $(holdamp_gds) $(holdamp_spice) doc/layout_holdamp.png
 
 $(holdamp_gds): layout/bleska_holdamp.tcl
 	rm -f $@
@@ -31,6 +32,18 @@ $(holdamp_gds): layout/bleska_holdamp.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(magicrc) layout/bleska_holdamp.tcl </dev/null >build/layout/magic.log 2>&1 \
 		|| { tail -20 build/layout/magic.log; exit 1; }
 	grep '^bleska_holdamp:' build/layout/magic.log
+
+$(holdamp_spice): $(holdamp_gds) scripts/extract_holdamp.tcl
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(magicrc) scripts/extract_holdamp.tcl </dev/null >build/layout/extract.log 2>&1 \
+		|| { tail -20 build/layout/extract.log; exit 1; }
+	grep '^extracted' build/layout/extract.log
+
+rules: $(holdamp_gds)
+	$(PYTHON_EXE) scripts/layout_rules.py $(holdamp_gds) bleska_holdamp >build/layout/rules.txt
+	cat build/layout/rules.txt
+	grep -qx 'lub_violations = 0' build/layout/rules.txt && grep -qx 'wide_spacing_violations = 0' build/layout/rules.txt \
+		|| { echo "layout_rules: violations in the drawn core"; exit 1; }
 
 doc/layout_holdamp.png: $(holdamp_gds) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $(holdamp_gds) bleska_holdamp $@ 600

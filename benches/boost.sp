@@ -18,22 +18,26 @@ vforce force 0 0
 vinput x vcm 0
 
 * kick: the amplifier in its hold connection with its own supply, so that
-* release_pct reads the tail alone. The kick circuit is unpowered for the dc
-* sweeps, because the clock generator has no operating point at slow_cold.
+* release_pct reads the tail alone, unpowered for the dc sweeps
 vsupk vddk 0 0
 vsupc vddc 0 0
 xkick y xk outk ibiask en vddk vss bleska_holdamp
 vmeask outk out 0
-xclock clk en phi1 phi1_b phi1e phi1e_b phi2 phi2_b vddc vss bleska_clockgen
 xswitch vin a phi1 phi1_b vddc vss bleska_switch
 xhold a xk y out vcmk phi1 phi1_b phi1e phi1e_b phi2 phi2_b vddc vss bleska_holdcap
 xarray out vss cap_cmim w=36.5u l=36.5u
 rsource vin_source vin 1k
-xdrive clk_source clk vddc vss bleska_buffer
 
 * track at 0.84 V, hold from 0.5 us, track at 0.24 V, then a long hold from
-* 2 us: the full-scale step down with 3 us for the release
-vclk clk_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0 1.5u 0 1.5002u {vdd} 2u {vdd} 2.0002u 0)
+* 2 us: the full-scale step down with 3 us for the release. The phases are
+* the clock generator's, with its 1 ns lag of phi1 and 3 ns gaps.
+.param t1=0.5u t2=1.5u t3=2u
+vphi1e phi1e 0 pwl(0 {vdd} {t1} {vdd} {t1+0.1n} 0 {t2+3n} 0 {t2+3.1n} {vdd} {t3} {vdd} {t3+0.1n} 0)
+vphi1e_b phi1e_b 0 pwl(0 0 {t1} 0 {t1+0.1n} {vdd} {t2+3n} {vdd} {t2+3.1n} 0 {t3} 0 {t3+0.1n} {vdd})
+vphi1 phi1 0 pwl(0 {vdd} {t1+1n} {vdd} {t1+1.1n} 0 {t2+3n} 0 {t2+3.1n} {vdd} {t3+1n} {vdd} {t3+1.1n} 0)
+vphi1_b phi1_b 0 pwl(0 0 {t1+1n} 0 {t1+1.1n} {vdd} {t2+3n} {vdd} {t2+3.1n} 0 {t3+1n} 0 {t3+1.1n} {vdd})
+vphi2 phi2 0 pwl(0 0 {t1+4n} 0 {t1+4.1n} {vdd} {t2} {vdd} {t2+0.1n} 0 {t3+4n} 0 {t3+4.1n} {vdd})
+vphi2_b phi2_b 0 pwl(0 {vdd} {t1+4n} {vdd} {t1+4.1n} 0 {t2} 0 {t2+0.1n} {vdd} {t3+4n} {vdd} {t3+4.1n} 0)
 vin vin_source 0 pwl(0 0.84 1.5u 0.84 1.5002u 0.24)
 
 .control
@@ -59,7 +63,7 @@ wrdata boost_sink.txt sink
 * kick in the hold connection, from zero as the macro powers up
 alter vsupk dc = $supplyvalue
 alter vsupc dc = $supplyvalue
-tran 0.5n 5.1u uic
+tran 5n 5.1u uic
 let kick = v(phi2)
 let output = i(vmeask)
 let supplycurrent = -i(vsupk)

@@ -4,6 +4,60 @@ Design notes
 Failures met while the first circuit was built, with their cause and the fix
 that was taken. Figures are from the schematic.
 
+Voltage budget
+--------------
+
+The node voltages below are from the schematic of the landed amplifier,
+``tclsh scripts/simulate.tcl benches/blocks/holdamp_budget.sp CORNER``, with
+inp on the real vcm and the open loop set so that out sits at a span end. The
+peak rows have one input device carrying the whole boosted tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stack
+     - slow_cold (1.08 V, -40 C)
+     - fast_hot (1.32 V, 85 C)
+   * - vcm
+     - 0.469 V
+     - 0.573 V
+   * - tail and boost devices, idle
+     - 0.200 V
+     - 0.526 V
+   * - tail and boost devices, peak with the input at vcm
+     - 0.131 V
+     - 0.387 V
+   * - output NMOS at out = 0.24 V, bottom and cascode
+     - 0.097 and 0.143 V
+     - 0.186 and 0.054 V
+   * - output PMOS at out = 0.84 V, bottom and cascode
+     - 0.137 and 0.103 V
+     - 0.348 and 0.132 V
+   * - load diode stack, bottom and cascode
+     - 0.100 and 0.217 V
+     - 0.146 and 0.012 V
+
+At slow_cold every stack is in saturation, but only just. The tail and boost
+devices keep 0.13 V at the peak against a saturation voltage near 0.11 V, and
+the NMOS output stack has 0.24 V for two devices, so its output conductance
+sets the gain over the whole span. At fast_hot vbn falls only from 0.427 to
+0.338 V while the weak-inversion gate voltage of the bottom devices falls
+further, so the cascode sources sit at 0.15 to 0.19 V. The output NMOS
+cascode then has 54 mV at out = 0.24 V and the load cascodes 12 mV, both in
+triode. This is the 36 dB of open-loop gain at fast_hot and the high local
+boost ratio near balance. A fixed vbn cannot serve both corners. The cascode
+bias must be a replica of the bottom device and cascode at the same current
+density, and 66 dB in 0.24 V needs a regulated NMOS cascode.
+
+Noise budget
+   The held noise at 85 C is the quadrature sum of the amplifier noise
+   sampled in track, the amplifier noise at out in hold, and the kT/C of the
+   hold and reference capacitors (44 uV each). Each amplifier term follows
+   about 10 kT/(C + C0) of the capacitance on out, so it falls only as the
+   square root of that capacitance. The figures at the real loads, with the
+   converter array switched and the track-only capacitor in place, are in
+   the design review table (D9 to D11).
+
 Hold amplifier
 --------------
 
@@ -74,6 +128,34 @@ Attempts on the boost loop gain
    other direction worse (0.43). The bleeds of the rectifier diodes left it
    at 0.73. At fast_hot some seeds read a local ratio above 1 in mid-sweep
    while the release stays under 3 %, so the loop does not latch.
+
+Attempts on the open-loop gain
+   Three output stacks were simulated on the schematic along the voltage
+   budget, with the boost bench read at the real vcm and the stability bench
+   as it stood. None was kept, and the drawn core is the landed amplifier.
+
+   1. Cascodes biased from a replica of the bottom device and cascode at the
+      same current density, not regulated: about 45 dB at tt, because a
+      plain stack in 0.24 V has too little output resistance.
+   2. Regulated NMOS and PMOS output cascodes (a source follower and a
+      common-source gain device each), with the replica foot held at the
+      regulated level by a slow auxiliary loop: 69 to 75 dB at every corner
+      and a boost loop gain of 0.82 to 0.83 at tt, slow_cold and slow_hot,
+      but a local ratio of 1.023 at fast_hot and an idle phase margin of
+      43 degrees at slow_cold. The slow loops on vbn and vbp made the
+      doublet; with them bypassed the hold margin rose to 65 degrees.
+   3. The same regulated cascodes with a bias stack whose foot copies the
+      regulator, so that vbn needs no loop, and boost diodes whose drains
+      follow the tail through a replica of the input device: 65.9 dB at
+      slow_cold and 70.5 dB at fast_hot, idle margins of 74 and 75 degrees,
+      but the stability bench's DC step drove the tail to 194 uA at
+      slow_cold (25 times the idle tail), where the boosted margin was -11
+      degrees, and the amplifier drew 38 to 43 uA against 35 uA.
+
+   The gain needs the regulated stack, and the regulated stack needs the
+   boost clamp of the design review's D12 before its boosted margin holds.
+   Both together were not finished, so the row stays pending with the
+   landed figure.
 
 Stability deck lost its vectors
    Vectors made in one plot were gone after the next analysis. One pair of

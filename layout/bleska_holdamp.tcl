@@ -468,6 +468,18 @@ proc main {} {
         incr index
     }
 
+    # inner net names, plain labels, so that the extracted netlist keeps them
+    foreach net $nets {
+        if {$net in $ports || ![dict exists $spread $net]} {
+            continue
+        }
+        set key [lindex [dict get $spread $net] 0]
+        set x [lindex [dict get $reach $key] 0]
+        set tracky [dict get $track {*}$key]
+        box values [snap [expr {$x - 0.1}]]um [snap [expr {$tracky - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$tracky + 0.1}]]um
+        label $net c metal3
+    }
+
     select top cell
     lassign [select bbox] x1 y1 x2 y2
     puts [format "%s: %.2f x %.2f um, %.0f um2" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}] \

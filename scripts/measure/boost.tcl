@@ -191,19 +191,29 @@ proc boost::peak_ratios {rows idle {direction both}} {
 # supply current 3 us after the last kick against the 100 ns before it, in %
 proc boost::release_pct {rows {delay 3e-6} {direction both}} {
     set edge [lindex [boost::kick_edges $rows $direction] end]
-    set sum 0.0
-    set count 0
+
+    # time-weighted mean over 100 ns of track, ending 20 ns before the kick,
+    # because the phases that lead the kick draw spikes on dense time steps
+    set from [expr {$edge - 120e-9}]
+    set to [expr {$edge - 20e-9}]
+    set area 0.0
+    set span 0.0
+    set previous {}
     foreach row $rows {
-        set time [lindex $row 0]
-        if {$time >= $edge - 100e-9 && $time < $edge} {
-            set sum [expr {$sum + [lindex $row 3]}]
-            incr count
+        lassign $row time
+        set current [lindex $row 3]
+        if {$previous ne {} && $time > $from && [lindex $previous 0] < $to} {
+            set start [expr {max([lindex $previous 0], $from)}]
+            set end [expr {min($time, $to)}]
+            set area [expr {$area + 0.5 * ([lindex $previous 1] + $current) * ($end - $start)}]
+            set span [expr {$span + $end - $start}]
         }
+        set previous [list $time $current]
     }
-    if {$count == 0} {
+    if {$span <= 0} {
         error "boost: no samples before the kick"
     }
-    set before [expr {$sum / $count}]
+    set before [expr {$area / $span}]
     if {$before <= 0} {
         error "boost: supply current before the kick is $before"
     }
