@@ -132,6 +132,23 @@ proc kick_record {sign} {
 check boost_peak_sink {lindex [boost::peak_ratios [kick_record -1] 8e-6] 0} 10.0 1e-9
 check boost_peak_source {lindex [boost::peak_ratios [kick_record 1] 8e-6] 0} 10.0 1e-9
 check boost_peak_sign {lindex [boost::peak_ratios [kick_record -1] 8e-6] 1} -1
+# a 50 ps spike of 100 uA at the kick, as a phase edge charges the output node
+proc spike_record {} {
+    set rows {}
+    foreach row [kick_record 1] {
+        lassign $row time kick output supply
+        if {$time == 1e-6} {
+            lappend rows [list [expr {$time - 50e-12}] 0.0 0.0 $supply] [list $time $kick 100e-6 $supply] \
+                [list [expr {$time + 50e-12}] $kick 40e-6 $supply]
+            continue
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+check boost_peak_spike {lindex [boost::peak_ratios [spike_record] 8e-6] 0} 10.0 1e-6
+check boost_window_flat {lindex [boost::window_mean {0 1e-9 2e-9 3e-9 4e-9} {1 1 1 1 1} 2e-9] end} 1.0 1e-12
+check boost_window_ramp {lindex [boost::window_mean {0 1e-9 2e-9 3e-9 4e-9} {0 1 2 3 4} 2e-9] end} 3.0 1e-9
 check boost_release {boost::release_pct [kick_record 1]} 5.0 1e-6
 check boost_release_flipped {boost::release_pct [kick_record -1]} 5.0 1e-6
 check_error boost_release_short {boost::release_pct [lrange [kick_record 1] 0 3000]} "*ends before*"

@@ -166,16 +166,17 @@ proc boost::rising_edges {rows} {
 }
 
 # peak |output current| after each kick, over i0/2, with the sign of that peak
-proc boost::peak_ratios {rows idle {direction both}} {
+proc boost::peak_ratios {rows idle {direction both} {window 2e-9}} {
     if {$idle <= 0} {
         error "boost: idle current $idle is not positive"
     }
     set edges [boost::kick_edges $rows $direction]
+    set times [lmap row $rows {lindex $row 0}]
+    set currents [boost::window_mean $times [lmap row $rows {lindex $row 2}] $window]
     set ratios {}
     foreach start $edges stop [lrange $edges 1 end] {
         set peak 0.0
-        foreach row $rows {
-            lassign $row time kick current
+        foreach time $times current $currents {
             if {$time < $start || ($stop ne "" && $time >= $stop)} {
                 continue
             }
@@ -186,6 +187,41 @@ proc boost::peak_ratios {rows idle {direction both}} {
         lappend ratios [expr {abs($peak) / ($idle / 2.0)}] [expr {$peak < 0 ? -1 : 1}]
     }
     return $ratios
+}
+
+# mean over the window that ends at each sample, time-weighted, so that the
+# sub-ns charge of the output node at a phase edge does not read as boost
+proc boost::window_mean {times values window} {
+    set integral [list 0.0]
+    set total 0.0
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set step [expr {[lindex $times $i] - [lindex $times $i-1]}]
+        set total [expr {$total + 0.5 * ([lindex $values $i] + [lindex $values $i-1]) * $step}]
+        lappend integral $total
+    }
+    set means {}
+    set back 0
+    set count [llength $times]
+    for {set i 0} {$i < $count} {incr i} {
+        set time [lindex $times $i]
+        set from [expr {$time - $window}]
+        if {$from <= [lindex $times 0]} {
+            lappend means [lindex $values $i]
+            continue
+        }
+        while {[lindex $times $back+1] <= $from} {
+            incr back
+        }
+        set t0 [lindex $times $back]
+        set t1 [lindex $times $back+1]
+        set v0 [lindex $values $back]
+        set v1 [lindex $values $back+1]
+        set fraction [expr {($from - $t0) / ($t1 - $t0)}]
+        set vfrom [expr {$v0 + $fraction * ($v1 - $v0)}]
+        set below [expr {[lindex $integral $back] + 0.5 * ($v0 + $vfrom) * ($from - $t0)}]
+        lappend means [expr {([lindex $integral $i] - $below) / $window}]
+    }
+    return $means
 }
 
 # supply current 3 us after the last kick against the 100 ns before it, in %
