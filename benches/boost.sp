@@ -14,13 +14,28 @@ xbias iref en ibias vcm vdd vss bleska_bias
 vsupk vddk 0 {vdd}
 xamp y x outamp ibias en vddk vss bleska_holdamp
 vmeas outamp out 0
-xswitch vin a phi1 phi1_b vdd vss bleska_switch
 xhold a x y out vcm phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdd vss bleska_holdcap
-xarray out vss cap_cmim w=36.5u l=36.5u
+
+* clock generator and input switch, unpowered for the dc sweeps, because the
+* clock generator has no operating point at slow_cold
+vsupc vddc 0 0
+xclock clk en phi1 phi1_b phi1e phi1e_b phi2 phi2_b vddc vss bleska_clockgen
+xdrive clk_source clk vddc vss bleska_buffer
+xswitch vin a phi1 phi1_b vddc vss bleska_switch
 rsource vin_source vin 1k
 
-* dc sweeps in the hold phase: y on vcm, x swept about it, out held at 0 V
-* or vdd; the forcing resistors open for the kick
+* converter array, switched as in the whole circuit, so that each hold ends
+* with a full-scale kick from the plate left at the sample before
+.param array_connect=60n array_leave=401n
+xdrive_array array_source array_on vddc vss bleska_buffer
+xarray_invert_n array_off array_on vss vss sg13_lv_nmos w=1u l=0.13u
+xarray_invert_p array_off array_on vddc vddc sg13_lv_pmos w=2u l=0.13u
+xarray_pass_n out array_on array_plate vss sg13_lv_nmos w=40u l=0.13u ng=4
+xarray_pass_p out array_off array_plate vddc sg13_lv_pmos w=80u l=0.13u ng=8
+xarray array_plate vss cap_cmim w=36.5u l=36.5u
+
+* dc sweeps with the phases low: y on vcm, x swept about it, out held at
+* 0 V or vdd; the forcing resistors open for the kick
 vforcey yforce vcm 0
 rforcey yforce y 1m
 vinput xforce vcm 0
@@ -28,18 +43,14 @@ rforcex xforce x 1m
 vforce force 0 0
 rforce force out 1m
 
-* hold levels at time 0 for the dc sweeps, track from 4 ns at 0.84 V, hold
-* from 0.5 us, track at 0.24 V, then a long hold from 2 us: the full-scale
-* step down with 3 us for the release. The phases are the clock generator's,
-* with its 1 ns lag of phi1 and 3 ns gaps.
-.param t1=0.5u t2=1.5u t3=2u
-vphi1e phi1e 0 pwl(0 0 4n 0 4.1n {vdd} {t1} {vdd} {t1+0.1n} 0 {t2+3n} 0 {t2+3.1n} {vdd} {t3} {vdd} {t3+0.1n} 0)
-vphi1e_b phi1e_b 0 pwl(0 {vdd} 4n {vdd} 4.1n 0 {t1} 0 {t1+0.1n} {vdd} {t2+3n} {vdd} {t2+3.1n} 0 {t3} 0 {t3+0.1n} {vdd})
-vphi1 phi1 0 pwl(0 0 4n 0 4.1n {vdd} {t1+1n} {vdd} {t1+1.1n} 0 {t2+3n} 0 {t2+3.1n} {vdd} {t3+1n} {vdd} {t3+1.1n} 0)
-vphi1_b phi1_b 0 pwl(0 {vdd} 4n {vdd} 4.1n 0 {t1+1n} 0 {t1+1.1n} {vdd} {t2+3n} {vdd} {t2+3.1n} 0 {t3+1n} 0 {t3+1.1n} {vdd})
-vphi2 phi2 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {t1+4n} 0 {t1+4.1n} {vdd} {t2} {vdd} {t2+0.1n} 0 {t3+4n} 0 {t3+4.1n} {vdd})
-vphi2_b phi2_b 0 pwl(0 0 1n 0 1.1n {vdd} {t1+4n} {vdd} {t1+4.1n} 0 {t2} 0 {t2+0.1n} {vdd} {t3+4n} {vdd} {t3+4.1n} 0)
+* track at 0.84 V, hold from 0.5 us, track at 0.24 V, then a long hold from
+* 2 us: the full-scale step down with 3 us for the release
+vclk clk_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5002u 0 1.5u 0 1.5002u {vdd} 2u {vdd} 2.0002u 0)
 vin vin_source 0 pwl(0 0.84 1.5u 0.84 1.5002u 0.24)
+varray array_source 0 pwl(0 0
++ {0.5u+array_connect} 0 {0.5u+array_connect+0.2n} {vdd} {0.5u+array_leave} {vdd} {0.5u+array_leave+0.2n} 0
++ {2u+array_connect} 0 {2u+array_connect+0.2n} {vdd} {2u+array_leave} {vdd} {2u+array_leave+0.2n} 0)
+.ic v(array_plate)=0.24
 
 .control
 set num_threads=1
@@ -65,6 +76,7 @@ wrdata boost_sink.txt sink
 alter rforcey = 1t
 alter rforcex = 1t
 alter rforce = 1t
+alter vsupc dc = $supplyvalue
 tran 5n 5.1u uic
 let kick = v(phi2)
 let output = i(vmeas)

@@ -8,7 +8,7 @@ set ports {inp inn out ibias en vdd vss}
 set devices {
     name        type  d          g        s         b     w     l     ng
     xref        p     ibias      ibias    vdd       vdd   4     2     1
-    xtail       p     tail       ibias    vdd       vdd   28    2     7
+    xtail       p     tail       ibias    vdd       vdd   24    2     6
     xinl        p     left       inp      tail      tail  40    0.5   8
     xinr        p     right      inn      tail      tail  40    0.5   8
     xloadl      n     leftlow    left     footl     vss   10    2     2
@@ -92,7 +92,7 @@ set rows {
     pmirror   vdd   xpdiode xsrcp xsensepa xsensepb xsensepb xsensepa xsrcp xpdiode xpdiode xsrcp xsensepa xsensepb xsensepb xsensepa xsrcp xpdiode
     boosta    vdd   xbiasa xdiodea:5 xboosta:5 xdiodea:5 xboosta:4 xdiodea:5 xboosta:4 xdiodea:5 xboosta:4 xbiasa
     boostc    vdd   xbiasc xdiodec:5 xboostb:5 xdiodec:5 xboostb:4 xdiodec:5 xboostb:4 xdiodec:5 xboostb:4 xbiasc
-    pbias     vdd   xclref xclpd xcla xclc xclvbp xenp xtail xbiasp1 xtail xbiasp1 xtail xref xtail xbleedref xtail xbiasp1 xtail xbiasp1 xtail xbiasp2
+    pbias     vdd   xclref xclpd xcla xclc xclvbp xenp xtail xbiasp1 xtail xbiasp1 xtail xref xbleedref xtail xbiasp1 xtail xbiasp1 xtail xbiasp2
     pair      tail  dpair xinl xinr xinr xinl xinl xinr xinr xinl dpair
 }
 

@@ -3,7 +3,7 @@
 
 * reference and tail
 xref ibias ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 1 ua reference diode, long l for tail matching
-xtail tail ibias vdd vdd sg13_lv_pmos w=28u l=2u ng=7 $ seven reference units, with the two bleeds an idle tail of about 8 ua
+xtail tail ibias vdd vdd sg13_lv_pmos w=24u l=2u ng=6 $ six reference units, an idle tail of 7 to 9 ua with the rectifiers near balance
 
 * input pair
 xinl left inp tail tail sg13_lv_pmos w=40u l=0.5u ng=8 $ weak inversion for 100 us gm, short l keeps inn capacitance low
