@@ -200,6 +200,30 @@ Supply ramp
    0.65 V input threshold, so the run says nothing about kit flip-flops below
    1.08 V.
 
+Corner crossings
+----------------
+
+Boosted margin thin with best-case capacitors
+   At ss, 1.08 V and -40 C with best-case passives the boosted phase margin
+   is 45.1 degrees against 45, and 47.1 degrees at slow_cold. The smaller
+   hold, noise and array capacitors raise the boosted crossover from 14.1 to
+   16.1 MHz. Not fixed, because more margin means compensating the amplifier
+   again.
+
+Output stacks out of saturation when hot
+   The stability bench gives 36 to 38 dB of open-loop gain at out = 0.24 V
+   at every 85 C corner, and 42.7 to 45.5 dB at 0.84 V at 1.08 V and 85 C,
+   against 58 to 62 dB at slow_cold. At 85 C two weak-inversion devices need
+   about 0.3 V to stay saturated, and each stack has 0.24 V at its end of
+   the span. Not fixed. The held value at ff, 1.08 V and 85 C is 1.44 mV off
+   its input.
+
+Switch devices above vdd at the clock edges
+   The switch stress bench finds a pair of terminals 16 to 44 mV above vdd
+   at every corner, within a nanosecond of a clock edge. It is the overshoot
+   of the logic edges, which the bench's own inverter output shows as well.
+   Not fixed, since the transient rating of sg13_lv is not in the project.
+
 Sequencer
 ---------
 

@@ -11,6 +11,14 @@ set corners {
     slow_hot  {ss 1.08 85  wcs wcs ss}
     fast_hot  {ff 1.32 85  bcs bcs ff}
 }
+
+# corner crossings, run by hand outside the sign-off
+dict set corners ss_high_cold  {ss 1.32 -40 wcs wcs ss}
+dict set corners ff_low_hot    {ff 1.08 85  bcs bcs ff}
+dict set corners slow_cold_bcs {ss 1.08 -40 bcs bcs ss}
+dict set corners slow_hot_bcs  {ss 1.08 85  bcs bcs ss}
+dict set corners fast_hot_wcs  {ff 1.32 85  wcs wcs ff}
+
 set cells {bleska_switch bleska_holdcap bleska_clockgen bleska_bias bleska_holdamp}
 
 lassign $argv bench corner

@@ -207,4 +207,4 @@ the metal edge that lies on each wide edge shields that edge.
 | `scripts/` | Tcl: build, synthesis, the runner behind `make sim`, and the measurements that the benches call. Python: the layout rule measurement |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their inputs and the generator of the drawn rule cases in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the corner crossings |
