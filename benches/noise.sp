@@ -1,65 +1,61 @@
 bleska_holdamp held-output noise, track and hold connections plus sampled kt/c
 
-* ngspice has no periodic noise analysis, so the held noise is an estimate from .noise:
-* the track term is the ota noise on x integrated over all frequencies and sampled when
-* the autozero switch opens, the hold term is the ota noise at out during hold. the band
-* starts at 10 khz because the autozero cancels slower noise. switches in the track load
-* are 0 V sources so that the track term holds ota noise alone, the kt/c terms are separate.
+* ngspice has no periodic noise analysis, so the held noise is an estimate from
+* .noise. The track term is the amplifier's share of the sampled value's noise
+* over all frequencies, the hold term the noise at out during hold. The band
+* starts at 10 khz because the autozero cancels slower noise. The post script
+* sums each device's share from the prints.
 
-.param vcm=0.45
-
-* supply and bias
+* supply and input
 vsup vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
-vref y 0 dc {vcm} ac 0
-ibias_track ibias_track 0 1u
-ibias_hold ibias_hold 0 1u
+vin vin 0 dc 0.24 ac 0
 
-* track: follower loaded by the array, the noise capacitor and the hold capacitor
-xtrack y xt outt ibias_track en vdd vss bleska_holdamp
-vzero outt xt 0
-xarrayt outt vss cap_cmim w=36.5u l=36.5u
-xholdt xt vss cap_cmim w=44.7u l=44.7u
-xnoiset outt vss cap_cmim w=25.8u l=25.8u
-xwire_outt outt vss cparasitic c=0.2p
+* a bias block for each amplifier
+ireft 0 ireft 1u
+xbiast ireft en ibiast vcmt vdd vss bleska_bias
+irefh 0 irefh 1u
+xbiash irefh en ibiash vcmh vdd vss bleska_bias
 
-* hold: feedback through the flip switch and the hold capacitor
-xhold y xh outh ibias_hold en vdd vss bleska_holdamp
+* track: phi1 and phi1e high, phi2 low, the track capacitor in place of the array
+* Without clocks the input switch's gate rests near vdd, not at vin + vdd.
+xtrack yt xt outt ibiast en vdd vss bleska_holdamp
+xcapt at xt yt outt vcmt vdd vss vdd vss vss vdd vdd vss bleska_holdcap
+xswitcht vint at vdd vss vdd vss bleska_switch
+rsourcet vin vint 1k
+
+* sampled value
+* The autozero and reference switches open together and freeze x - a and y.
+* In hold the amplifier takes x back to y, so out moves by a + (y - x), the
+* x side raised by the charge that the parasitic of x (0.15 pF) shares.
+bsample sample 0 v = v(at) + (v(yt) - v(xt))*(3.0 + 0.15)/3.0
+
+* hold: phi2 high, phi1 and phi1e low, the array on out
+* x and y float on their capacitors, so noiseless 1 gohm paths give them an operating point.
+xhold yh xh outh ibiash en vdd vss bleska_holdamp
+xcaph ah xh yh outh vcmh vss vdd vss vdd vdd vss vdd vss bleska_holdcap
+xswitchh vinh ah vss vdd vdd vss bleska_switch
+rsourceh vin vinh 1k
 xarrayh outh vss cap_cmim w=36.5u l=36.5u
-xnoiseh outh vss cap_cmim w=25.8u l=25.8u
-xwire_outh outh vss cparasitic c=0.1p
-xfliph outh ah vss rppd w=0.5u l=9.6u
-xholdh ah xh cap_cmim w=44.7u l=44.7u
-xwire_xh xh vss cparasitic c=0.1p
-rdch outh xh 1g noisy=0
+rdcxh outh xh 1g noisy=0
+rdcyh vcmh yh 1g noisy=0
 
 * kt/c of the hold and reference capacitors, read from a resistor at the circuit temperature
 rsampleh kth 0 1k
-xcaph kth 0 cap_cmim w=44.7u l=44.7u
+xcapkth kth 0 cap_cmim w=44.7u l=44.7u
 rsampler ktr 0 1k
-xcapr ktr 0 cap_cmim w=44.7u l=44.7u
+xcapktr ktr 0 cap_cmim w=44.7u l=44.7u
 
 .control
 set num_threads=1
-noise v(xt) vref dec 20 10k 10g
-set trackplot = $curplot
-noise v(outh) vref dec 20 10k 10g
-set holdplot = $curplot
-noise v(kth) vref dec 20 1 100g
-set holdcapplot = $curplot
-noise v(ktr) vref dec 20 1 100g
-
-* an error sampled on x moves out by (c_hold + c_x)/c_hold in hold
-let track_uv = {$trackplot}.onoise_total*1e6*(3.0 + 0.15)/3.0
-let hold_uv = {$holdplot}.onoise_total*1e6
-let holdcap_uv = {$holdcapplot}.onoise_total*1e6
-let reference_uv = onoise_total*1e6
-let held_uv = sqrt(track_uv^2 + hold_uv^2 + holdcap_uv^2 + reference_uv^2)
-echo "track_uvrms = $&track_uv"
-echo "hold_uvrms = $&hold_uv"
-echo "holdcap_uvrms = $&holdcap_uv"
-echo "reference_uvrms = $&reference_uv"
-echo "held_uvrms = $&held_uv"
+noise v(sample) vin dec 20 10k 10g 1
+print all > noise_track.txt
+noise v(outh) vin dec 20 10k 10g 1
+print all > noise_hold.txt
+noise v(kth) vin dec 20 1 100g
+print onoise_total > noise_holdcap.txt
+noise v(ktr) vin dec 20 1 100g
+print onoise_total > noise_reference.txt
 .endc
 .end

@@ -84,6 +84,40 @@ Noise spectrum in another plot
    ``onoise_spectrum`` lives in a different plot from ``onoise_total``. The
    deck keeps both plot names.
 
+Boosted ibias short of the peak
+   Once ibias came from a bias block, an iref raised by the tail ratio gave
+   an ibias about 9% under the ratio times the idle ibias at fast_hot,
+   because the block's copy does not scale exactly with its input. The
+   stability deck reads each ibias through a 0 V source and corrects iref
+   once, which brings the boosted ibias within 0.3% of its target. Scalars
+   that must outlive an analysis are carried in shell variables.
+
+Operating point lost at slow_cold
+   With the real hold capacitor block the nodes behind its open switches,
+   such as the track capacitor in hold, leak almost nothing at -40 C. The
+   stability deck's operating point failed there, ngspice fell back to a
+   transient at every step of the dc sweeps, and the fallback ended long
+   before x and y had charged through their 1 Gohm paths, so the hold loop
+   read a dc loop gain of -2.5 dB. A 1 Tohm shunt on every node (rshunt)
+   gives a true operating point, and the deck takes about 60 s at slow_cold.
+
+Per-device noise of the kit's models
+   With the kit's OSDI models ngspice prints a total under each bare
+   instance name beside its generators, and that total holds another
+   generator's value: 2.2 mV for the autozero switch, against 98 uV for the
+   whole sampled value at fast_hot. The noise post script sums each device's
+   generators alone, and fails when they do not add up to the printed total
+   within 2% in power.
+
+vcm noise reaches the track sample
+   On the real connection the sampled value a + (y - x) keeps 26 uV of the
+   vcm divider's noise at fast_hot. x follows y only within the amplifier's
+   loop (crossover 2.9 MHz), while y is filtered by the divider's 65 kOhm
+   and the 3 pF reference capacitor to about 0.8 MHz, so the two do not
+   cancel. Switches, source and divider together give 41 uV in the sample,
+   inside the 62 uV of the two kT/C terms, so the track term counts the
+   amplifier alone and the rest is printed beside it.
+
 Drawn core
 ----------
 

@@ -200,3 +200,78 @@ Findings of the first simulations
        off while en is low. Its clear is released a few ns after the rail is
        up, and bias_en and ready are gated by en. The macro then read 279 nA.
      - ``powerdown`` at fast_hot.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed again from its simulations (Bleska
+design review, section Review of the first circuit). Findings are added here
+as their runs are made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The boost, stability and noise benches fixed vcm at 0.45 V and stood
+       in for the flip switch with an rppd resistor, while the bias block
+       makes 0.435 vdd, so the amplifier was read in a circuit it never sees.
+     - medium
+     - Each amplifier takes ibias and vcm from its own bias block and sits in
+       the hold capacitor block with static phases and the input switch. The
+       converter array is on out in hold only, the track capacitor takes its
+       place in track, and the sweeps are centred on vcm. The noise track
+       term is the amplifier's share of a + (y - x) sampled in track.
+     - ``stability`` and ``noise`` at tt, slow_cold, slow_hot and fast_hot,
+       no mismatch (``signoff sim``, schematic). Figures before and after
+       are in the table below.
+
+Figures of D1 before and after the change, each as before / after. Noise is
+taken at 85 C at every corner, as its row asks, so slow_cold and slow_hot
+agree. The track term after the change counts the amplifier alone. The rest
+of the sampled value (switches, source and vcm) reads 37 to 41 uV, inside the
+two kT/C terms that stand for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pm_idle_deg
+     - pm_boosted_deg
+     - gain_min_db
+     - held_uvrms
+     - track_uvrms
+     - hold_uvrms
+   * - tt
+     - 67.8 / 69.4
+     - 52.2 / 58.6
+     - 46.6 / 45.4
+     - 157.4 / 152.9
+     - 84.1 / 83.3
+     - 119.1 / 113.7
+   * - slow_cold
+     - 67.4 / 69.0
+     - 47.1 / 52.0
+     - 58.3 / 58.3
+     - 149.2 / 145.2
+     - 79.8 / 79.2
+     - 112.6 / 107.8
+   * - slow_hot
+     - 70.6 / 71.8
+     - 57.3 / 62.7
+     - 38.3 / 37.8
+     - 149.2 / 145.2
+     - 79.8 / 79.2
+     - 112.6 / 107.8
+   * - fast_hot
+     - 60.8 / 61.4
+     - 47.2 / 55.0
+     - 36.0 / 35.1
+     - 167.5 / 162.6
+     - 89.5 / 88.4
+     - 127.2 / 121.5
