@@ -52,6 +52,10 @@ varray array_source 0 pwl(0 0
 + {2u+array_connect} 0 {2u+array_connect+0.2n} {vdd} {2u+array_leave} {vdd} {2u+array_leave+0.2n} 0)
 .ic v(array_plate)=0.24
 
+* nodes behind the open switches leak almost nothing at -40 C, and the
+* operating point fails without a path to ground
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale
