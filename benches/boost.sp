@@ -30,8 +30,8 @@ rsource vin_source vin 1k
 xdrive_array array_source array_on vddc vss bleska_buffer
 xarray_invert_n array_off array_on vss vss sg13_lv_nmos w=1u l=0.13u
 xarray_invert_p array_off array_on vddc vddc sg13_lv_pmos w=2u l=0.13u
-xarray_pass_n out array_on array_plate vss sg13_lv_nmos w=40u l=0.13u ng=4
-xarray_pass_p out array_off array_plate vddc sg13_lv_pmos w=80u l=0.13u ng=8
+xarray_pass_n out array_on array_plate vss sg13_lv_nmos w=4u l=0.13u ng=1
+xarray_pass_p out array_off array_plate vddc sg13_lv_pmos w=16u l=0.26u ng=2
 xarray array_plate vss cap_cmim w=36.5u l=36.5u
 
 * dc sweeps with the phases low: y on vcm, x swept about it, out held at

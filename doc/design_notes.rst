@@ -108,6 +108,18 @@ Boost decayed slowly near balance
    reference units to hold the idle tail near 8 uA. The boosted phase margin
    at slow_cold rose from 43.9 to 47.5 degrees with the bleed.
 
+First sample after ready at slow_hot
+   With the extracted core the first held sample after ready read 0.47 mV
+   off its settled value at slow_hot (``signoff sim``, wakeup), against
+   0.3 mV. The amplifier charges out from zero at wake-up under full boost,
+   and the second rectifier was still decaying when the first hold began. A
+   1 uA bleed in place of 0.6 uA gave 0.377 mV on the schematic and would
+   push the idle tail towards 10 uA, so it was not kept. The sequencer now
+   counts 29 converter clocks in place of 25, which gave 0.287 mV on the
+   schematic and 0.271 mV with the extracted core at slow_hot; ready comes
+   1.88 us after en in the wake-up bench and 1.94 us at the latest clock
+   phase in the sequencer's own run, within the 2 us of the wakeup row.
+
 Attempts on the noise row
    Held noise is 149 to 167 uV at 85 C against 150 uV, worst at fast_hot.
    Three changes were simulated. The I_R mirror in strong inversion (2/4 um)
@@ -156,6 +168,39 @@ Attempts on the open-loop gain
    boost clamp of the design review's D12 before its boosted margin holds.
    Both together were not finished, so the row stays pending with the
    landed figure.
+
+Idle tail over 10 uA with the real vcm
+   On its bias block and at the real vcm the boost bench read an idle tail
+   of 10.07 uA at fast_hot, where the second rectifier already conducts at
+   balance and the conducting rectifier adds to the tail. The tail was cut
+   from seven to six reference units, which gives 7.1 uA at slow_cold and
+   8.9 uA at fast_hot.
+
+Boost kick smaller than full scale
+   With the amplifier in its real hold connection out tracks near vcm, so a
+   hold moves it by vin - vcm only, 0.23 V down at the slow corners, and the
+   sink kick read a peak ratio of 3.72 at slow_hot. The converter array then
+   joins with its plate at the previous sample and makes the full-scale
+   kick, which the bench left out because its array was fixed on out. The
+   array is now switched there as in the whole circuit, and slow_hot reads
+   5.44.
+
+Phase edges read as boost
+   With the extracted core every phase edge charged the amplifier's output
+   node in about 50 ps, and that spike read as a peak ratio of 9.2. The
+   peak is now taken from the output current averaged over 2 ns.
+
+Release read on the phase edges
+   The tail before a kick was the mean of the samples in the 100 ns before
+   the flip phase, which took in the spikes of the phases that lead it, on
+   dense time steps. The mean is now weighted by time and ends 20 ns before
+   the kick.
+
+Operating point of the boost bench at slow_cold
+   With the array behind an open gate and the clock generator unpowered,
+   gmin and source stepping failed at slow_cold and ngspice ran a transient
+   at every point of the sweep. A 1 Tohm path to ground on every node
+   (``rshunt``) lets the operating point converge.
 
 Stability deck lost its vectors
    Vectors made in one plot were gone after the next analysis. One pair of
@@ -209,6 +254,21 @@ Via1 on the narrowest devices
    islands under the minimum area (M1.d) and spacing errors (M1.b) next to
    the gate contact. The Metal1 of such a column now runs 0.25 um below the
    diffusion, and the via is placed in that extension.
+
+Slow benches on the extracted core
+   Magic extracts every finger as a device of its own, so the core came back
+   with 284 transistors against 78 in the schematic, and the hold bench took
+   more than 7 CPU minutes at tt. The project now extracts the core itself
+   (``scripts/extract_holdamp.tcl``), with parallel fingers merged into one
+   device with m and junction areas shared over the fingers, and gives that
+   netlist to the sign-off, which checks it against the schematic and
+   Magic's capacitance. The core has 72 devices and the hold bench takes
+   about 4 CPU minutes at tt.
+
+Inner nets without names
+   The merged extraction named inner nets after their shapes, so benches
+   that probe vbn and vbp could not find them. Every inner net is now
+   labelled on its Metal3 track.
 
 Input switch, hold capacitor, clock generator and bias
 -----------------------------------------------------
@@ -275,6 +335,22 @@ Array joined before out had slewed
    joins at 60 ns. The lowest x on the hold bench is then 0.116 V at
    slow_hot.
 
+Reset plate off by 1.3 mV at fast_hot
+   array_start read 1.29 mV at fast_hot with the extracted core (1.37 mV on
+   the schematic) against 0.3 mV, while the slow corners met it. The track
+   level before the reset hold was off, not the hold. The bench's array gate,
+   40/80 um at minimum length, leaked 82 nA out of out with its plate reset
+   to vss and 167 nA into it with the plate at vdd, while open at fast_hot,
+   and in track the amplifier autozeroes with that current on out, through a
+   closed-loop output resistance of about 1/gm. A gate of a tenth the size
+   read 0.104 mV. The gate in every whole-circuit bench and in the boost bench
+   is now sized as a converter sizes its sampling switch, for resistance and
+   leakage: a 4/0.13 um NMOS and a 16/0.26 um PMOS, under 7.9 kOhm at slow_cold
+   and under 7.1 nA at fast_hot (operating-point runs of the gates alone). The
+   NMOS leaks more at 0.26 um than at 0.13 um in the kit's models, so it
+   stays at minimum length. The pin table states the leakage the macro
+   accepts.
+
 x falls before the flip
    At fast_hot the lowest x on the hold bench is 0.056 to 0.060 V, where
    2 vcm - vin predicts 0.31 V. The floor is set in the non-overlap gap,
@@ -308,9 +384,11 @@ Supply ramp
 
       tclsh scripts/simulate.tcl benches/blocks/supply_ramp.sp slow_cold
 
-   ready rose 4.65 us into the ramp with vdd at 1.00 V, and the first sample
-   was 8.1 mV off its settled value, because vcm was still 56 mV short of its
-   final level when the reference switch sampled it. The sequencer does not
+   ready rose 4.90 us into the ramp with vdd at 1.06 V, and the first sample
+   was 9.0 mV off its settled value, because vcm was still 32 mV short of its
+   final level when the reference switch sampled it (run after the count
+   went to 29 clocks; with 25 clocks ready rose at 1.00 V and the sample was
+   8.1 mV off). The sequencer does not
    watch the supply, so en may rise only once vdd is within 1.08 to 1.32 V.
    Note that the sequencer in d_cosim counts at any supply above its fixed
    0.65 V input threshold, so the run says nothing about kit flip-flops below

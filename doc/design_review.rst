@@ -228,10 +228,145 @@ as their runs are made.
        place in track, and the sweeps are centred on vcm. The noise track
        term is the amplifier's share of a + (y - x) sampled in track.
      - ``stability`` and ``noise`` at tt, slow_cold, slow_hot and fast_hot,
-       no mismatch (``signoff sim``, schematic). Figures before and after
-       are in the table below.
+       no mismatch (``signoff sim``, schematic). ``boost`` the same way, its
+       kick through the clock generator, the input switch and the switched
+       array. Figures before and after are in the tables below.
+   * - D2
+     - A converter array reset to vss and joined 10 ns into hold pulled x to
+       -0.16 V at slow_hot.
+     - high
+     - The array joins 60 ns into hold, when out has slewed, and leaves at
+       400 ns, which the pin table states. Every whole-circuit bench switches
+       it through a kit transmission gate with its plate at the previous
+       sample. The bench ``array_start`` resets the plate to vss and to vdd.
+     - ``hold`` (row x_headroom) and ``array_start`` (row
+       array_start_settling) at slow_cold, slow_hot and fast_hot.
+   * - D3
+     - The 0.5 um boost mirror keeps 0.12 V at slow_cold with the input at
+       vcm carrying the whole tail, so A reads 0.69 to 0.76 there.
+     - high
+     - Not fixed. Boost diodes whose drains follow the tail through a replica
+       of the input device were simulated (design notes, attempts on the
+       open-loop gain, third attempt) and read 0.83 at tt, but they belong to
+       the amplifier that was not kept.
+     - ``boost`` at four corners and 40 seeds (row boost_loop_gain, pending).
+   * - D4
+     - The planted runaway fault can catch nothing while boost_loop_gain
+       fails without it.
+     - medium
+     - Not fixed, since the row is missed. The fault now patches the drawn
+       core as well as the schematic, because every whole-circuit bench
+       simulates the extracted core.
+     - The faults check of ``signoff run`` (pending).
+   * - D5
+     - The offset row bounds the spread about the mean only.
+     - low
+     - CI prints the mean, sigma and abs(mean) + 3 sigma of the 40 offset
+       runs at slow_cold beside the row, and the README gives both.
+     - ``tclsh scripts/offset_stats.tcl`` after ``signoff run`` in CI.
+   * - D6
+     - ready can rise before the supply is in range.
+     - medium
+     - The pin table states that en may rise only once vdd is within 1.08 to
+       1.32 V. One supply ramp at slow_cold is recorded in the design notes.
+     - ``tclsh scripts/simulate.tcl benches/blocks/supply_ramp.sp slow_cold``.
+   * - D7
+     - The output NMOS cascode is in triode at fast_hot (36 dB), and no plain
+       stack gives 66 dB in 0.24 V at slow_cold.
+     - high
+     - Not fixed. The voltage budget of every stack is in the design notes,
+       and three regulated and replica-biased stacks were simulated there.
+       The open_loop_gain row now runs at every corner.
+     - ``stability`` at four corners (row open_loop_gain, pending).
+   * - D8
+     - The same vbn leaves the diode cascodes in triode at fast_hot, and the
+       second rectifier conducts at balance.
+     - high
+     - Not fixed, for the reason of D7. The tail is cut from seven to six
+       reference units, which keeps the idle tail under 10 uA at fast_hot
+       with the real vcm, where the conducting rectifier adds to it.
+     - ``boost`` at fast_hot, 40 seeds (rows idle_tail, boost_loop_gain).
+   * - D9
+     - The amplifier's mirrors set the noise.
+     - medium
+     - The noise bench prints each term and the largest devices of each at
+       the real loads (D1). Six mirror devices give about 64% of the hold
+       term at fast_hot.
+     - ``noise`` at four corners (row noise, pending).
+   * - D10
+     - A switched array leaves out lighter in track.
+     - high
+     - A 2 pF track capacitor, switched by phi1e and charged from out by the
+       amplifier, takes the array's place in track.
+     - ``noise`` and ``hold`` at four corners.
+   * - D11
+     - The noise levers of the plan do not fit the headroom.
+     - high
+     - Not fixed. The noise row keeps its three recorded attempts and its
+       best figure in the pending list, and the terms at the real loads are
+       in the table below.
+     - ``noise`` at four corners (row noise, pending).
+   * - D12
+     - The boosted margin falls once the loop gain is restored.
+     - high
+     - No clamp, because the loop gain was not raised. The boosted margin is
+       read at the peak tail of the stability bench, on the real flip
+       switch, and on the extracted core in the drawn-core configuration.
+     - ``stability`` at four corners (rows phase_margin_boosted and
+       phase_margin_boosted_drawn).
+   * - D13
+     - x cannot stay above 0.05 V for a plate that starts at vss, and the
+       lowest x at fast_hot (0.056 V) lies far under 2 vcm - vin.
+     - medium
+     - The array joins at 60 ns, so with the plate at the previous sample x
+       stays above 0.05 V. The floor at fast_hot is set before the flip: the
+       bootstrapped gate's charge lands on plate a when phi1 falls, and x,
+       floating, follows it (design notes, x falls before the flip).
+     - ``hold`` and ``array_start`` at slow_cold, slow_hot and fast_hot.
 
-Figures of D1 before and after the change, each as before / after. Noise is
+Figures of D1 for ``boost`` before and after the change, each as before /
+after, nominal runs (``signoff sim``, no mismatch). Before, the amplifier was
+the schematic with a tail of seven units, on a fixed array; after, it is the
+extracted core with a tail of six units, and the array is switched through
+the benches' 4/0.13 and 16/0.26 um gate, so the two differ in more than the
+bench. The release after the change is read with a time-weighted mean that
+ends 20 ns before the kick (design notes, release read on the phase edges).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - loop_gain
+     - loop_gain_max
+     - idle_tail_ua
+     - peak_ratio
+     - release_pct
+   * - tt
+     - 0.816 / 0.801
+     - 0.899 / 0.898
+     - 8.41 / 7.88
+     - 6.19 / 6.24
+     - 0.43 / 3.34
+   * - slow_cold
+     - 0.727 / 0.718
+     - 0.819 / 0.817
+     - 7.90 / 7.08
+     - 6.09 / 5.70
+     - 0.35 / 5.06
+   * - slow_hot
+     - 0.775 / 0.770
+     - 0.904 / 0.909
+     - 8.29 / 7.57
+     - 5.56 / 5.70
+     - 0.65 / 6.27
+   * - fast_hot
+     - 0.861 / 0.845
+     - 0.994 / 0.990
+     - 9.16 / 8.93
+     - 5.40 / 5.86
+     - 0.18 / 1.20
+
+Figures of D1 for ``stability`` and ``noise``, each as before / after. Noise is
 taken at 85 C at every corner, as its row asks, so slow_cold and slow_hot
 agree. The track term after the change counts the amplifier alone. The rest
 of the sampled value (switches, source and vcm) reads 37 to 41 uV, inside the

@@ -1,8 +1,9 @@
 module bleska_sequencer #(
-    // Converter clocks from bias_en to ready. At 62.5 ns each, 25 clocks (1.56 us)
-    // cover the 1.2 us settling of the bias lines and vcm, while the synchroniser
-    // (125 ns) and one period of clock phase still bring ready within 1.75 us of en.
-    parameter int unsigned N = 25
+    // Converter clocks from bias_en to ready. At 62.5 ns each, 29 clocks (1.81 us)
+    // cover the 1.2 us settling of the bias lines and vcm and let the amplifier's
+    // boost decay after it has charged out from zero, while the synchroniser and
+    // one period of clock phase still bring ready within 2 us of en.
+    parameter int unsigned N = 29
 ) (
     input  logic clk,
     input  logic en,

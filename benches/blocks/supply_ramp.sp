@@ -10,7 +10,7 @@ vin vin_source 0 0.84
 
 * first_hold is 5 ns after ready in a first run at slow_cold; the second hold
 * is stretched to 3 us as the settled reference
-.param first_hold=4.6505u
+.param first_hold=4.9005u
 vclk_s clk_s_source 0 pwl(0 {vdd} {first_hold} {vdd} {first_hold+0.2n} 0
 + {first_hold+0.5u} 0 {first_hold+0.5u+0.2n} {vdd}
 + {first_hold+1u} {vdd} {first_hold+1u+0.2n} 0)
@@ -23,7 +23,7 @@ varray array_source 0 pwl(0 0
 set num_threads=1
 alter @vsupply[pwl] = [ 0 0 5u 1.08 ]
 save v(vdd) v(ready) v(clk_s) v(vout) v(xdut.vcm)
-tran 1n 8.7u uic
+tran 1n 8.95u uic
 
 meas tran ready_s when v(ready)=0.54 rise=1
 meas tran supply_at_ready_v find v(vdd) when v(ready)=0.54 rise=1

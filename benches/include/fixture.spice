@@ -25,8 +25,15 @@ xdrive_en en_source en vdd_bench 0 bleska_buffer
 xdrive_array array_source array_on vdd_bench 0 bleska_buffer
 xarray_invert_n array_off array_on 0 0 sg13_lv_nmos w=1u l=0.13u
 xarray_invert_p array_off array_on vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.13u
-xarray_pass_n vout array_on array_plate 0 sg13_lv_nmos w=40u l=0.13u ng=4 ; under 1.2 kohm across the span at slow_cold, so 2.4 ns with the array, a tenth of the hold time constant
-xarray_pass_p vout array_off array_plate vdd_bench sg13_lv_pmos w=80u l=0.13u ng=8
+* The gate is sized as a converter sizes its sampling switch, for
+* resistance and for leakage, because its leakage in track loads out while
+* the amplifier autozeroes: under 8 kohm across the span at slow_cold (16 ns
+* with the array, 21 time constants before the read), and under 8 nA at
+* fast_hot when off with the plate at a rail. The NMOS stays at minimum
+* length, where it leaks least; the PMOS at 0.26 um leaks less and is
+* stronger mid-span than at 0.13 um.
+xarray_pass_n vout array_on array_plate 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xarray_pass_p vout array_off array_plate vdd_bench sg13_lv_pmos w=16u l=0.26u ng=2
 xarray array_plate 0 cap_cmim w=36.5u l=36.5u
 
 xdut vdd 0 vin vout clk_s clk_c iref en ready bleska

@@ -8,12 +8,12 @@ vgnd vss 0 0
 * The last clock edge before en comes 1 ns ahead of it, which is the worst
 * phase and leaves ready at its latest.
 vclk clk_c 0 pulse(0 {vdd} 61.4n 200p 200p 31.05n 62.5n)
-ven en 0 pwl(0 0 1u 0 1.0002u {vdd} 3u {vdd} 3.0002u 0)
+ven en 0 pwl(0 0 1u 0 1.0002u {vdd} 3.3u {vdd} 3.3002u 0)
 
 .control
 set num_threads=1
 save v(en) v(bias_en) v(ready) v(vdd)
-tran 1n 3.1u
+tran 1n 3.4u
 
 let vsup = v(vdd)[0]
 let half = vsup/2

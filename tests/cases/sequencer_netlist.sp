@@ -10,10 +10,10 @@ vgnd vss 0 0
 xload_bias bias_en bias_en_b vdd vss sg13g2_inv_1
 xload_ready ready ready_b vdd vss sg13g2_inv_1
 
-* The clock stops low after 44 cycles, at about 2.81 us, and en falls at
-* 3 us, so the leakage window from 4 to 5 us sees clocks stopped and en low.
-vclk clk_c 0 pulse(0 {vdd} 61.4n 200p 200p 31.05n 62.5n 44)
-ven en 0 pwl(0 0 1u 0 1.0002u {vdd} 3u {vdd} 3.0002u 0)
+* The clock stops low after 50 cycles, at about 3.19 us, and en falls at
+* 3.3 us, so the leakage window from 4 to 5 us sees clocks stopped and en low.
+vclk clk_c 0 pulse(0 {vdd} 61.4n 200p 200p 31.05n 62.5n 50)
+ven en 0 pwl(0 0 1u 0 1.0002u {vdd} 3.3u {vdd} 3.3002u 0)
 
 .control
 set num_threads=1

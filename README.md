@@ -102,28 +102,35 @@ The plot is written by `make sim` (schematic, tt) and copied to `doc/`.
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
 Hold begins at the 50% point of the falling `clk_s` edge at the pin. The held
-value is valid 400 ns later. `ready` rises 1.63 us after `en` (25 converter
-clocks after the two-stage synchroniser), and the first falling `clk_s` edge
-may follow it by 5 ns. The sequencer does not watch the supply. With `en`
-tied to a supply that ramps from 0 V over 5 us, `ready` rose at 1.00 V at
-slow_cold and the first sample was 8.1 mV off.
+value is valid 400 ns later. `ready` rises 1.88 to 1.94 us after `en` (29
+converter clocks after the two-stage synchroniser, depending on the clock's
+phase), and the first falling `clk_s` edge may follow it by 5 ns. The
+sequencer does not watch the supply. With `en` tied to a supply that ramps
+from 0 V over 5 us, `ready` rose at 1.06 V at slow_cold and the first sample
+was 9.0 mV off (`tclsh scripts/simulate.tcl benches/blocks/supply_ramp.sp
+slow_cold`, schematic).
 
 The converter's sampling array must be open in track. It may connect to
 `vout` 60 ns after hold begins, when `out` has slewed to the sample at
 slow_hot, and it leaves at 400 ns. In track a 2 pF capacitor inside the macro
-takes its place on `out`. The array's plate may start a hold at the previous
-sample, or reset to `vss` or to `vdd`. The `array_start` bench resets it to
-`vss` before a 0.84 V sample and to `vdd` before a 0.24 V sample, and gives
-the figures below (schematic, `signoff sim`, not yet in a CI run).
+takes its place on `out`. The array's switch may leak at most 7 nA into or
+out of `vout` while it is open, with its plate anywhere from `vss` to `vdd`,
+because the amplifier autozeroes in track with that current on `out`, and its
+on-resistance may reach 8 kOhm. The benches switch the array through a kit
+transmission gate of that kind: a 4/0.13 um NMOS and a 16/0.26 um PMOS, which
+leak 7.0 nA into `vout` (plate at `vdd`) and 5.6 nA out of it (plate at `vss`)
+at fast_hot, and stay under 7.9 kOhm across the span at slow_cold. A
+40/80 um gate at minimum length leaks 170 nA at fast_hot and moved the held
+value after a reset plate by 1.3 mV. The array's plate may start a
+hold at the previous sample, or reset to `vss` or to `vdd`. The `array_start`
+bench resets it to `vss` before a 0.84 V sample and to `vdd` before a 0.24 V
+sample, and gives the figures below (extracted core, RUN_NAME).
 
 | corner | settling error | lowest `x` | highest `x` | charge lost, `vss` and `vdd` reset |
 |---|---|---|---|---|
 CORNER_ROWS
 
-A reset plate takes `x` below the 0.05 V that the hold bench holds with the
-plate at the previous sample, for under 10 ns. The junctions at `x` do not
-conduct at that level and the settling row still holds, so both resets are
-accepted.
+RESET_TEXT
 
 ## Using it
 
@@ -135,17 +142,38 @@ at a tree that holds `ihp-sg13g2`, and `PYTHON_EXE` at a Python that imports
 
 | command | what it does |
 |---|---|
-| `make all` | builds the sequencer for d_cosim and its netlist of kit cells |
+| `make all` | builds the sequencer for d_cosim, its netlist of kit cells, and the drawn core |
+| `make layout` | draws the hold amplifier with Magic, extracts it, and writes `doc/layout_holdamp.png` |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, and fails on any violation |
 | `make sim` | the whole circuit at typical: prints the held values and writes `build/sim/hold_waveform.png` |
 | `make test` | the tests of the project's measurement code, Tcl and the layout rule script |
 | `make sequencer` | the sequencer in d_cosim at tt, and its netlist of kit cells at fast_hot: wake-up, clear and leakage |
-| `signoff run signoff/bleska.toml` | the sign-off |
+| `signoff run signoff/bleska.toml` | the sign-off of the whole circuit, with the extracted core |
+| `signoff run signoff/bleska_holdamp.toml` | the sign-off of the drawn core alone: DRC, LVS, area and the stability bench |
 
 `signoff` is the sign-off command that the project needs. It is installed on
 the design machines and is not part of this repository. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. Items that are not met yet are
 listed, each with its reason, in `signoff/pending`, and the run then ends in
 SIGNOFF OPEN.
+
+## Drawn core
+
+The hold amplifier is drawn by `layout/bleska_holdamp.tcl` from the kit's
+Magic device generators, in nine rows with their own substrate and well ties.
+The input pair is common-centroid (ABBAABBA) with a dummy at each end, the
+load, sense and output copies of each mirror are interdigitated with their
+diodes, and each boost mirror shares its row with its diode. Devices are wired
+by Metal2 stubs to Metal3 tracks between the rows and Metal4 trunks across
+them. The core is 60.76 x 122.72 um (7457 um2).
+
+`make layout` writes the GDS and the extracted netlist under `build/layout/`.
+The extraction merges parallel fingers into one device with `m`, so that the
+whole-circuit benches, which all simulate this netlist, run about as fast as
+on the schematic. The sign-off checks the netlist against the schematic and
+against Magic's own extraction.
+
+![drawn hold amplifier](doc/layout_holdamp.png)
 
 ## Layout rules
 
