@@ -42,7 +42,7 @@ $(holdamp_spice): $(holdamp_gds) scripts/extract_holdamp.tcl
 rules: $(holdamp_gds)
 	$(PYTHON_EXE) scripts/layout_rules.py $(holdamp_gds) bleska_holdamp >build/layout/rules.txt
 	cat build/layout/rules.txt
-	grep -qx 'lub_violations = 0' build/layout/rules.txt && grep -qx 'wide_spacing_violations = 0' build/layout/rules.txt \
+	@grep -qx 'lub_violations = 0' build/layout/rules.txt && grep -qx 'wide_spacing_violations = 0' build/layout/rules.txt \
 		|| { echo "layout_rules: violations in the drawn core"; exit 1; }
 
 doc/layout_holdamp.png: $(holdamp_gds) scripts/layout_png.py

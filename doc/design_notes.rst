@@ -61,6 +61,23 @@ Noise budget
 Hold amplifier
 --------------
 
+Idle margin under 60 deg at fast_hot on the extracted core
+   The whole CI run on the extracted core read an idle margin of 59.3 deg in
+   the hold connection at fast_hot, against 62.4 deg on the schematic
+   (``signoff sim signoff/bleska.toml stability --corner fast_hot``, with and
+   without ``--schematic``). The extracted wires and junctions add about 85 fF
+   on pgate and 45 to 50 fF on left and right, and lower the mirror poles,
+   which sit a few times above the 4.3 MHz crossover. A larger noise
+   capacitor lowers the crossover instead: 1.2 pF gave 60.5 deg and 1.5 pF
+   62.2 deg, but 1.5 pF left the first sample after ready 0.392 mV off at
+   slow_hot. The four pmos devices on pgate (diode, output and both sense
+   copies) went from 40/1 um to 20/1 um, the gate area of the nmos mirrors,
+   which halves the gate load of pgate: 65.3 deg on the schematic and
+   62.2 deg extracted at fast_hot, and the first sample after ready settles
+   to 0.264 mV at slow_hot (extracted). Halving the nmos mirrors instead gave
+   65.1 deg on the schematic; it was not taken, because it would leave the
+   sense copies of i_l with half the area of those of i_r.
+
 Sense copies offset at balance
    Uncascoded 1:1 sense copies at the rectifier nodes differed by 17% at
    balance, so both rectifiers conducted and the idle tail rose to 11.6 uA.
@@ -269,6 +286,22 @@ Inner nets without names
    The merged extraction named inner nets after their shapes, so benches
    that probe vbn and vbp could not find them. Every inner net is now
    labelled on its Metal3 track.
+
+Metal3 island under the minimum area
+   With the shorter pmos mirror row the trunks moved, and one Metal3 track was
+   left 0.29 um long between vias at one place, under the 0.144 um2 minimum
+   area (M3.d), so Magic refused the layout. A track shorter than 0.75 um is
+   now stretched about its middle; tracks at one height carry one net, so the
+   stretch meets no other track.
+
+Planted faults that the CI run could not judge
+   In the first whole run on the extracted core the faults check failed on
+   both planted faults. make echoed the recipe line of ``make rules``, which
+   holds the message that marks a violation, so the output without the fault
+   already carried it; the line is now silent (``@``). The patch of
+   ``boost_mirror_runaway`` no longer applied to the layout script, whose
+   bias row had changed since the patch was written; its context was made
+   again from the current script.
 
 Input switch, hold capacitor, clock generator and bias
 -----------------------------------------------------

@@ -17,13 +17,13 @@ set devices {
     xcasr       n     right      vbn      rightlow  vss   20    0.5   4
     xcopyr      n     copylow    right    footc     vss   10    2     2
     xcascr      n     pgate      vbn      copylow   vss   20    0.5   4
-    xpdiode     p     pdlow      pgate    vdd       vdd   40    1     8
+    xpdiode     p     pdlow      pgate    vdd       vdd   20    1     4
     xcaspd      p     pgate      vbp      pdlow     vdd   40    0.5   8
     xsinkn      n     sinkn      left     foots     vss   10    2     2
     xcasn       n     out        vbn      sinkn     vss   20    0.5   4
-    xsrcp       p     srcp       pgate    vdd       vdd   40    1     8
+    xsrcp       p     srcp       pgate    vdd       vdd   20    1     4
     xcasp       p     out        vbp      srcp      vdd   40    0.5   8
-    xsensepa    p     senpa      pgate    vdd       vdd   40    1     8
+    xsensepa    p     senpa      pgate    vdd       vdd   20    1     4
     xcaspa      p     nodea      vbp      senpa     vdd   40    0.5   8
     xsensena    n     senna      left     foota     vss   10    2     2
     xcasna      n     nodea      vbn      senna     vss   20    0.5   4
@@ -31,7 +31,7 @@ set devices {
     xdiodea     p     diodea     diodea   vdd       vdd   40    0.5   20
     xboosta     p     tail       diodea   vdd       vdd   34    0.5   17
     xbleeda     n     diodea     bleed    footba    vss   1.2   4     1
-    xsensepb    p     senpb      pgate    vdd       vdd   40    1     8
+    xsensepb    p     senpb      pgate    vdd       vdd   20    1     4
     xcaspb      p     nodeb      vbp      senpb     vdd   40    0.5   8
     xsensenb    n     sennb      left     footb     vss   10    2     2
     xcasnb      n     nodeb      vbn      sennb     vss   20    0.5   4
@@ -446,8 +446,16 @@ proc main {} {
     dict for {key xs} $reach {
         lassign $key c band net
         set tracky [dict get $track $c $band $net]
-        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$tracky - 0.1}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$tracky + 0.1}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
+
+        # a track that one via ends, or whose vias meet at the trunk, is stretched to the metal3 minimum area
+        if {$x2 - $x1 < 0.75} {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            set x1 [expr {$middle - 0.375}]
+            set x2 [expr {$middle + 0.375}]
+        }
+        rect m3 $x1 [expr {$tracky - 0.1}] $x2 [expr {$tracky + 0.1}]
     }
 
     # port labels

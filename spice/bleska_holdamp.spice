@@ -18,17 +18,17 @@ xcasr right vbn rightlow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasl
 * i_r turned into a pmos diode
 xcopyr copylow right footc vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of i_r
 xcascr pgate vbn copylow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasr
-xpdiode pdlow pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ weak inversion, same size as the output pmos
+xpdiode pdlow pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ same size as the output pmos; the gate area of the nmos mirrors, so the pole at pgate stays well above the hold crossover
 xcaspd pgate vbp pdlow vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ same cascode as every i_r copy
 
 * output stacks
 xsinkn sinkn left foots vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of i_l, sinks at out
 xcasn out vbn sinkn vss sg13_lv_nmos w=20u l=0.5u ng=4 $ weak inversion cascode
-xsrcp srcp pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 1:1 copy of i_r, sources at out
+xsrcp srcp pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 1:1 copy of i_r, sources at out
 xcasp out vbp srcp vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ weak inversion cascode
 
 * rectifier for i_l above i_r
-xsensepa senpa pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 1:1 sense copy of i_r
+xsensepa senpa pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 1:1 sense copy of i_r
 xcaspa nodea vbp senpa vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xcasp
 xsensena senna left foota vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 sense copy of i_l
 xcasna nodea vbn senna vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasn, keeps the copy offset low
@@ -38,7 +38,7 @@ xboosta tail diodea vdd vdd sg13_lv_pmos w=34u l=0.5u ng=17 $ 17 of 20 units set
 xbleeda diodea bleed footba vss sg13_lv_nmos w=1.2u l=4u ng=1 $ 0.6 ua keeps the diode out of deep weak inversion, so the boost decays in tens of ns
 
 * rectifier for i_r above i_l
-xsensepb senpb pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 1:1 sense copy of i_r
+xsensepb senpb pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 1:1 sense copy of i_r
 xcaspb nodeb vbp senpb vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xcasp, keeps the copy offset low
 xsensenb sennb left footb vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 sense copy of i_l
 xcasnb nodeb vbn sennb vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasn

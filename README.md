@@ -165,7 +165,7 @@ The input pair is common-centroid (ABBAABBA) with a dummy at each end, the
 load, sense and output copies of each mirror are interdigitated with their
 diodes, and each boost mirror shares its row with its diode. Devices are wired
 by Metal2 stubs to Metal3 tracks between the rows and Metal4 trunks across
-them. The core is 60.76 x 122.72 um (7457 um2).
+them. The core is 55.30 x 122.72 um (6787 um2).
 
 `make layout` writes the GDS and the extracted netlist under `build/layout/`.
 The extraction merges parallel fingers into one device with `m`, so that the
