@@ -7,7 +7,12 @@ passives. The specification's ranges allow the other pairings as well, and a
 block can fail at one of them while every signed-off corner passes. Each
 block's shortest bench was therefore run once at five crossings, outside CI,
 on the schematic, and judged against the specification and against what the
-block must deliver to the whole circuit.
+block must deliver to the whole circuit. The runs were made before the pmos
+mirrors on pgate went from 40/1 um to 20/1 um and before the array gate was
+resized (design notes, idle margin under 60 deg at fast_hot on the extracted
+core, and reset plate off by 1.3 mV at fast_hot), and were not repeated after
+those changes; the hold amplifier's margins below are those of the earlier
+mirrors.
 
 Corners
 -------

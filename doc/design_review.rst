@@ -366,11 +366,15 @@ ends 20 ns before the kick (design notes, release read on the phase edges).
      - 5.40 / 5.86
      - 0.18 / 1.20
 
-Figures of D1 for ``stability`` and ``noise``, each as before / after. Noise is
+Figures of D1 for ``stability`` and ``noise``, each as before / after. Before,
+the amplifier was the schematic in the first circuit's benches; after, it is the extracted
+core with the 20/1 um pmos mirrors on pgate, from the CI run of ``.ci/run``
+on a clean clone of commit e4d965d on 2026-12-25. Noise is
 taken at 85 C at every corner, as its row asks, so slow_cold and slow_hot
 agree. The track term after the change counts the amplifier alone. The rest
-of the sampled value (switches, source and vcm) reads 37 to 41 uV, inside the
-two kT/C terms that stand for it.
+of the sampled value (switches, source and vcm) read 37 to 41 uV in the
+schematic runs before the mirror change, inside the two kT/C terms that stand
+for it.
 
 .. list-table::
    :header-rows: 1
@@ -383,30 +387,30 @@ two kT/C terms that stand for it.
      - track_uvrms
      - hold_uvrms
    * - tt
-     - 67.8 / 69.4
-     - 52.2 / 58.6
-     - 46.6 / 45.4
-     - 157.4 / 152.9
-     - 84.1 / 83.3
-     - 119.1 / 113.7
+     - 67.8 / 71.2
+     - 52.2 / 61.9
+     - 46.6 / 44.7
+     - 157.4 / 152.1
+     - 84.1 / 82.9
+     - 119.1 / 112.9
    * - slow_cold
-     - 67.4 / 69.0
-     - 47.1 / 52.0
+     - 67.4 / 71.4
+     - 47.1 / 55.2
      - 58.3 / 58.3
-     - 149.2 / 145.2
-     - 79.8 / 79.2
-     - 112.6 / 107.8
+     - 149.2 / 144.2
+     - 79.8 / 78.7
+     - 112.6 / 106.8
    * - slow_hot
-     - 70.6 / 71.8
-     - 57.3 / 62.7
-     - 38.3 / 37.8
-     - 149.2 / 145.2
-     - 79.8 / 79.2
-     - 112.6 / 107.8
+     - 70.6 / 73.6
+     - 57.3 / 63.8
+     - 38.3 / 37.2
+     - 149.2 / 144.2
+     - 79.8 / 78.7
+     - 112.6 / 106.8
    * - fast_hot
-     - 60.8 / 61.4
-     - 47.2 / 55.0
-     - 36.0 / 35.1
-     - 167.5 / 162.6
-     - 89.5 / 88.4
-     - 127.2 / 121.5
+     - 60.8 / 62.2
+     - 47.2 / 57.3
+     - 36.0 / 34.7
+     - 167.5 / 162.0
+     - 89.5 / 88.1
+     - 127.2 / 120.8

@@ -30,59 +30,77 @@ valid.
 
 ## Results
 
-Figures are from the schematic (no layout is extracted yet), from the CI run of
-`signoff run signoff/bleska.toml` on a clean clone on 2026-12-25, worst value over the
-corners tt, slow_cold, slow_hot and fast_hot unless a row names fewer. Rows that are missed or
-not built are listed with their reasons in `signoff/pending`.
+Figures are from the CI run of `.ci/run` on a clean clone of commit e4d965d on
+2026-12-25. In `signoff run signoff/bleska.toml` every whole-circuit bench
+simulates the hold amplifier as its extracted layout and the other blocks as
+their schematics; `signoff run signoff/bleska_holdamp.toml` simulates the
+extracted core alone. Each figure is the worst over the corners tt, slow_cold,
+slow_hot and fast_hot, and over the 40 mismatch seeds where the row has them,
+unless the row names fewer. The run ended in SIGNOFF OPEN for the whole
+circuit, with every failing item on the pending list, and SIGNOFF PASS for the
+drawn core. Rows that are missed or not built are listed with their reasons in
+`signoff/pending`.
 
 | row | figure | limit | worst | status |
 |---|---|---|---|---|
-| function_typical | 0.6 V step held 400 ns into hold, against its settled value, tt | at most 0.3 mV | 0.023 mV | met |
-| function | settled held value against the input at 0.24, 0.54 and 0.84 V | at most 15 mV | 1.00 mV (fast_hot) | met |
-| settling | as function_typical, every corner | at most 0.3 mV | 0.117 mV (fast_hot) | met on the schematic; the extracted core is not built |
-| offset | held offset with pedestal, 3 sigma of 40 seeds, slow_cold | within 15 mV | 0.031 mV | met |
-| boost | peak over quiescent output current, 40 seeds, every corner | at least 4 | 5.19 (fast_hot) | met |
-| idle_tail | quiescent OTA tail, 40 seeds, every corner | at most 10 uA | 9.53 uA (fast_hot) | met |
-| boost_loop_gain | loop gain A, each direction fully switched, 40 seeds | 0.75 to 1 | 0.685 to 1.094 | missed |
-| boost_release | tail 3 us after a kick against the tail before it | at most 10 % | 2.1 % (slow_hot) | met |
-| noise | held-output noise at 85 C, estimate from .noise and kT/C | at most 150 uV | 167 uV (fast_hot) | missed |
-| phase_margin_idle | OTA loop, track and hold connections, idle | at least 60 deg | 61.0 deg (fast_hot) | met |
-| phase_margin_boosted | hold connection, pair balanced, tail at its boosted peak | at least 45 deg | 47.2 deg (fast_hot) | met |
-| open_loop_gain | lowest open-loop gain, out from 0.24 to 0.84 V, slow_cold | at least 66 dB | 58.3 dB | missed |
-| wakeup | en to ready | at most 2 us | 1.633 us | met |
-| wakeup_settling | first held sample after ready, against its settled value | at most 0.3 mV | 0.3025 mV (slow_hot) | missed |
-| startup | ready after every bias line settled within 1 % | at least 0 us | 0.449 us (slow_hot) | met |
-| active_current | supply current at 1 MS/s, tt | at most 60 uA | 50.3 uA | met |
-| powerdown_current | supply current, en low, clocks stopped, fast_hot | at most 300 nA | 163 nA | met |
-| x_headroom | lowest level of x while a hold settles | at least 0.05 V | 0.056 V (fast_hot) | met |
+| function_typical | 0.6 V step held 400 ns into hold, against its settled value, tt | at most 0.3 mV | 0.076 mV | met |
+| function | settled held value against the input at 0.24, 0.54 and 0.84 V | at most 15 mV | 1.05 mV (fast_hot) | met |
+| settling | as function_typical, every corner | at most 0.3 mV | 0.201 mV (fast_hot) | met |
+| offset | held offset with pedestal, mean and 3 sigma of 40 seeds, slow_cold | within 15 mV | -0.178 mV (mean -0.024 mV, sigma 0.051 mV) | met |
+| boost | peak over quiescent output current, 40 seeds | at least 4 | 5.17 (slow_cold, seed 18) | met |
+| idle_tail | quiescent OTA tail, 40 seeds | at most 10 uA | 9.34 uA (fast_hot, seed 1) | met |
+| boost_loop_gain | loop gain A, each direction fully switched, 40 seeds | 0.75 to 1 | 0.672 to 1.062, 52 of 160 outside | missed |
+| boost_release | tail 3 us after a kick against the tail before it, 40 seeds | at most 10 % | 7.89 % (slow_hot, seed 36) | met |
+| noise | held-output noise at 85 C, estimate from .noise and kT/C | at most 150 uV | 162.0 uV (fast_hot) | missed |
+| phase_margin_idle | OTA loop, track and hold connections, idle | at least 60 deg | 62.2 deg (fast_hot) | met |
+| phase_margin_boosted | hold connection, pair balanced, tail at its boosted peak | at least 45 deg | 55.2 deg (slow_cold) | met |
+| phase_margin_boosted_drawn | as phase_margin_boosted, extracted core alone | at least 45 deg | 55.2 deg (slow_cold) | met |
+| open_loop_gain | lowest open-loop gain, out from 0.24 to 0.84 V | at least 66 dB | 34.7 dB (fast_hot; 58.3 dB at slow_cold) | missed |
+| wakeup | en to ready | at most 2 us | 1.883 us | met |
+| wakeup_settling | first held sample after ready, against its settled value | at most 0.3 mV | 0.264 mV (slow_hot) | met |
+| startup | ready after every bias line settled within 1 % | at least 0 us | 0.700 us (slow_hot) | met |
+| active_current | supply current at 1 MS/s, tt | at most 60 uA | 52.1 uA | met |
+| powerdown_current | supply current, en low, clocks stopped, fast_hot | at most 300 nA | 159 nA | met |
+| x_headroom | lowest level of x while a hold settles, plate at the previous sample | at least 0.05 V | 0.090 V (fast_hot) | met |
+| array_start_settling | held value 400 ns into a hold after a plate reset to vss or vdd, slow_cold, slow_hot, fast_hot | at most 0.3 mV | 0.076 mV (fast_hot) | met |
 | switch_resistance | input switch resistance, 0.24 to 0.84 V, slow corners (stretch) | at most 400 Ohm | 219 Ohm (slow_hot) | met |
-| track_linearity | 490 kHz sine held at twelve phases, spur-free range, tt (stretch) | at least 66 dB | 52.3 dB | missed |
+| track_linearity | 490 kHz sine held at twelve phases, spur-free range, tt (stretch) | at least 66 dB | 52.0 dB | missed |
+| drawn core | DRC errors, LVS, area (bleska_holdamp configuration) | no errors, a match | 0 errors, match, 6787 um2 | met |
+| layout rules | LU.b and wide-metal spacing violations on the drawn core (`make rules`) | none | 0 and 0 | met |
+| faults | planted faults of the whole-circuit configuration | each caught | tie_strips_at_row_ends caught; boost_mirror_runaway cannot be judged while boost_loop_gain is missed | open |
 | model_agreement, sfdr | real-number model |  |  | not built |
 | sequencer_bench, sequencer_unknowns | sequencer bench and reset test |  |  | not built |
 | flow_setup_slack, flow_hold_slack, flow_violations | OpenROAD flow of the sequencer |  |  | not built |
 
-The CPU time of each bench in that run, one ngspice thread a run, is given below.
-One simulated microsecond of the whole circuit costs about 10 s at tt (`make sim`,
-154 s for the 15 us hold bench on one thread).
+The hold bench prints the settling error at 100, 200 and 300 ns beside the
+400 ns figure, so that a slow doublet shows; in the same run the worst were
+205 mV (slow_cold), 3.85 mV (fast_hot) and 0.558 mV (fast_hot).
+
+The CPU time of each bench in that run, one ngspice thread a run, is given
+below, as `scripts/bench_times.tcl` reads it from the sign-off's logs.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| boost | 160 | 24.8 |
-| hold | 4 | 11.3 |
-| noise | 4 | 0.1 |
-| offset | 40 | 18.8 |
-| powerdown | 1 | 0.2 |
-| stability | 4 | 1.9 |
-| supply | 1 | 0.8 |
+| array_start | 3 | 6.0 |
+| boost | 160 | 31.5 |
+| hold | 4 | 8.8 |
+| noise | 4 | 0.2 |
+| offset | 40 | 15.1 |
+| powerdown | 1 | 0.1 |
+| stability | 4 | 2.7 |
+| supply | 1 | 0.7 |
 | switch | 2 | 0.1 |
-| track | 1 | 2.9 |
-| wakeup | 4 | 4.3 |
-| all benches | 221 | 65.4 |
+| track | 1 | 2.6 |
+| wakeup | 4 | 3.7 |
+| all benches, whole circuit | 224 | 71.5 |
+| stability, drawn core alone | 4 | 2.8 |
 
-The planted fault of the faults check reruns the boost bench at every corner and
-seed, which adds about 24 CPU minutes, so a whole CI run costs about 90 CPU
-minutes. On eight cores it took 14 minutes of sign-off and about a minute of
-build and tests.
+The faults check rebuilds the circuit with the planted boost fault and reruns
+the boost bench at every corner and seed, which is most of the rest. The
+whole `.ci/run`, from the package check to the offset statistics, used
+106.5 CPU minutes (user and system time of the run and all its children, read
+by `/usr/bin/time -v`), within the 120 core-minutes that CI is given, and
+took 30.7 minutes of wall time on the machine it ran on.
 
 ![hold waveform at tt](doc/hold_waveform.png)
 
@@ -110,27 +128,35 @@ from 0 V over 5 us, `ready` rose at 1.06 V at slow_cold and the first sample
 was 9.0 mV off (`tclsh scripts/simulate.tcl benches/blocks/supply_ramp.sp
 slow_cold`, schematic).
 
-The converter's sampling array must be open in track. It may connect to
-`vout` 60 ns after hold begins, when `out` has slewed to the sample at
-slow_hot, and it leaves at 400 ns. In track a 2 pF capacitor inside the macro
-takes its place on `out`. The array's switch may leak at most 7 nA into or
-out of `vout` while it is open, with its plate anywhere from `vss` to `vdd`,
-because the amplifier autozeroes in track with that current on `out`, and its
+The converter's sampling array must be open in track. It may connect to `vout`
+60 ns after hold begins, when `out` has slewed to the sample at slow_hot, and
+it leaves at 400 ns. In track a 2 pF capacitor inside the macro takes its
+place on `out`. The array's switch may leak at most 7 nA into or out of `vout`
+while it is open, with its plate anywhere from `vss` to `vdd`, because the
+amplifier autozeroes in track with that current on `out`, and its
 on-resistance may reach 8 kOhm. The benches switch the array through a kit
 transmission gate of that kind: a 4/0.13 um NMOS and a 16/0.26 um PMOS, which
 leak 7.0 nA into `vout` (plate at `vdd`) and 5.6 nA out of it (plate at `vss`)
-at fast_hot, and stay under 7.9 kOhm across the span at slow_cold. A
-40/80 um gate at minimum length leaks 170 nA at fast_hot and moved the held
-value after a reset plate by 1.3 mV. The array's plate may start a
-hold at the previous sample, or reset to `vss` or to `vdd`. The `array_start`
-bench resets it to `vss` before a 0.84 V sample and to `vdd` before a 0.24 V
-sample, and gives the figures below (extracted core, RUN_NAME).
+at fast_hot, and stay under 7.9 kOhm across the span at slow_cold. A 40/80 um
+gate at minimum length leaks 170 nA at fast_hot and moved the held value after
+a reset plate by 1.3 mV. The array's plate may start a hold at the previous
+sample, or reset to `vss` or to `vdd`. The `array_start` bench resets it to
+`vss` before a 0.84 V sample and to `vdd` before a 0.24 V sample, and gives
+the figures below (extracted core, the CI run named under Results).
 
 | corner | settling error | lowest `x` | highest `x` | charge lost, `vss` and `vdd` reset |
 |---|---|---|---|---|
-CORNER_ROWS
+| slow_cold | 0.023 mV | -0.007 V | 0.933 V | 0.012 fC and 0.064 fC |
+| slow_hot | 0.042 mV | -0.017 V | 0.933 V | 0.149 fC and 0.274 fC |
+| fast_hot | 0.076 mV | 0.103 V | 1.158 V | 0.085 fC and -0.087 fC |
 
-RESET_TEXT
+A plate reset to `vss` pulls `x` below the 0.05 V that the hold bench keeps
+with the plate at the previous sample, for 12 to 16 ns at slow_cold and
+slow_hot, and below `vss` by up to 17 mV for under 6 ns at slow_hot (read from
+the bench's waveforms of that run). A junction at `x` is that far from
+conducting, `x` loses at most 0.27 fC, which is 0.09 mV on the 3 pF hold
+capacitor, and the settling row holds at every corner that the row runs, so
+both resets are accepted.
 
 ## Using it
 
