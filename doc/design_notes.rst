@@ -419,10 +419,11 @@ Supply ramp
 
    ready rose 4.90 us into the ramp with vdd at 1.06 V, and the first sample
    was 9.0 mV off its settled value, because vcm was still 32 mV short of its
-   final level when the reference switch sampled it (run after the count
-   went to 29 clocks; with 25 clocks ready rose at 1.00 V and the sample was
-   8.1 mV off). The sequencer does not
-   watch the supply, so en may rise only once vdd is within 1.08 to 1.32 V.
+   final level when the reference switch sampled it (schematic, run again
+   after the count went to 29 clocks and after the pmos mirrors on pgate were
+   halved, with the same figures; with 25 clocks ready rose at 1.00 V and the
+   sample was 8.1 mV off). The sequencer does not watch the supply, so en may
+   rise only once vdd is within 1.08 to 1.32 V.
    Note that the sequencer in d_cosim counts at any supply above its fixed
    0.65 V input threshold, so the run says nothing about kit flip-flops below
    1.08 V.
