@@ -230,31 +230,12 @@ proc boost::release_pct {rows {delay 3e-6} {direction both}} {
 
     # time-weighted mean over 100 ns of track, ending 20 ns before the kick,
     # because the phases that lead the kick draw spikes on dense time steps
-    set from [expr {$edge - 120e-9}]
-    set to [expr {$edge - 20e-9}]
-    set area 0.0
-    set span 0.0
-    set previous {}
-    foreach row $rows {
-        lassign $row time
-        set current [lindex $row 3]
-        if {$previous ne {} && $time > $from && [lindex $previous 0] < $to} {
-            set start [expr {max([lindex $previous 0], $from)}]
-            set end [expr {min($time, $to)}]
-            set area [expr {$area + 0.5 * ([lindex $previous 1] + $current) * ($end - $start)}]
-            set span [expr {$span + $end - $start}]
-        }
-        set previous [list $time $current]
-    }
-    if {$span <= 0} {
-        error "boost: no samples before the kick"
-    }
-    set before [expr {$area / $span}]
+    set times [lmap row $rows {lindex $row 0}]
+    set currents [lmap row $rows {lindex $row 3}]
+    set before [waveform::mean $times $currents [expr {$edge - 120e-9}] [expr {$edge - 20e-9}]]
     if {$before <= 0} {
         error "boost: supply current before the kick is $before"
     }
-    set times [lmap row $rows {lindex $row 0}]
-    set currents [lmap row $rows {lindex $row 3}]
     set time [expr {$edge + $delay}]
     if {$time > [lindex $times end]} {
         error "boost: the record ends before [format %g $time] s"
