@@ -12,7 +12,7 @@ set corners {
     fast_hot  {ff 1.32 85  bcs bcs ff}
 }
 
-# corner crossings, run by hand outside the sign-off
+# corner crossings, run outside the sign-off
 dict set corners ss_high_cold  {ss 1.32 -40 wcs wcs ss}
 dict set corners ff_low_hot    {ff 1.08 85  bcs bcs ff}
 dict set corners slow_cold_bcs {ss 1.08 -40 bcs bcs ss}
