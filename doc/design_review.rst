@@ -369,7 +369,7 @@ ends 20 ns before the kick (design notes, release read on the phase edges).
 Figures of D1 for ``stability`` and ``noise``, each as before / after. Before,
 the amplifier was the schematic in the first circuit's benches; after, it is the extracted
 core with the 20/1 um pmos mirrors on pgate, from the CI run of ``.ci/run``
-on a clean clone of commit e4d965d on 2026-12-25. Noise is
+on a clean clone of commit c8ebf11 on 2026-12-25. Noise is
 taken at 85 C at every corner, as its row asks, so slow_cold and slow_hot
 agree. The track term after the change counts the amplifier alone. The rest
 of the sampled value (switches, source and vcm) read 37 to 41 uV in the

@@ -30,7 +30,7 @@ valid.
 
 ## Results
 
-Figures are from the CI run of `.ci/run` on a clean clone of commit e4d965d on
+Figures are from the CI run of `.ci/run` on a clean clone of commit c8ebf11 on
 2026-12-25. In `signoff run signoff/bleska.toml` every whole-circuit bench
 simulates the hold amplifier as its extracted layout and the other blocks as
 their schematics; `signoff run signoff/bleska_holdamp.toml` simulates the
@@ -81,26 +81,26 @@ below, as `scripts/bench_times.tcl` reads it from the sign-off's logs.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| array_start | 3 | 6.0 |
-| boost | 160 | 31.5 |
-| hold | 4 | 8.8 |
-| noise | 4 | 0.2 |
-| offset | 40 | 15.1 |
+| array_start | 3 | 6.1 |
+| boost | 160 | 34.1 |
+| hold | 4 | 10.9 |
+| noise | 4 | 0.1 |
+| offset | 40 | 18.2 |
 | powerdown | 1 | 0.1 |
-| stability | 4 | 2.7 |
+| stability | 4 | 3.0 |
 | supply | 1 | 0.7 |
 | switch | 2 | 0.1 |
 | track | 1 | 2.6 |
 | wakeup | 4 | 3.7 |
-| all benches, whole circuit | 224 | 71.5 |
-| stability, drawn core alone | 4 | 2.8 |
+| all benches, whole circuit | 224 | 79.7 |
+| stability, drawn core alone | 4 | 2.9 |
 
 The faults check rebuilds the circuit with the planted boost fault and reruns
 the boost bench at every corner and seed, which is most of the rest. The
 whole `.ci/run`, from the package check to the offset statistics, used
-106.5 CPU minutes (user and system time of the run and all its children, read
+111.8 CPU minutes (user and system time of the run and all its children, read
 by `/usr/bin/time -v`), within the 120 core-minutes that CI is given, and
-took 30.7 minutes of wall time on the machine it ran on.
+took 31.7 minutes of wall time on the machine it ran on.
 
 ![hold waveform at tt](doc/hold_waveform.png)
 
