@@ -2,6 +2,7 @@
 # usage: tclsh scripts/simulate.tcl BENCH|DECK.sp CORNER; leaves folder and supply set
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts deck.tcl]
 set pdk [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 
 # process, supply, temperature, passives
@@ -41,32 +42,9 @@ set folder [file join $root build sim ${bench}_$corner]
 file delete -force $folder
 file mkdir $folder
 
-# ngspice start-up: one thread, the kit's compact models
-set init [open [file join $folder .spiceinit] w]
-puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-foreach model [lsort [glob [file join $pdk osdi *.osdi]]] {
-    puts $init "osdi $model"
-}
-close $init
+deck::spiceinit $folder
 
-# the deck with every .include of the project read in, and $ROOT replaced
-# in it too, because d_cosim takes its library path as a plain string
-proc expand {path root} {
-    set channel [open $path r]
-    set text [string map [list {$ROOT} $root] [read $channel]]
-    close $channel
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\.include\s+"?([^"\s]+)"?} $line -> included] && [string match $root/* $included]} {
-            lappend lines [expand $included $root]
-        } else {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
-}
-
-set lines [split [expand $deck_path $root] \n]
+set lines [split [deck::expand $deck_path $root] \n]
 set title [lindex $lines 0]
 set body [join [lrange $lines 1 end] \n]
 
@@ -87,13 +65,6 @@ puts $deck ".end"
 close $deck
 
 set started [clock milliseconds]
-cd $folder
-set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+deck::run $folder "$bench at $corner"
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-set log [open run.log r]
-set text [read $log]
-close $log
-if {$status || [regexp -line {^\s*(Error|ERROR|Fatal)\M|Timestep too small|simulation\(s\) aborted} $text]} {
-    error "simulate: ngspice failed for $bench at $corner, see $folder/run.log"
-}
 puts "$bench at $corner: ngspice took $seconds s, results in $folder"

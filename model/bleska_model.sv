@@ -1,0 +1,283 @@
+`timescale 1ns / 1ps
+
+module bleska_model (
+    input  real  vdd,
+    input  real  vss,
+    input  real  vin,
+    output real  vout,
+    input  logic clk_s,
+    input  logic clk_c,
+    input  real  iref,
+    input  logic en,
+    output logic ready
+);
+
+  // source and converter array, outside the macro
+  real r_source = 1.0e3;
+  real c_array = 2.0e-12;
+  real t_array_connect = 60.0e-9;
+  real t_array_leave = 401.0e-9;
+  real plate_start = 0.0;
+
+  // input switch resistance at 0.24 to 0.84 V in steps of 0.1 V
+  real ron[7] = '{210.0, 215.0, 220.0, 228.0, 238.0, 252.0, 270.0};
+
+  // hold capacitor and the loads on out
+  real c_hold = 3.0e-12;
+  real c_out = 1.1e-12;
+
+  // track: x against the current into it, x = x_track + e1 i + e2 i^2 + e3 i^3
+  real x_track = 0.45;
+  real e1 = 5.0e3;
+  real e2 = 0.0;
+  real e3 = 0.0;
+  real i_span = 4.0e-6;
+
+  // hold: boosted slew, then the closed loop
+  real i_branch = 4.0e-6;
+  real a_rise = 0.8;
+  real a_fall = 0.8;
+  real f_cross = 8.0e6;
+  real phase_margin = 62.0;
+
+  // held error at 0.24, 0.54 and 0.84 V: offset, pedestal and gain error
+  real held_error[3] = '{0.0, 0.0, 0.0};
+
+  // bias lines after bias_en
+  real t_bias = 0.26e-6;
+
+  // state
+  real sampled;  // a - x + x_track, the level on the hold capacitor
+  real plate;  // the array's plate, left at the previous sample
+  real bias;  // share of the settled bias current
+  real bias_on_at;
+  real hold_at;
+  real start;  // out when the present settling segment began
+  real start_slope;
+  real segment_at;
+  real target;
+  real level_out;
+  logic holding;
+  logic array_on;
+
+  localparam real PI = 3.14159265358979;
+  localparam real STEP = 1.0e-9;
+  localparam int SUBSTEPS = 10;
+
+  function automatic real plusarg(string name, real fallback);
+    real value;
+    if ($value$plusargs({name, "=%f"}, value)) return value;
+    return fallback;
+  endfunction
+
+  initial begin
+    r_source = plusarg("r_source", r_source);
+    c_array = plusarg("c_array", c_array);
+    t_array_connect = plusarg("t_array_connect", t_array_connect);
+    t_array_leave = plusarg("t_array_leave", t_array_leave);
+    plate_start = plusarg("plate_start", plate_start);
+    foreach (ron[level]) ron[level] = plusarg($sformatf("ron%0d", level), ron[level]);
+    c_hold = plusarg("c_hold", c_hold);
+    c_out = plusarg("c_out", c_out);
+    x_track = plusarg("x_track", x_track);
+    e1 = plusarg("e1", e1);
+    e2 = plusarg("e2", e2);
+    e3 = plusarg("e3", e3);
+    i_span = plusarg("i_span", i_span);
+    i_branch = plusarg("i_branch", i_branch);
+    a_rise = plusarg("a_rise", a_rise);
+    a_fall = plusarg("a_fall", a_fall);
+    f_cross = plusarg("f_cross", f_cross);
+    phase_margin = plusarg("phase_margin", phase_margin);
+    foreach (held_error[level]) held_error[level] = plusarg($sformatf("held_error%0d", level), held_error[level]);
+    t_bias = plusarg("t_bias", t_bias);
+    sampled = 0.0;
+    plate = plate_start;
+    bias = 0.0;
+    bias_on_at = 0.0;
+    hold_at = 0.0;
+    start = 0.0;
+    start_slope = 0.0;
+    segment_at = 0.0;
+    target = 0.0;
+    level_out = 0.0;
+    holding = 1'b0;
+    array_on = 1'b0;
+  end
+
+  // switch resistance, linear between the levels
+  function automatic real switch_resistance(real level);
+    real position;
+    int below;
+    position = (level - 0.24) / 0.1;
+    if (position <= 0.0) return ron[0];
+    if (position >= 6.0) return ron[6];
+    below = int'($floor(position));
+    return ron[below] + (position - below) * (ron[below+1] - ron[below]);
+  endfunction
+
+  // settled held value against the sample, quadratic through the three levels
+  function automatic real static_error(real level);
+    real u;
+    u = (level - 0.54) / 0.3;
+    return held_error[1] + u * (held_error[2] - held_error[0]) / 2.0
+        + u * u * ((held_error[2] + held_error[0]) / 2.0 - held_error[1]);
+  endfunction
+
+  // x error for a track current, the amplifier as a follower through the
+  // autozero switch; the fit holds over the swept span and runs on straight
+  function automatic real x_error(real current);
+    real limit;
+    real slope;
+    if (current > i_span || current < -i_span) begin
+      limit = (current > 0.0) ? i_span : -i_span;
+      slope = e1 + 2.0 * e2 * limit + 3.0 * e3 * limit * limit;
+      return x_error(limit) + slope * (current - limit);
+    end
+    return e1 * current + e2 * current * current + e3 * current * current * current;
+  endfunction
+
+  function automatic real x_error_slope(real current);
+    real limit;
+    limit = (current > i_span) ? i_span : ((current < -i_span) ? -i_span : current);
+    return e1 + 2.0 * e2 * limit + 3.0 * e3 * limit * limit;
+  endfunction
+
+  // wake-up sequencer, gated at the pins as in the macro
+  logic bias_en_seq;
+  logic ready_seq;
+  logic bias_en;
+
+  bleska_sequencer sequencer (
+      .clk    (clk_c),
+      .en     (en),
+      .bias_en(bias_en_seq),
+      .ready  (ready_seq)
+  );
+
+  assign bias_en = bias_en_seq & en;
+  assign ready = ready_seq & en;
+
+
+
+  function automatic real now();
+    return $realtime * 1.0e-9;
+  endfunction
+
+  always @(posedge bias_en) bias_on_at = now();
+
+  // track: the source and switch charge the hold capacitor against x, so
+  // (r_source + ron) i + x_error(i) = vin - sampled, solved by Newton steps
+  task automatic track(real duration);
+    real current;
+    real resistance;
+    real drive;
+    real step;
+    step = duration / SUBSTEPS;
+    for (int substep = 0; substep < SUBSTEPS; substep++) begin
+      resistance = r_source + switch_resistance(sampled);
+      drive = vin - sampled;
+      current = drive / (resistance + e1);
+      repeat (4) current -= (resistance * current + x_error(current) - drive)
+          / (resistance + x_error_slope(current));
+      sampled += current * step / c_hold;
+    end
+  endtask
+
+  // hold: slew at I0/(1 - A) into the load, then a second-order settle
+  function automatic real closed_loop(real elapsed, real error, real slope, real strength);
+    real w_cross;
+    real w_unity;
+    real pole;
+    real w_natural;
+    real damping;
+    real sigma;
+    real w_damped;
+    w_cross = 2.0 * PI * f_cross * strength;
+    w_unity = w_cross / $sin(phase_margin * PI / 180.0);
+    pole = w_cross * $tan(phase_margin * PI / 180.0);
+    w_natural = $sqrt(w_unity * pole);
+    damping = 0.5 * $sqrt(pole / w_unity);
+    sigma = damping * w_natural;
+    if (damping >= 1.0) return error * $exp(-elapsed * w_natural);
+    w_damped = w_natural * $sqrt(1.0 - damping * damping);
+    return $exp(-sigma * elapsed) * (error * $cos(w_damped * elapsed)
+        + (slope + sigma * error) / w_damped * $sin(w_damped * elapsed));
+  endfunction
+
+  function automatic real hold_level(real elapsed);
+    real load;
+    real error;
+    real slew;
+    real linear;
+    real slewing;
+    real w_loop;
+    load = c_out + (array_on ? c_array : 0.0);
+    error = start - target;
+    slew = 2.0 * i_branch * bias / ((error < 0.0) ? (1.0 - a_rise) : (1.0 - a_fall)) / load;
+    w_loop = 2.0 * PI * f_cross * bias;
+    // the amplifier leaves slewing where the linear loop asks for less than the slew rate
+    linear = slew / w_loop;
+    if (error > linear || error < -linear) begin
+      slewing = ((error < 0.0 ? -error : error) - linear) / slew;
+      if (elapsed < slewing) return start - ((error < 0.0) ? -slew : slew) * elapsed;
+      return target + closed_loop(elapsed - slewing, (error < 0.0) ? -linear : linear,
+                                  (error < 0.0) ? slew : -slew, bias);
+    end
+    return target + closed_loop(elapsed, error, start_slope, bias);
+  endfunction
+
+  // sampling limit: the held value settles to the sample plus its static error
+  always @(negedge clk_s) begin
+    if (en) begin
+      holding = 1'b1;
+      hold_at = now();
+      target = sampled + static_error(sampled);
+      start = x_track * bias;
+      start_slope = 0.0;
+      segment_at = hold_at;
+    end
+  end
+
+  always @(posedge clk_s) begin
+    if (holding && array_on) plate = level_out;
+    holding = 1'b0;
+    array_on = 1'b0;
+  end
+
+  // time steps of 1 ns
+  always begin
+    #1;
+    if (!en) begin
+      bias = 0.0;
+      holding = 1'b0;
+      array_on = 1'b0;
+      sampled = 0.0;
+      level_out = vss;
+    end else begin
+      // the amplifier's currents follow iref, nominally 1 uA
+      bias = bias_en ? (1.0 - $exp(-(now() - bias_on_at) / t_bias)) * iref / 1.0e-6 : 0.0;
+      if (!holding) begin
+        track(STEP);
+        level_out = x_track * bias;
+      end else begin
+        if (!array_on && now() - hold_at >= t_array_connect && now() - hold_at < t_array_leave) begin
+          // charge sharing with the plate, then the amplifier recovers
+          start = (c_out * hold_level(now() - segment_at) + c_array * plate) / (c_out + c_array);
+          start_slope = 0.0;
+          segment_at = now();
+          array_on = 1'b1;
+        end else if (array_on && now() - hold_at >= t_array_leave) begin
+          plate = level_out;
+          start = level_out;
+          start_slope = 0.0;
+          segment_at = now();
+          array_on = 1'b0;
+        end
+        level_out = hold_level(now() - segment_at);
+      end
+    end
+    vout = level_out;
+  end
+
+endmodule

@@ -1,0 +1,218 @@
+# parameters of the real-number model from the block runs, and the model's
+# figures from its held samples
+
+source [file join [file dirname [info script]] waveform.tcl]
+package require math::fourier
+
+namespace eval model {
+    # levels of the switch bench, 0.24 to 0.84 V
+    variable switch_levels {0p24 0p34 0p44 0p54 0p64 0p74 0p84}
+}
+
+# "name = number" lines of a run log
+proc model::printed {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+proc model::need {figures names where} {
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "model: $where printed no $name"
+        }
+    }
+}
+
+proc model::switch_parameters {figures} {
+    variable switch_levels
+    set parameters [dict create]
+    set index 0
+    foreach level $switch_levels {
+        model::need $figures ron_${level}_ohm switch
+        dict set parameters ron$index [dict get $figures ron_${level}_ohm]
+        incr index
+    }
+    return $parameters
+}
+
+# idle output-branch current where source and sink balance, and the largest
+# net output current each way; A follows from I = 2 I_branch/(1 - A)
+proc model::current_parameters {table} {
+    set names [dict keys $table]
+    set source [waveform::column $table source]
+    set sink [waveform::column $table sink]
+    set difference {}
+    foreach up $source down $sink {
+        lappend difference [expr {$up - $down}]
+    }
+    set scale [waveform::column $table [lindex $names 0]]
+    set crossings [concat [waveform::crossings $scale $difference 0 rise] [waveform::crossings $scale $difference 0 fall]]
+    if {[llength $crossings] != 1} {
+        error "model: source and sink balance [llength $crossings] times, expected once"
+    }
+    set branch [waveform::at $scale $source [lindex $crossings 0]]
+    set rise [tcl::mathfunc::max {*}$difference]
+    set fall [expr {-[tcl::mathfunc::min {*}$difference]}]
+    if {$branch <= 0 || $rise <= 2 * $branch || $fall <= 2 * $branch} {
+        error "model: output currents out of range (branch $branch, rise $rise, fall $fall)"
+    }
+    return [dict create i_branch $branch \
+        a_rise [expr {1.0 - 2.0 * $branch / $rise}] \
+        a_fall [expr {1.0 - 2.0 * $branch / $fall}] \
+        i_rise $rise i_fall $fall]
+}
+
+# x against the track current: level at zero and a cubic fit of the rest
+proc model::track_parameters {table} {
+    set names [dict keys $table]
+    set current [waveform::column $table [lindex $names 0]]
+    set level [waveform::column $table xlevel]
+    set zero [waveform::at $current $level 0.0]
+    # normal equations of e1 i + e2 i^2 + e3 i^3, in uA to keep them conditioned
+    for {set row 0} {$row < 3} {incr row} {
+        set right($row) 0.0
+        for {set column 0} {$column < 3} {incr column} {
+            set normal($row,$column) 0.0
+        }
+    }
+    foreach i $current x $level {
+        set u [expr {$i * 1e6}]
+        set powers [list $u [expr {$u * $u}] [expr {$u * $u * $u}]]
+        for {set row 0} {$row < 3} {incr row} {
+            set right($row) [expr {$right($row) + [lindex $powers $row] * ($x - $zero)}]
+            for {set column 0} {$column < 3} {incr column} {
+                set normal($row,$column) [expr {$normal($row,$column) + [lindex $powers $row] * [lindex $powers $column]}]
+            }
+        }
+    }
+    set matrix {}
+    set vector {}
+    for {set row 0} {$row < 3} {incr row} {
+        set line {}
+        for {set column 0} {$column < 3} {incr column} {
+            lappend line $normal($row,$column)
+        }
+        lappend matrix $line
+        lappend vector $right($row)
+    }
+    package require math::linearalgebra
+    lassign [math::linearalgebra::solveGauss $matrix $vector] c1 c2 c3
+    return [dict create x_track $zero \
+        e1 [expr {$c1 * 1e6}] e2 [expr {$c2 * 1e12}] e3 [expr {$c3 * 1e18}]]
+}
+
+# settled held error at the three levels, and the bias settling constant,
+# from the last time that ibias or vcm lay 1% off
+proc model::hold_path_parameters {table supply} {
+    set times [waveform::column $table time]
+    set clock [waveform::column $table v(clk)]
+    set input [waveform::column $table v(vin_source)]
+    set out [waveform::column $table v(out)]
+    set bias [waveform::column $table bias]
+    set edges [waveform::crossings $times $clock [expr {$supply / 2.0}] fall]
+    if {[llength $edges] != 4} {
+        error "model: hold path shows [llength $edges] holds, expected 4"
+    }
+    # the stretched holds, ordered by level: 0.24, 0.84 and 0.54 V
+    set parameters [dict create]
+    foreach edge [lrange $edges 1 end] index {0 2 1} nominal {0.24 0.84 0.54} {
+        set level [waveform::at $times $input $edge]
+        if {abs($level - $nominal) > 1e-3} {
+            error "model: hold path samples $level V where $nominal V is expected"
+        }
+        set held [waveform::at $times $out [expr {$edge + 0.99e-6}]]
+        dict set parameters held_error$index [expr {$held - $level}]
+    }
+    # bias current and vcm within 1% of their levels just before the first hold
+    set first [lindex $edges 0]
+    set last 0.0
+    foreach line [list $bias [waveform::column $table v(vcm)]] {
+        set final [expr {abs([waveform::at $times $line [expr {$first - 20e-9}]])}]
+        foreach t $times value $line {
+            if {$t >= $first - 20e-9} break
+            if {abs(abs($value) - $final) > 0.01 * $final && $t > $last} {
+                set last $t
+            }
+        }
+    }
+    if {$last <= 0} {
+        error "model: bias never left 1% of its level"
+    }
+    dict set parameters t_bias [expr {$last / log(100.0)}]
+    return $parameters
+}
+
+# held values 400 ns into each hold of a whole-circuit run
+proc model::transistor_holds {table supply} {
+    set times [waveform::column $table time]
+    set out [waveform::column $table v(vout)]
+    set held {}
+    foreach edge [waveform::crossings $times [waveform::column $table v(clk_s)] [expr {$supply / 2.0}] fall] {
+        lappend held [waveform::at $times $out [expr {$edge + 400e-9}]]
+    }
+    return $held
+}
+
+# held samples that the model bench writes: time in ns, input, held value
+proc model::read_held {path} {
+    if {![file readable $path]} {
+        error "model: cannot read $path"
+    }
+    set channel [open $path r]
+    set rows {}
+    foreach line [split [string trim [read $channel]] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            close $channel
+            error "model: $path: unparsed line '$line'"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                close $channel
+                error "model: $path: '$field' is no number"
+            }
+        }
+        lappend rows $fields
+    }
+    close $channel
+    return $rows
+}
+
+# spur-free range of a coherent record, power of two long, in dB
+proc model::sfdr_db {values} {
+    set count [llength $values]
+    if {$count < 64 || ($count & ($count - 1)) != 0} {
+        error "model: a record of $count samples is no power of two"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set centred {}
+    foreach value $values {
+        lappend centred [expr {$value - $mean}]
+    }
+    set spectrum [math::fourier::dft $centred]
+    set powers {}
+    foreach bin [lrange $spectrum 1 [expr {$count / 2}]] {
+        lassign $bin real imaginary
+        lappend powers [expr {$real * $real + $imaginary * $imaginary}]
+    }
+    set peak [tcl::mathfunc::max {*}$powers]
+    set carrier [lsearch -exact $powers $peak]
+    set spur 0.0
+    set index 0
+    foreach power $powers {
+        if {$index != $carrier && $power > $spur} {
+            set spur $power
+        }
+        incr index
+    }
+    if {$spur <= 0} {
+        error "model: the record has no spur to compare"
+    }
+    return [list [expr {10.0 * log10($peak / $spur)}] $powers]
+}
