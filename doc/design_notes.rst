@@ -485,3 +485,10 @@ Counter leakage
    series PMOS that are off while en is low, its clear is released a few ns
    after the rail comes up, and bias_en and ready are gated by en at the top
    level. The macro then read 279 nA.
+
+Kit cell models in Icarus
+   Icarus prints "sorry: ifnone with an edge-sensitive path is not supported"
+   for 68 specify paths of the kit's cell models, and it ignores the specify
+   blocks anyway without ``-gspecify``. The reset test needs no cell delays,
+   so the netlist runs with zero delays and the messages stay in its build
+   log.
