@@ -2,6 +2,8 @@ TCLSH ?= tclsh
 YOSYS ?= yosys
 MAGIC ?= magic
 PYTHON_EXE ?= python3
+RUN_FOLDER ?= build/signoff/bleska
+OUT_FOLDER ?= doc
 
 library := build/rtl/bleska_sequencer_cosim.so
 netlist := build/synth/bleska_sequencer.spice
@@ -9,7 +11,7 @@ magicrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 holdamp_gds := build/layout/bleska_holdamp.gds
 holdamp_spice := build/layout/bleska_holdamp.spice
 
-.PHONY: all rtl synth sim test sequencer layout rules clean
+.PHONY: all rtl synth sim test sequencer layout rules plots clean
 
 all: rtl synth layout
 
@@ -59,6 +61,9 @@ sequencer: $(library) $(netlist)
 
 test:
 	$(TCLSH) tests/run.tcl
+
+plots:
+	$(TCLSH) scripts/plots.tcl $(RUN_FOLDER) $(OUT_FOLDER)
 
 clean:
 	rm -rf build

@@ -176,6 +176,7 @@ at a tree that holds `ihp-sg13g2`, and `PYTHON_EXE` at a Python that imports
 | `make sequencer` | the sequencer in d_cosim at tt, and its netlist of kit cells at fast_hot: wake-up, clear and leakage |
 | `signoff run signoff/bleska.toml` | the sign-off of the whole circuit, with the extracted core |
 | `signoff run signoff/bleska_holdamp.toml` | the sign-off of the drawn core alone: DRC, LVS, area and the stability bench |
+| `make plots` | draws the datasheet curves of hold, boost, switch and noise benches into `doc/` from the sign-off run in `build/signoff/bleska` (`RUN_FOLDER` and `OUT_FOLDER` choose others) |
 
 `signoff` is the sign-off command that the project needs. It is installed on
 the design machines and is not part of this repository. Its last line is the
