@@ -12,6 +12,9 @@ module bleska_model (
     output logic ready
 );
 
+  // Defaults are the model bench's figures at tt on the extracted core,
+  // rounded. The bench gives every corner's own as plusargs.
+
   // source and converter array, outside the macro
   real r_source = 1.0e3;
   real c_array = 2.0e-12;
@@ -20,31 +23,31 @@ module bleska_model (
   real plate_start = 0.0;
 
   // input switch resistance at 0.24 to 0.84 V in steps of 0.1 V
-  real ron[7] = '{210.0, 215.0, 220.0, 228.0, 238.0, 252.0, 270.0};
+  real ron[7] = '{110.4, 115.0, 119.7, 124.7, 129.8, 135.2, 140.8};
 
   // hold capacitor and the loads on out
-  real c_hold = 3.0e-12;
-  real c_out = 1.1e-12;
+  real c_hold = 3.11e-12;
+  real c_out = 1.36e-12;
 
   // track: x against the current into it, x = x_track + e1 i + e2 i^2 + e3 i^3
-  real x_track = 0.45;
-  real e1 = 5.0e3;
-  real e2 = 0.0;
-  real e3 = 0.0;
+  real x_track = 0.521;
+  real e1 = 8.71e3;
+  real e2 = 8.78e6;
+  real e3 = -8.35e13;
   real i_span = 4.0e-6;
 
   // hold: boosted slew, then the closed loop
-  real i_branch = 4.0e-6;
-  real a_rise = 0.8;
-  real a_fall = 0.8;
-  real f_cross = 8.0e6;
-  real phase_margin = 62.0;
+  real i_branch = 3.94e-6;
+  real a_rise = 0.853;
+  real a_fall = 0.799;
+  real f_cross = 4.70e6;
+  real phase_margin = 73.0;
 
   // held error at 0.24, 0.54 and 0.84 V: offset, pedestal and gain error
-  real held_error[3] = '{0.0, 0.0, 0.0};
+  real held_error[3] = '{0.22e-3, -0.29e-3, -0.57e-3};
 
   // bias lines after bias_en
-  real t_bias = 0.26e-6;
+  real t_bias = 0.195e-6;
 
   // state
   real sampled;  // a - x + x_track, the level on the hold capacitor

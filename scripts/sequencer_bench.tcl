@@ -62,11 +62,9 @@ foreach source [list $rtl $model $reset_test $testbench \
     }
 }
 
-# netlist of kit cells
-# make rebuilds it only when the RTL is newer, so a patched copy is synthesised again
-run [file join $work synth.log] make -C $root synth
+# netlist of kit cells, from make synth
 if {![file exists $netlist] || [file mtime $netlist] < [file mtime $rtl]} {
-    fail "$netlist is older than $rtl after make synth"
+    fail "$netlist is missing or older than $rtl (make synth)"
 }
 
 # reset test in Icarus

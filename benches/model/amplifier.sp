@@ -47,6 +47,7 @@ xcapl al xl yl outl vcml vss vdd vss vdd vdd vss vdd vss bleska_holdcap
 xswitchl vinl al vss vdd vdd vss bleska_switch
 rsourcel vin vinl 1k
 vcml vcml 0 0.45
+rdcbl ibiasl 0 1g noisy=0
 rdcl outl xl 1g noisy=0
 rdcyl vcml yl 1g noisy=0
 xarray platea vss cap_cmim w=36.5u l=36.5u
@@ -55,6 +56,9 @@ xcapc ahc xc yc outc vcmc vss vdd vss vdd vss vdd vdd vss bleska_holdcap
 vxc xc 0 0
 ihold 0 ahc dc 0 ac 0
 rdcc ahc 0 1g noisy=0
+rdcoc outc 0 1g noisy=0
+rdcyc yc 0 1g noisy=0
+rdcvc vcmc 0 1g noisy=0
 iarray 0 platea dc 0 ac 0
 rdca platea 0 1g noisy=0
 

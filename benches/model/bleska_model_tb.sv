@@ -48,7 +48,8 @@ module bleska_model_tb;
     sample_vin = vin;
     clk_s = 1'b0;
     #400.5;
-    $fdisplay(held_file, "%.3f %.9f %.9f", $realtime - 400.5, sample_vin, vout);
+    // the model's own settled value beside it
+    $fdisplay(held_file, "%.3f %.9f %.9f %.9f", $realtime - 400.5, sample_vin, vout, dut.target);
     #99.5;
     clk_s = 1'b1;
     #(track_ns);

@@ -159,7 +159,8 @@ proc model::transistor_holds {table supply} {
     return $held
 }
 
-# held samples that the model bench writes: time in ns, input, held value
+# held samples that the model bench writes: time in ns, input, held value,
+# and the model's settled value
 proc model::read_held {path} {
     if {![file readable $path]} {
         error "model: cannot read $path"
@@ -168,7 +169,7 @@ proc model::read_held {path} {
     set rows {}
     foreach line [split [string trim [read $channel]] \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
+        if {[llength $fields] != 4} {
             close $channel
             error "model: $path: unparsed line '$line'"
         }
