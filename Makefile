@@ -5,13 +5,14 @@ PYTHON_EXE ?= python3
 
 library := build/rtl/bleska_sequencer_cosim.so
 netlist := build/synth/bleska_sequencer.spice
+routed := build/flow/bleska_sequencer.spice
 magicrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 holdamp_gds := build/layout/bleska_holdamp.gds
 holdamp_spice := build/layout/bleska_holdamp.spice
 
-.PHONY: all rtl synth sim test sequencer layout rules clean
+.PHONY: all rtl synth flow sim test sequencer layout rules clean
 
-all: rtl synth layout
+all: rtl synth layout flow
 
 rtl: $(library)
 
@@ -23,6 +24,11 @@ $(library): rtl/bleska_sequencer.sv rtl/bleska_sequencer_cosim.sv scripts/build_
 $(netlist): rtl/bleska_sequencer.sv scripts/synth_sequencer.tcl scripts/cell_netlist.tcl
 	mkdir -p build
 	$(YOSYS) -q -l build/synth.log -c scripts/synth_sequencer.tcl
+
+flow: $(routed)
+
+$(routed): rtl/bleska_sequencer.sv $(wildcard flow/*) scripts/cell_netlist.tcl
+	$(TCLSH) flow/run.tcl
 
 layout: $(holdamp_gds) $(holdamp_spice) doc/layout_holdamp.png
 

@@ -1,0 +1,4 @@
+# 0.3 in place of the platform's 0.05: with the tracks on the cell grid it
+# brought routing down to a third of the time
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
