@@ -1,7 +1,7 @@
-powerdown: en low, clocks stopped, sequencer as its netlist of kit cells
+powerdown: en low, clocks stopped, sequencer as its routed netlist of kit cells
 
 .include $ROOT/benches/include/fixture.spice
-.include $ROOT/build/synth/bleska_sequencer.spice
+.include $ROOT/build/flow/bleska_sequencer.spice
 
 ven en_source 0 0
 vclk_c clk_c_source 0 0
