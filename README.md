@@ -162,13 +162,15 @@ both resets are accepted.
 
 The tools are ngspice 45 with the kit's PSP models, Verilator (through
 ngspice's `vlnggen` for d_cosim), Yosys, Tcl 8.6 with tcllib, gnuplot, and
-KLayout's Python module for the layout rule measurement. `PDK_ROOT` must point
-at a tree that holds `ihp-sg13g2`, and `PYTHON_EXE` at a Python that imports
-`klayout.db`.
+KLayout's Python module for the layout rule measurement, and the OpenROAD flow
+scripts with OpenROAD and KLayout for the sequencer's layout. `PDK_ROOT` must
+point at a tree that holds `ihp-sg13g2`, `FLOW_HOME` at the flow scripts'
+`flow` folder, and `PYTHON_EXE` at a Python that imports `klayout.db`.
 
 | command | what it does |
 |---|---|
-| `make all` | builds the sequencer for d_cosim, its netlist of kit cells, and the drawn core |
+| `make all` | builds the sequencer for d_cosim, its netlist of kit cells, the drawn core and the routed sequencer |
+| `make flow` | places and routes the sequencer with the stock OpenROAD flow and writes its routed netlist of kit cells |
 | `make layout` | draws the hold amplifier with Magic, extracts it, and writes `doc/layout_holdamp.png` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, and fails on any violation |
 | `make sim` | the whole circuit at typical: prints the held values and writes `build/sim/hold_waveform.png` |
@@ -251,12 +253,57 @@ a narrow line faces a wide one. Two wide lines that are too close pass it,
 because in its separation check of a metal layer against its own wide lines
 the metal edge that lies on each wide edge shields that edge.
 
+## Sequencer flow
+
+The sequencer is placed and routed by the stock OpenROAD flow scripts for
+ihp-sg13g2, which `make flow` runs through `flow/run.tcl` with the settings of
+`flow/config.mk` and the constraints of `flow/constraint.sdc`, into
+`build/flow/`. The flow repairs timing at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners and fills the rows with fill cells only,
+because decap cells would leak in power-down. The clock `clk` has a period of
+62.5 ns, and every delay is derated by 5% (0.95 early, 1.05 late). Paths from
+`en` are false, because `en` clears both registers and only the first
+synchroniser stage holds a D input that differs from its reset value when `en`
+is released.
+
+The die is 87.36 x 92.4 um with a core of 53.76 x 56.7 um. The stock power
+grid needs 53.6 um of core in each direction for its TopMetal straps, and its
+ring lies up to 16.5 um outside the core.
+
+The flow's own Verilog leaves out the fill cells, so `flow/run.tcl` writes the
+netlist again from the final database and types it out with
+`scripts/cell_netlist.tcl` as `build/flow/bleska_sequencer.spice`, fill cells
+included. Every fill cell of the kit has a SPICE subcircuit, which is empty.
+The powerdown bench simulates this netlist.
+
+The `flow` bench runs `scripts/flow_figures.tcl` on the final database and
+layout. It times each corner in an openroad session of its own, on parasitics
+that OpenRCX extracts from the final database, with the same constraints.
+
+| figure | meaning |
+|---|---|
+| `setup_slack_ns` | worst setup slack with the slow Liberty |
+| `hold_slack_ns` | worst hold slack with the fast Liberty |
+| `violations` | sum of the three counts below |
+| `router_violations` | the detailed router's last count, which its report must list one by one |
+| `antenna_violations` | `check_antennas` on the routed wires |
+| `drc_markers` | markers of the kit's KLayout main and extra decks on the flow's GDS |
+| `area_um2` | die area |
+| `core_area_um2` | core area |
+| `cell_area_um2` | area of the standard cells without fill |
+
+The script exits with status 1 and prints no figure when a file is missing,
+when openroad or KLayout stops or a deck does not reach its end, when
+`check_setup` finds an unclocked or unconstrained part, when a net has no
+extracted parasitics, and when the router's count and report disagree.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit for each block, the top level `bleska.spice` and the d_cosim wrapper of the sequencer |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow script of the sequencer, its settings and constraints |
 | `benches/` | plain ngspice decks, one for each bench of the sign-off |
 | `scripts/` | Tcl: build, synthesis, the runner behind `make sim`, and the measurements that the benches call. Python: the layout rule measurement |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
