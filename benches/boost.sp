@@ -53,8 +53,10 @@ varray array_source 0 pwl(0 0
 .ic v(array_plate)=0.24
 
 * nodes behind the open switches leak almost nothing at -40 C, and the
-* operating point fails without a path to ground
-.option rshunt=1e12
+* operating point fails without a path to ground. With 1 tohm shunts each
+* operating point at slow_cold still fell back to a transient one, and the
+* run took twice as long; 10 gohm moves out by under 0.1 mV over the kick.
+.option rshunt=1e10
 
 .control
 set num_threads=1

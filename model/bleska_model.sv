@@ -42,6 +42,8 @@ module bleska_model (
   real a_fall = 0.799;
   real f_cross = 4.70e6;
   real phase_margin = 73.0;
+  real t_boost_rise = 68.0e-9;
+  real t_boost_fall = 44.0e-9;
 
   // held error at 0.24, 0.54 and 0.84 V: offset, pedestal and gain error
   real held_error[3] = '{0.22e-3, -0.29e-3, -0.57e-3};
@@ -92,6 +94,8 @@ module bleska_model (
     a_fall = plusarg("a_fall", a_fall);
     f_cross = plusarg("f_cross", f_cross);
     phase_margin = plusarg("phase_margin", phase_margin);
+    t_boost_rise = plusarg("t_boost_rise", t_boost_rise);
+    t_boost_fall = plusarg("t_boost_fall", t_boost_fall);
     foreach (held_error[level]) held_error[level] = plusarg($sformatf("held_error%0d", level), held_error[level]);
     t_bias = plusarg("t_bias", t_bias);
     sampled = 0.0;
@@ -161,8 +165,6 @@ module bleska_model (
   assign bias_en = bias_en_seq & en;
   assign ready = ready_seq & en;
 
-
-
   function automatic real now();
     return $realtime * 1.0e-9;
   endfunction
@@ -187,8 +189,8 @@ module bleska_model (
     end
   endtask
 
-  // hold: slew at I0/(1 - A) into the load, then a second-order settle
-  function automatic real closed_loop(real elapsed, real error, real slope, real strength);
+  // hold: the closed loop, second order from its crossover and phase margin
+  function automatic real closed_loop(real elapsed, real error, real slope);
     real w_cross;
     real w_unity;
     real pole;
@@ -196,7 +198,7 @@ module bleska_model (
     real damping;
     real sigma;
     real w_damped;
-    w_cross = 2.0 * PI * f_cross * strength;
+    w_cross = 2.0 * PI * f_cross * bias;
     w_unity = w_cross / $sin(phase_margin * PI / 180.0);
     pole = w_cross * $tan(phase_margin * PI / 180.0);
     w_natural = $sqrt(w_unity * pole);
@@ -208,37 +210,75 @@ module bleska_model (
         + (slope + sigma * error) / w_damped * $sin(w_damped * elapsed));
   endfunction
 
-  function automatic real hold_level(real elapsed);
-    real load;
-    real error;
-    real slew;
-    real linear;
-    real slewing;
-    real w_loop;
-    load = c_out + (array_on ? c_array : 0.0);
-    error = start - target;
-    slew = 2.0 * i_branch * bias / ((error < 0.0) ? (1.0 - a_rise) : (1.0 - a_fall)) / load;
-    w_loop = 2.0 * PI * f_cross * bias;
-    // the amplifier leaves slewing where the linear loop asks for less than the slew rate
-    linear = slew / w_loop;
-    if (error > linear || error < -linear) begin
-      slewing = ((error < 0.0 ? -error : error) - linear) / slew;
-      if (elapsed < slewing) return start - ((error < 0.0) ? -slew : slew) * elapsed;
-      return target + closed_loop(elapsed - slewing, (error < 0.0) ? -linear : linear,
-                                  (error < 0.0) ? slew : -slew, bias);
-    end
-    return target + closed_loop(elapsed, error, start_slope, bias);
+  // slewing: the output current builds up from the idle tail 2 I_branch to
+  // I0/(1 - A) with the boost loop's time constant
+  real peak_current;
+  real idle_current;
+  real boost_time;
+  real load;
+  real direction;  // +1 while out falls toward the target, -1 while it rises
+  real slewing;  // time spent slewing in this segment
+  real exit_error;
+  real exit_slope;
+
+  function automatic real slew_current(real elapsed);
+    return peak_current - (peak_current - idle_current) * $exp(-elapsed / boost_time);
   endfunction
 
-  // sampling limit: the held value settles to the sample plus its static error
+  function automatic real slewed(real elapsed);
+    return (peak_current * elapsed
+        - (peak_current - idle_current) * boost_time * (1.0 - $exp(-elapsed / boost_time))) / load;
+  endfunction
+
+  // the amplifier leaves slewing where the linear loop asks for no more
+  // current than it has
+  function automatic real linear_error(real elapsed);
+    return slew_current(elapsed) / (load * 2.0 * PI * f_cross * bias);
+  endfunction
+
+  task automatic begin_segment(real level, real slope);
+    real error;
+    real low;
+    real high;
+    real middle;
+    start = level;
+    start_slope = slope;
+    segment_at = now();
+    error = start - target;
+    direction = (error < 0.0) ? -1.0 : 1.0;
+    load = c_out + (array_on ? c_array : 0.0);
+    idle_current = 2.0 * i_branch * bias;
+    peak_current = idle_current / (1.0 - ((error < 0.0) ? a_rise : a_fall));
+    boost_time = (error < 0.0) ? t_boost_rise : t_boost_fall;
+    slewing = 0.0;
+    exit_error = error;
+    exit_slope = slope;
+    if (bias < 1.0e-3 || direction * error <= linear_error(0.0)) return;
+    low = 0.0;
+    high = direction * error * load / idle_current;
+    repeat (50) begin
+      middle = 0.5 * (low + high);
+      if (direction * error - slewed(middle) > linear_error(middle)) low = middle;
+      else high = middle;
+    end
+    slewing = high;
+    exit_error = direction * linear_error(slewing);
+    exit_slope = -direction * slew_current(slewing) / load;
+  endtask
+
+  function automatic real hold_level(real elapsed);
+    if (bias < 1.0e-3) return start;
+    if (elapsed < slewing) return start - direction * slewed(elapsed);
+    return target + closed_loop(elapsed - slewing, exit_error, exit_slope);
+  endfunction
+
+  // sampling edge: the held value settles to the sample plus its static error
   always @(negedge clk_s) begin
     if (en) begin
       holding = 1'b1;
       hold_at = now();
       target = sampled + static_error(sampled);
-      start = x_track * bias;
-      start_slope = 0.0;
-      segment_at = hold_at;
+      begin_segment(x_track * (bias < 1.0 ? bias : 1.0), 0.0);
     end
   end
 
@@ -262,20 +302,16 @@ module bleska_model (
       bias = bias_en ? (1.0 - $exp(-(now() - bias_on_at) / t_bias)) * iref / 1.0e-6 : 0.0;
       if (!holding) begin
         track(STEP);
-        level_out = x_track * bias;
+        level_out = x_track * (bias < 1.0 ? bias : 1.0);
       end else begin
         if (!array_on && now() - hold_at >= t_array_connect && now() - hold_at < t_array_leave) begin
           // charge sharing with the plate, then the amplifier recovers
-          start = (c_out * hold_level(now() - segment_at) + c_array * plate) / (c_out + c_array);
-          start_slope = 0.0;
-          segment_at = now();
           array_on = 1'b1;
+          begin_segment((c_out * level_out + c_array * plate) / (c_out + c_array), 0.0);
         end else if (array_on && now() - hold_at >= t_array_leave) begin
           plate = level_out;
-          start = level_out;
-          start_slope = 0.0;
-          segment_at = now();
           array_on = 1'b0;
+          begin_segment(level_out, 0.0);
         end
         level_out = hold_level(now() - segment_at);
       end

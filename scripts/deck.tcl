@@ -30,11 +30,17 @@ proc deck::spiceinit {folder} {
     close $init
 }
 
-# runs ngspice in folder on run.sp; fails on any error that it reports
-proc deck::run {folder name} {
+# runs ngspice in folder on run.sp; fails on any error that it reports.
+# With a stop time, the simulated time is printed every ten seconds from the
+# reference values that ngspice writes as it goes.
+proc deck::run {folder name {stop_time 0}} {
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    if {$stop_time > 0} {
+        set status [deck::watch $name $stop_time]
+    } else {
+        set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    }
     cd $here
     set log [open [file join $folder run.log] r]
     set text [read $log]
@@ -43,4 +49,31 @@ proc deck::run {folder name} {
         error "ngspice failed for $name, see [file join $folder run.log]"
     }
     return $text
+}
+
+proc deck::watch {name stop_time} {
+    set log [open run.log w]
+    set pipe [open "|ngspice -b run.sp 2>@1" r]
+    fconfigure $pipe -translation binary -buffering none
+    set reached 0.0
+    set shown [clock seconds]
+    set rest ""
+    while {1} {
+        set chunk [read $pipe 4096]
+        if {$chunk eq "" && [eof $pipe]} break
+        puts -nonewline $log $chunk
+        append rest $chunk
+        foreach {match value} [regexp -all -inline {Reference value :\s*(\S+)} $rest] {
+            if {[string is double -strict $value]} {
+                set reached $value
+            }
+        }
+        set rest [string range $rest end-100 end]
+        if {[clock seconds] - $shown >= 10} {
+            set shown [clock seconds]
+            puts [format "%s: %.2f of %.2f us simulated" $name [expr {$reached * 1e6}] [expr {$stop_time * 1e6}]]
+        }
+    }
+    close $log
+    return [catch {close $pipe}]
 }

@@ -2,6 +2,7 @@
 # usage: tclsh scripts/main.tcl
 
 set argv {hold tt}
+set show_progress 1
 source [file join [file dirname [info script]] simulate.tcl]
 source [file join $root scripts measure hold.tcl]
 

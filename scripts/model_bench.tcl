@@ -54,6 +54,7 @@ if {[catch {
     }
     set currents [model::current_parameters [waveform::read [file join $folder amplifier amplifier_currents.txt]]]
     set parameters [dict merge $parameters [dict remove $currents i_rise i_fall]]
+    set parameters [dict merge $parameters [model::boost_parameters [waveform::read [file join $folder amplifier amplifier_kick.txt]] [dict get $currents i_branch]]]
     set parameters [dict merge $parameters [model::track_parameters [waveform::read [file join $folder amplifier amplifier_track.txt]]]]
     set parameters [dict merge $parameters [model::hold_path_parameters [waveform::read [file join $folder hold_path hold_path.txt]] $supply]]
     dict for {name value} $parameters {
@@ -93,11 +94,15 @@ if {[catch {
     }
     report agreement_mv [expr {abs($worst)}]
 
-    # spectrum of the held samples
+    # the record: held values against the model's settled values, and their spectrum
     set values {}
+    set settle 0.0
     foreach row [model::read_held [file join $folder model_sine.txt]] {
-        lappend values [lindex $row 2]
+        lassign $row time level held settled
+        lappend values $held
+        set settle [expr {max($settle, abs($held - $settled))}]
     }
+    report settle_error_mv [expr {1e3 * $settle}]
     lassign [model::sfdr_db $values] sfdr powers
     report sfdr_db $sfdr
     set channel [open [file join $folder model_spectrum.txt] w]

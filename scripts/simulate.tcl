@@ -65,6 +65,11 @@ puts $deck ".end"
 close $deck
 
 set started [clock milliseconds]
-deck::run $folder "$bench at $corner"
+# the stop time of the deck's tran, for the progress that make sim prints
+set stop_time 0
+if {[info exists show_progress] && $show_progress && [regexp -line {^\s*tran\s+\S+\s+(\S+)} $body -> stop]} {
+    set stop_time [string map {u e-6 n e-9} $stop]
+}
+deck::run $folder "$bench at $corner" $stop_time
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 puts "$bench at $corner: ngspice took $seconds s, results in $folder"

@@ -18,6 +18,18 @@ vmeas outs force 0
 vforce force 0 0
 vstep xs vcms 0
 
+* boost build-up: x stepped 0.3 V off vcm each way, out held mid-span
+irefk 0 irefk 1u
+xbiask irefk en ibiask vcmk vdd vss bleska_bias
+xkickr vcmk xkr outkr ibiask en vdd vss bleska_holdamp
+vkickr xkr vcmk pwl(0 0 10n 0 10.2n -0.3)
+vmeasr outkr 0 0.54
+irefk2 0 irefk2 1u
+xbiask2 irefk2 en ibiask2 vcmk2 vdd vss bleska_bias
+xkickf vcmk2 xkf outkf ibiask2 en vdd vss bleska_holdamp
+vkickf xkf vcmk2 pwl(0 0 10n 0 10.2n 0.3)
+vmeasf outkf 0 0.54
+
 * track connection, phi1 and phi1e high, a dc current into x
 xtrack yt xt outt ibiast en vdd vss bleska_holdamp
 xcapt at xt yt outt vcmt vdd vss vdd vss vss vdd vdd vss bleska_holdcap
@@ -99,15 +111,21 @@ alter iload ac = 0
 alter iarray ac = 0
 alter ihold ac = 0
 
+* output currents after the steps, sourced and sunk
+tran 0.5n 300n
+let rising = -i(vmeasr)
+let falling = i(vmeasf)
+wrdata amplifier_kick.txt rising falling
+
 * hold loop, tian probe, voltage then current injection
 alter vzh ac = 1
-ac dec 30 1 1g
+ac dec 20 10k 100meg
 let vh = v(outh)
 let ih = i(vzh)
 set voltageplot = $curplot
 alter vzh ac = 0
 alter izh ac = 1
-ac dec 30 1 1g
+ac dec 20 10k 100meg
 let loophold = -1/(1 - 1/(2*({$voltageplot}.ih*v(outh) - {$voltageplot}.vh*i(vzh)) + {$voltageplot}.vh + i(vzh)))
 let maghold = db(loophold)
 let phasehold = 180 + cph(loophold)*180/pi

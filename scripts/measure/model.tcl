@@ -68,6 +68,28 @@ proc model::current_parameters {table} {
         i_rise $rise i_fall $fall]
 }
 
+# build-up of the boosted output current after a full step of x: the time
+# from the step to 63% of the way from 2 I_branch to the final current
+proc model::boost_parameters {table branch {step_at 10.2e-9}} {
+    set times [waveform::column $table time]
+    set parameters [dict create]
+    foreach direction {rising falling} name {t_boost_rise t_boost_fall} {
+        set current [lmap value [waveform::column $table $direction] {expr {abs($value)}}]
+        set start [expr {2.0 * $branch}]
+        set final [lindex $current end]
+        if {$final <= 2.0 * $start} {
+            error "model: the $direction step ends at [expr {$final * 1e6}] uA, no boost above 2 I_branch"
+        }
+        set level [expr {$start + (1.0 - exp(-1.0)) * ($final - $start)}]
+        set crossings [waveform::crossings $times $current $level rise]
+        if {[llength $crossings] == 0} {
+            error "model: the $direction current never reaches 63% of its boost"
+        }
+        dict set parameters $name [expr {[lindex $crossings 0] - $step_at}]
+    }
+    return $parameters
+}
+
 # x against the track current: level at zero and a cubic fit of the rest
 proc model::track_parameters {table} {
     set names [dict keys $table]
