@@ -8,13 +8,14 @@ OUT_FOLDER ?= doc
 library := build/rtl/bleska_sequencer_cosim.so
 netlist := build/synth/bleska_sequencer.spice
 routed := build/flow/bleska_sequencer.spice
+model := build/model/bleska_model_tb
 magicrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 holdamp_gds := build/layout/bleska_holdamp.gds
 holdamp_spice := build/layout/bleska_holdamp.spice
 
-.PHONY: all rtl synth flow model sim test sequencer layout rules plots clean
+.PHONY: all setup rtl synth flow model sim test sequencer layout rules plots clean
 
-all: rtl synth layout flow
+all: rtl synth layout flow model
 
 rtl: $(library)
 
@@ -28,6 +29,11 @@ $(netlist): rtl/bleska_sequencer.sv scripts/synth_sequencer.tcl scripts/cell_net
 	$(YOSYS) -q -l build/synth.log -c scripts/synth_sequencer.tcl
 
 flow: $(routed)
+
+model: $(model)
+
+$(model): model/bleska_model.sv benches/model/bleska_model_tb.sv rtl/bleska_sequencer.sv scripts/build_model.tcl
+	$(TCLSH) scripts/build_model.tcl
 
 $(routed): rtl/bleska_sequencer.sv $(wildcard flow/*) scripts/cell_netlist.tcl
 	$(TCLSH) flow/run.tcl
@@ -56,7 +62,11 @@ rules: $(holdamp_gds)
 doc/layout_holdamp.png: $(holdamp_gds) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $(holdamp_gds) bleska_holdamp $@ 600
 
-sim: $(library)
+setup:
+	scripts/setup.sh
+
+sim: setup
+	$(MAKE) --no-print-directory rtl
 	$(TCLSH) scripts/main.tcl
 
 sequencer: $(library) $(netlist)

@@ -20,10 +20,14 @@ proc deck::expand {path root} {
 }
 
 # the kit's compact models and one thread, for a run folder
-proc deck::spiceinit {folder} {
+# ngspice prints its reference values, the simulated time, only for progress
+proc deck::spiceinit {folder {progress 0}} {
     set pdk [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
     set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    puts $init "set num_threads=1\nset ng_nomodcheck\nset numdgt=10"
+    if {!$progress} {
+        puts $init "set norefvalue"
+    }
     foreach model [lsort [glob [file join $pdk osdi *.osdi]]] {
         puts $init "osdi $model"
     }
@@ -53,27 +57,35 @@ proc deck::run {folder name {stop_time 0}} {
 
 proc deck::watch {name stop_time} {
     set log [open run.log w]
-    set pipe [open "|ngspice -b run.sp 2>@1" r]
-    fconfigure $pipe -translation binary -buffering none
+    # ngspice buffers its output to a pipe, and its progress ends in carriage
+    # returns, so stdbuf takes the buffers away
+    set pipe [open "|stdbuf -o0 -e0 ngspice -b run.sp 2>@1" r]
+    fconfigure $pipe -translation binary -blocking 0
     set reached 0.0
     set shown [clock seconds]
     set rest ""
     while {1} {
-        set chunk [read $pipe 4096]
-        if {$chunk eq "" && [eof $pipe]} break
-        puts -nonewline $log $chunk
-        append rest $chunk
-        foreach {match value} [regexp -all -inline {Reference value :\s*(\S+)} $rest] {
-            if {[string is double -strict $value]} {
-                set reached $value
+        set chunk [read $pipe]
+        if {$chunk eq ""} {
+            if {[eof $pipe]} break
+            after 200
+        } else {
+            puts -nonewline $log $chunk
+            append rest $chunk
+            foreach {match value} [regexp -all -inline {Reference value :\s*(\S+)} $rest] {
+                if {[string is double -strict $value]} {
+                    set reached $value
+                }
             }
+            set rest [string range $rest end-100 end]
         }
-        set rest [string range $rest end-100 end]
         if {[clock seconds] - $shown >= 10} {
             set shown [clock seconds]
             puts [format "%s: %.2f of %.2f us simulated" $name [expr {$reached * 1e6}] [expr {$stop_time * 1e6}]]
+            flush stdout
         }
     }
     close $log
+    fconfigure $pipe -blocking 1
     return [catch {close $pipe}]
 }

@@ -42,7 +42,7 @@ set folder [file join $root build sim ${bench}_$corner]
 file delete -force $folder
 file mkdir $folder
 
-deck::spiceinit $folder
+deck::spiceinit $folder [expr {[info exists show_progress] && $show_progress}]
 
 set lines [split [deck::expand $deck_path $root] \n]
 set title [lindex $lines 0]
