@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] measure boost.tcl]
 namespace eval plots {
     variable corners {tt slow_cold slow_hot fast_hot}
     variable colors {tt #000000 slow_cold #1f5fbf slow_hot #c8321e fast_hot #2a8c2a}
-    variable drawings {hold_step hold_settling boost_tail switch_resistance noise_terms}
+    variable drawings {hold_step hold_settling boost_tail switch_resistance noise_terms model_step model_spectrum}
     variable tables {}
     variable largest_png 60000
 }
@@ -386,6 +386,114 @@ set bmargin 5
 set grid noxtics ytics
 set key top left opaque
 plot [join $curves {, }]
+"
+}
+
+# the model's wave file: time in ns, vin, vout, ready
+proc plots::model_wave {path} {
+    if {![file readable $path]} {
+        error "plots: cannot read $path"
+    }
+    set channel [open $path r]
+    set times {}
+    set values {}
+    foreach line [split [string trim [read $channel]] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4 || ![plots::finite [lindex $fields 0]] || ![plots::finite [lindex $fields 2]]} {
+            close $channel
+            error "plots: $path: unparsed line '$line'"
+        }
+        lappend times [expr {[lindex $fields 0] * 1e-9}]
+        lappend values [lindex $fields 2]
+    }
+    close $channel
+    return [list $times $values]
+}
+
+# the 0.6 V steps of the model bench at tt: transistors and model
+proc plots::model_step {folder out} {
+    set run [file join $folder spec model tt]
+    set header [file join $run header.spice]
+    if {![file readable $header]} {
+        error "plots: cannot read $header"
+    }
+    set channel [open $header r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param\s+vdd\s*=\s*(\S+)\s*$} $text -> supply] || ![plots::finite $supply]} {
+        error "plots: $header sets no vdd"
+    }
+    set table [plots::table [file join $run steps steps.txt]]
+    set times [waveform::column $table time]
+    set out_transistor [waveform::column $table v(vout)]
+    set edges [waveform::crossings $times [waveform::column $table v(clk_s)] [expr {$supply / 2.0}] fall]
+    if {[llength $edges] != 3} {
+        error "plots: $run/steps has [llength $edges] holds, expected 3"
+    }
+    lassign [plots::model_wave [file join $run model_wave.txt]] model_times model_out
+    set transistor_rows {}
+    set model_rows {}
+    foreach edge [lrange $edges 1 2] model_edge {2.9e-6 3.9e-6} {
+        foreach t $times v $out_transistor {
+            set into [expr {$t - $edge}]
+            if {$into >= -20e-9 && $into <= 500e-9} {
+                lappend transistor_rows [list [format %.5g [expr {$into * 1e9}]] [format %.6g $v]]
+            }
+        }
+        lappend transistor_rows {}
+        foreach t $model_times v $model_out {
+            set into [expr {$t - $model_edge}]
+            if {$into >= -20e-9 && $into <= 500e-9} {
+                lappend model_rows [list [format %.5g [expr {$into * 1e9}]] [format %.6g $v]]
+            }
+        }
+        lappend model_rows {}
+    }
+    set path [file join $out model_step.png]
+    plots::draw $path "[plots::header $path {0.6 V steps at tt, real-number model and extracted transistors}][plots::datablock transistors $transistor_rows][plots::datablock model $model_rows]
+set xlabel 'time into hold (ns)'
+set ylabel 'vout (V)'
+set xrange \[-20:500\]
+set yrange \[0:1.2\]
+set key center right
+plot \$transistors using 1:2 with lines lw 1.5 lc rgb '#000000' title 'transistors, extracted core', \$model using 1:2 with lines lw 1.2 dt 2 lc rgb '#c8321e' title 'model'
+"
+}
+
+# the model's held samples of the 490 kHz sine at tt, relative to the carrier
+proc plots::model_spectrum {folder out} {
+    set path_in [file join $folder spec model tt model_spectrum.txt]
+    if {![file readable $path_in]} {
+        error "plots: cannot read $path_in"
+    }
+    set channel [open $path_in r]
+    set powers {}
+    foreach line [split [string trim [read $channel]] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![plots::finite [lindex $fields 1]]} {
+            close $channel
+            error "plots: $path_in: unparsed line '$line'"
+        }
+        lappend powers [lindex $fields 1]
+    }
+    close $channel
+    set count [expr {2 * [llength $powers]}]
+    set peak [tcl::mathfunc::max {*}$powers]
+    set rows {}
+    set bin 1
+    foreach power $powers {
+        set level [expr {$power > 0 ? 10.0 * log10($power / $peak) : -200.0}]
+        lappend rows [list [format %.5g [expr {$bin * 1000.0 / $count}]] [format %.4g [expr {max($level, -140.0)}]]]
+        incr bin
+    }
+    set path [file join $out model_spectrum.png]
+    plots::draw $path "[plots::header $path {held samples of a 490 kHz full-scale sine at tt, real-number model, 4096 points}][plots::datablock spectrum $rows]
+set xlabel 'frequency (kHz), sampled at 1 MHz'
+set ylabel 'power relative to the carrier (dB)'
+set xrange \[0:500\]
+set yrange \[-140:5\]
+set key top right
+plot \$spectrum using 1:(-140):(0):(\$2+140) with vectors nohead lc rgb '#1f5fbf' title 'model', -66 with lines dt 2 lw 1.2 lc rgb '#606060' title 'stretch limit, 66 dB spur-free'
 "
 }
 
