@@ -1,7 +1,8 @@
 # simulation time of each bench in a sign-off run, from its run folders
 # usage: tclsh scripts/bench_times.tcl build/signoff/bleska
-# Each run is one ngspice process on one thread, so the time from its deck
-# being written to its log being closed is its CPU time to within a second.
+# Each run is one ngspice process on one thread, and each command bench runs
+# one process at a time, so the time from its deck or command being written
+# to its log being closed is its CPU time to within a second.
 
 set folder [lindex $argv 0]
 set runs [glob -nocomplain -type d [file join $folder spec * *]]
@@ -12,8 +13,12 @@ set total 0
 foreach run $runs {
     set deck [file join $run run.sp]
     set log [file join $run run.log]
+    if {![file exists $deck]} {
+        set deck [file join $run command.log.cmd]
+        set log [file join $run command.log]
+    }
     if {![file exists $deck] || ![file exists $log]} {
-        error "bench_times: $run has no run.sp or run.log"
+        error "bench_times: $run has neither run.sp and run.log nor command.log.cmd and command.log"
     }
     set bench [file tail [file dirname $run]]
     dict incr counts $bench

@@ -3,7 +3,7 @@
 # the machine image that they need
 set -euo pipefail
 
-packages="tcl tcllib make patch g++ gnuplot-nox rsync"
+packages="tcl tcllib make patch g++ gnuplot-nox rsync time"
 missing=""
 for package in $packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
