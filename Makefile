@@ -13,7 +13,7 @@ magicrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 holdamp_gds := build/layout/bleska_holdamp.gds
 holdamp_spice := build/layout/bleska_holdamp.spice
 
-.PHONY: all setup rtl synth flow model sim test sequencer layout rules plots clean
+.PHONY: all setup rtl synth flow model sim test sequencer layout rules plots datasheet clean
 
 all: rtl synth layout flow model
 
@@ -80,6 +80,8 @@ test:
 
 plots:
 	$(TCLSH) scripts/plots.tcl $(RUN_FOLDER) $(OUT_FOLDER)
+
+datasheet: plots
 
 clean:
 	rm -rf build

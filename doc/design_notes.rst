@@ -303,6 +303,16 @@ Planted faults that the CI run could not judge
    bias row had changed since the patch was written; its context was made
    again from the current script.
 
+Layout rules as a bench
+   In the drawn core's configuration, of kind analog, a command bench must
+   name its cell, and the sign-off voids the figures of a command that does
+   not read the extracted netlist (``signoff sim`` of the rule script there),
+   so the rule counts stood as ``make rules`` and a pending row that blamed
+   the tool. In the whole-circuit configuration a command bench with no
+   corners needs no cell, so the rule counts are now the rows latchup_ties
+   and wide_metal_spacing there, and the planted fault
+   tie_strips_at_row_ends fails latchup_ties.
+
 Input switch, hold capacitor, clock generator and bias
 -----------------------------------------------------
 
@@ -492,3 +502,76 @@ Kit cell models in Icarus
    blocks anyway without ``-gspecify``. The reset test needs no cell delays,
    so the netlist runs with zero delays and the messages stay in its build
    log.
+
+Real-number model
+-----------------
+
+Figures in this section are from ``signoff sim signoff/bleska.toml model``
+runs on the extracted core, unless a note names another run.
+
+Held value not a number
+   The first model runs gave nan on every hold. The cubic fit of x against
+   the track current holds over the swept 4 uA, but at power-up the track
+   current is hundreds of uA, and the fixed-point iteration for the current
+   has a gain of e1/(r_source + ron), about 7, so it diverged. The current
+   is now found by Newton steps on (r_source + ron) i + x_error(i) =
+   vin - sampled, and x_error runs on straight outside the fitted span.
+
+Static error taken from a first hold
+   The hold-path deck first read its held errors on holds that followed a
+   long track at the same level. The whole circuit's step-down hold then
+   came out 0.27 mV away from the model at tt, because after a full-scale
+   step the boosted tail takes microseconds to release and the held error
+   carries some of it. Each stretched hold of the deck now follows a step of
+   the input, as the converter's samples do, and the agreement at tt became
+   0.051 mV.
+
+Slew at the dc peak current
+   With the slew current taken as the dc peak of the output sweep, the model
+   was 22 mV from its settled value 100 ns into a step at slow_cold, where
+   the transistors were 175 mV away. The boosted current needs 40 to 100 ns
+   to build up through the rectifiers and diodes. The amplifier deck now
+   steps x by 0.3 V each way with out held mid-span and reads the time to
+   63% of the boost, and the model slews with the built-up current. The
+   model then read 209 mV, and it still kicks at exactly 60 ns where the
+   transistors' array gate takes a few ns more.
+
+Operating points of the amplifier deck at slow_cold
+   At -40 C the operating point of every dc sweep point fell back to a
+   transient one, and one run had not finished after six minutes. The copy
+   that reads the load with the amplifier off, and the copy that reads the
+   hold capacitor with every switch open, left ibias, y, out and vcm on
+   nothing but the 1 tohm shunts. Each now has 1 gohm to ground, and the
+   deck takes 15 to 25 s at every corner.
+
+First model fault not caught
+   The planted model fault was first the tail mirror with two of its six
+   units. The model then read 0.295 mV on its record at tt against the
+   0.3 mV of model_settling, so the fault would have passed. The fault is
+   now the tail mirror drawn as a copy of the reference diode, one unit,
+   which reads 0.845 mV, and the model against the transistors 1.23 mV.
+
+Boost bench at slow_cold
+   Each of the three operating points of the boost bench at slow_cold went
+   through gmin and source stepping to a transient operating point, so a run
+   took 13.9 s against 6.8 s at fast_hot. With the shunts at 10 gohm instead
+   of 1 tohm the run took 7.3 s, and the figures moved by 0.0002 in loop gain,
+   2 nA in idle tail and 0.003 % in release (one seed, standalone ngspice on
+   the CI run's deck). The 10 gohm move out by under 0.1 mV over the kick,
+   which no figure of the bench reads.
+
+Sequencer flow
+--------------
+
+Core smaller than the stock grid
+   The stock power grid of the platform needs 53.6 um of core in each
+   direction for its TopMetal straps, and smaller floorplans stopped the flow
+   with PDN-0185. The die is 87.36 x 92.4 um with a core of 53.76 x 56.7 um,
+   and the ring lies up to 16.5 um outside the core.
+
+Fill cells missing from the routed Verilog
+   The flow's own ``6_final.v`` leaves out the fill cells, which the
+   power-down bench must see. ``flow/run.tcl`` writes the netlist again from
+   the final database, types it out with ``scripts/cell_netlist.tcl``, and
+   fails when the count of fill cells in the SPICE netlist differs from the
+   database's.

@@ -1,0 +1,512 @@
+Bleska track-and-hold macro
+===========================
+
+Bleska is the track-and-hold of a 10-bit SAR converter in a low-power
+microcontroller on IHP SG13G2. It tracks a 0.24 to 0.84 V input on a 3 pF
+cap_cmim hold capacitor while its amplifier autozeroes, samples with
+bottom-plate timing on the falling edge of the sample clock, and drives the
+sample into the converter's 2 pF capacitor array through a flip-around
+connection. The amplifier is a single-stage current-mirror OTA whose tail is
+boosted by the rectified difference of its load currents, so an idle tail of
+about 8 uA slews with five to almost seven times its quiescent output current. Every
+device is sg13_lv or a kit passive. A SystemVerilog sequencer releases the
+bias when ``en`` rises and raises ``ready`` once the next held sample is valid.
+
+Figures in this datasheet are from the CI run of ``.ci/run`` on a clean clone
+of commit e5af6e4 on 2026-12-25, unless a figure names another run, and its
+curves are drawn from that run's output by ``make datasheet``
+(``scripts/plots.tcl``). Each
+figure says what it was simulated on. "Extracted" means the whole circuit with
+the hold amplifier as its extracted layout (capacitance only) and the other
+blocks as their schematics with estimated wire loads, "model" means the
+real-number model with its parameters from block runs of that same run at the
+same corner, and "routed" means the sequencer's placed and routed layout.
+
+Block diagram
+-------------
+
+::
+
+                 +---------------------------------------------------------+
+      vin ------>| bleska_switch --a--+                                    |
+                 |   (bootstrapped)   |  bleska_holdcap                    |
+                 |                    +--||--x---+-- autozero --+         |
+                 |                       3 pF    |              |         |
+                 |                 flip a-out    +-- inn        |         |
+                 |        vcm --ref-- y -------- inp  bleska_holdamp out --+--> vout
+                 |                   3 pF             (boosted tail) | 1 pF|
+      iref ----->| bleska_bias ---- ibias, vcm ----------------------+     |
+      clk_s ---->| bleska_clockgen --- phi1, phi1e, phi2 to the switches   |
+      clk_c ---->| bleska_sequencer (switched rail) --- bias_en            |
+      en ------->|                                  --- ready ------------>|--> ready
+                 +---------------------------------------------------------+
+
+In track (``clk_s`` high) the input switch connects ``vin`` to plate ``a``,
+and the autozero switches close the amplifier's loop from ``out`` to ``x``
+and connect ``y`` to ``vcm``, so the hold capacitor charges to the input less
+the amplifier's offset. A 2 pF capacitor inside the macro loads ``out`` in
+place of the converter's array. When ``clk_s`` falls, the autozero switches
+open first, then the input switch, and the flip switch connects ``a`` to
+``out``. The amplifier then drives ``out`` until ``x`` returns to ``y``, which
+restores the sampled input on ``vout`` with the offset cancelled.
+
+Pins
+----
+
+=============  =========  ==========================================================
+Pin            Direction  Description
+=============  =========  ==========================================================
+``vin``        in         input, 0.24 to 0.84 V, from a source of up to 1 kOhm
+``vout``       out        held sample into the converter's 2 pF array
+``clk_s``      in         1 MHz sample clock, 50% duty, high for track
+``clk_c``      in         16 MHz converter clock, counted by the sequencer
+``iref``       in         1 uA reference current into the pin, returning to ``vss``
+``en``         in         high to run, low for power-down
+``ready``      out        high once the next held sample is valid
+``vdd``        supply     1.08 to 1.32 V
+``vss``        supply     ground
+=============  =========  ==========================================================
+
+Hold begins at the 50% point of the falling ``clk_s`` edge at the pin, and the
+held value is valid 400 ns later. The converter's array must be open in track.
+It may connect to ``vout`` 60 ns into hold, and it leaves at 400 ns (401 ns in
+the benches). Its
+switch may leak at most 7 nA into or out of ``vout`` while it is open, with
+its plate anywhere from ``vss`` to ``vdd``, and its on-resistance may reach
+8 kOhm. The benches switch the array through a 4/0.13 um NMOS and a
+16/0.26 um PMOS. The plate may start a hold at the previous sample, or reset to
+``vss`` or ``vdd``.
+
+``en`` may rise only once ``vdd`` is within 1.08 to 1.32 V, because the
+sequencer does not watch the supply. ``ready`` rises 29 converter clocks after
+the two-stage synchroniser, 1.883 us after ``en`` in the wake-up bench and
+1.94 us at the latest clock phase, and falls at once when ``en`` falls. The
+first falling ``clk_s`` edge may follow ``ready`` by 5 ns. ``iref`` must flow
+in power-down too.
+
+Operating conditions
+--------------------
+
+============================  ===========================================
+Condition                     Range
+============================  ===========================================
+supply ``vdd``                1.08 to 1.32 V
+temperature                   -40 to 85 C
+input span                    0.24 to 0.84 V
+source impedance              up to 1 kOhm
+reference current ``iref``    1 uA
+sample clock ``clk_s``        1 MHz, 50% duty, edges of 0.2 ns
+converter clock ``clk_c``     16 MHz
+load on ``vout``              2 pF array, switched as above
+============================  ===========================================
+
+The four corners of the sign-off are tt (typical, 1.20 V, 27 C), slow_cold
+(ss, 1.08 V, -40 C, worst-case passives), slow_hot (ss, 1.08 V, 85 C,
+worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives). Rows
+with mismatch ran 40 fixed seeds at each corner that they name.
+
+Electrical characteristics
+--------------------------
+
+Minimum, typical and maximum are taken over the corners that each row names,
+and over the seeds where it has them. The typical value is the tt figure, or
+the mean of the tt seeds. A dash marks a bound that the row does not have or a
+corner at which it did not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 14 12
+
+   * - Characteristic
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Settling error of a 0.6 V step 400 ns into hold, against the settled value
+     - 0.029
+     - 0.077
+     - 0.201
+     - mV
+     - at most 0.3
+     - extracted
+   * - Settled held value against the input, 0.24, 0.54 and 0.84 V (magnitude)
+     - 0.357
+     - 0.608
+     - 1.050
+     - mV
+     - at most 15
+     - extracted
+   * - Offset with pedestal, 40 seeds at slow_cold, mean and 3 sigma about it
+     - -0.178
+     - -0.024
+     - 0.130
+     - mV
+     - within 15
+     - extracted
+   * - Peak over quiescent output current of the amplifier
+     - 5.17
+     - 6.26
+     - 6.75
+     -
+     - at least 4
+     - extracted
+   * - Quiescent amplifier tail
+     - 6.65
+     - 7.89
+     - 9.34
+     - uA
+     - at most 10
+     - extracted
+   * - Tail-boost loop gain A
+     - 0.672
+     - 0.800
+     - 1.062
+     -
+     - 0.75 to 1
+     - extracted
+   * - Tail 3 us after a full-scale kick, against the tail before it
+     - 0.01
+     - 2.85
+     - 7.88
+     - %
+     - at most 10
+     - extracted
+   * - Held-output noise at 85 C, estimate
+     - 144.2
+     - 152.1
+     - 162.0
+     - uV rms
+     - at most 150
+     - extracted
+   * - Phase margin, track and hold connections, idle
+     - 62.2
+     - 71.2
+     - 73.6
+     - deg
+     - at least 60
+     - extracted
+   * - Phase margin, hold connection, tail at its boosted peak
+     - 55.2
+     - 61.9
+     - 63.8
+     - deg
+     - at least 45
+     - extracted
+   * - Lowest open-loop gain, out from 0.24 to 0.84 V
+     - 34.7
+     - 44.7
+     - 58.3
+     - dB
+     - at least 66
+     - extracted
+   * - ``en`` to ``ready``
+     - 1.883
+     - 1.883
+     - 1.883
+     - us
+     - at most 2.0
+     - extracted
+   * - First held sample after ``ready``, against its settled value
+     - 0.026
+     - 0.060
+     - 0.264
+     - mV
+     - at most 0.3
+     - extracted
+   * - Margin of ``ready`` after every bias line settled within 1%
+     - 0.700
+     - 0.904
+     - 1.046
+     - us
+     - at least 0
+     - extracted
+   * - Supply current at 1 MS/s, tt
+     - -
+     - 52.1
+     - -
+     - uA
+     - at most 60
+     - extracted
+   * - Supply current in power-down, fast_hot
+     - -
+     - -
+     - 158.9
+     - nA
+     - at most 300
+     - extracted, routed sequencer
+   * - Lowest level of ``x`` while a hold settles
+     - 0.090
+     - 0.177
+     - 0.177
+     - V
+     - at least 0.05
+     - extracted
+   * - Held value 400 ns into hold after a plate reset to ``vss`` or ``vdd``, slow_cold, slow_hot, fast_hot
+     - 0.023
+     - -
+     - 0.076
+     - mV
+     - at most 0.3
+     - extracted
+   * - Input switch resistance, 0.24 to 0.84 V, slow_cold and slow_hot (stretch)
+     - 149
+     - -
+     - 219
+     - Ohm
+     - at most 400
+     - schematic
+   * - Spur-free range of a 490 kHz full-scale sine held at twelve phases, tt (stretch)
+     - -
+     - 52.0
+     - -
+     - dB
+     - at least 66
+     - extracted
+   * - Spur-free range of 4096 held samples of a 490 kHz full-scale sine, tt (stretch)
+     - -
+     - 56.0
+     - -
+     - dB
+     - at least 66
+     - model
+   * - Held value at 400 ns, model against transistors, 0.6 V steps, tt
+     - -
+     - 0.051
+     - -
+     - mV
+     - at most 0.3
+     - model, extracted
+   * - The same at every corner (stretch)
+     - 0.030
+     - 0.051
+     - 0.115
+     - mV
+     - at most 0.3
+     - model, extracted
+   * - Held value 400 ns into each hold of the 4096-sample record, against the model's settled value, tt
+     - -
+     - 0.00006
+     - -
+     - mV
+     - at most 0.3
+     - model
+   * - Phase margin of the drawn core alone, tail at its boosted peak
+     - 55.2
+     - 61.9
+     - 63.8
+     - deg
+     - at least 45
+     - extracted core alone
+
+Rows that miss their limit stay on the project's pending list with their three
+recorded attempts: the held-output noise, the tail-boost loop gain and the
+open-loop gain. The two spur-free rows are stretch rows, which gate nothing.
+
+The offset row is the spread about the mean. Over the 40 seeds at slow_cold
+the held offset has a mean of -0.024 mV and a sigma of 0.051 mV, so the mean
+less and plus 3 sigma are -0.178 and 0.130 mV, and |mean| + 3 sigma is
+0.178 mV. The largest offset of a single seed was -0.165 mV. The row ran at
+slow_cold alone, as the specification names, on the extracted core.
+
+Noise is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The noise bench runs .noise on the circuit in
+its track connection and in its hold connection with the converter array
+switched in, integrates each output spectrum, and adds the kT/C of the hold
+and reference capacitors. The held figure is the root sum of squares of the
+amplifier's share in track, the whole hold term and the two kT/C terms. The
+switches and the source in track are printed beside it and not added, because
+the kT/C terms stand for what they sample. At fast_hot the terms are 88.1 uV
+from the amplifier in track, 120.8 uV in hold (120.3 uV of it from the
+amplifier) and 44.0 uV from each kT/C, 162.0 uV in all, with 41.5 uV from the
+switches and source in track beside them. Every noise figure is at 85 C, as
+the row asks, so slow_cold runs at slow_hot's temperature there.
+
+Timing of a hold
+~~~~~~~~~~~~~~~~
+
+The settling error of a 0.6 V step against its settled value, worst of the step
+up and the step down, is below at each corner (extracted). The 400 ns figure is
+the settling row, and the earlier ones show the doublet that the read hides.
+
+=========  =========  =========  =========  =========
+Corner     100 ns     200 ns     300 ns     400 ns
+=========  =========  =========  =========  =========
+tt         183.8 mV   1.77 mV    0.081 mV   0.077 mV
+slow_cold  205.3 mV   1.67 mV    0.030 mV   0.031 mV
+slow_hot   200.8 mV   1.94 mV    0.259 mV   0.029 mV
+fast_hot   150.6 mV   3.85 mV    0.558 mV   0.201 mV
+=========  =========  =========  =========  =========
+
+.. image:: hold_step.png
+
+.. image:: hold_settling.png
+
+The amplifier's supply current through a full-scale kick, one seed at each
+corner, is below. It rises to about twice its quiescent level within 100 ns
+of the kick, while the output current reaches five to almost seven times its
+quiescent level (the peak ratio row), and it is back within 8% of its level
+before the kick 3 us later.
+
+.. image:: boost_tail.png
+
+.. image:: switch_resistance.png
+
+.. image:: noise_terms.png
+
+Logic and layout
+----------------
+
+The sequencer's bench and reset test, and its flow, gave the figures below.
+
+==============================================================  ===========  ==========
+Figure                                                          Value        Limit
+==============================================================  ===========  ==========
+failures of the Verilator bench and of the Icarus reset test    0            0
+outputs unknown after reset, Icarus, RTL and kit-cell netlist   0            0
+worst setup slack, slow Liberty, 5% derate, routed              61.51 ns     at least 0
+worst hold slack, fast Liberty, 5% derate, routed               0.124 ns     at least 0
+routing, DRC and antenna violations, routed                     0            0
+sequencer die area, routed                                      8072 um2     reported
+sequencer cell area without fill                                519 um2      reported
+drawn hold amplifier area                                       6787 um2     reported
+DRC errors and LVS of the drawn hold amplifier                  0, match     0, match
+LU.b and wide-metal spacing violations, drawn hold amplifier    0 and 0      0 and 0
+==============================================================  ===========  ==========
+
+The Verilator bench ran 300 events from a fixed seed (54 glitches shorter than
+the synchroniser, 61 re-enables in mid-count, 32 short drops and 63 clock
+stops), checked 240 two-microsecond deadlines and 167 first holds after
+``ready``, and found the largest first held sample 0.57 mV from its input.
+
+The drawn hold amplifier is 55.30 x 122.72 um. Its input pair is
+common-centroid with a dummy at each end.
+
+.. image:: layout_holdamp.png
+
+Real-number model
+-----------------
+
+``model/bleska_model.sv`` has the pins of the macro, with ``vdd``, ``vss``,
+``vin``, ``vout`` and ``iref`` as ``real`` (volts and amperes) and the clocks,
+``en`` and ``ready`` as logic. It instantiates the sequencer's RTL, so
+``ready`` follows the same count, and it gates ``ready`` with ``en`` as the
+macro does. ``vin`` is the voltage of the source behind ``r_source``. The
+model updates ``vout`` every 1 ns.
+
+Track
+   The hold capacitor charges from the source through the source resistance
+   and the input switch, against ``x``, which the amplifier holds through the
+   autozero switch and which moves with the current::
+
+      (r_source + ron(v)) i + x_error(i) = vin - v
+      dv/dt = i / c_hold
+      x_error(i) = e1 i + e2 i^2 + e3 i^3
+
+   where ``v`` is the sampled level. ``ron`` is linear between its seven
+   levels, and ``x_error`` runs on straight outside the swept 4 uA.
+
+Hold
+   On the falling ``clk_s`` edge the target is ``v + held_error(v)``, the
+   quadratic through the settled held errors at 0.24, 0.54 and 0.84 V, which
+   carry the offset, the pedestal and the gain error. ``out`` starts from
+   ``x_track``. While the error is larger than the linear loop can follow,
+   ``out`` slews with an output current that builds up from the idle
+   ``2 i_branch`` to ``I0 / (1 - A) = 2 i_branch / (1 - a)`` with the boost
+   time constant::
+
+      i(t) = I0 / (1 - A) - (I0 / (1 - A) - I0) exp(-t / t_boost)
+
+   into ``c_out``, plus ``c_array`` while the array is on. It leaves slewing
+   where the error falls to ``i(t) / (c_load 2 pi f_cross)``, and settles from
+   there as the second-order closed loop whose crossover is ``f_cross`` and
+   whose phase margin is ``phase_margin``. At 60 ns the array's plate shares
+   its charge with ``out`` and the amplifier recovers in the same way.
+
+Wake-up
+   The amplifier's currents and crossover scale with
+   ``1 - exp(-t / t_bias)`` after ``bias_en``, and with ``iref`` / 1 uA.
+   In power-down ``vout`` is ``vss``.
+
+Parameters are plusargs (``+name=value``, SI units). The defaults are the tt
+figures of the model bench, rounded, and the model bench gives each corner its
+own from block runs. The table gives them at the four corners of the CI run.
+
+=====================  ==========  ==========  ==========  ==========  =======================================================
+Parameter              tt          slow_cold   slow_hot    fast_hot    Block run
+=====================  ==========  ==========  ==========  ==========  =======================================================
+``ron`` at 0.24 V      110.4       149.2       162.0       103.7       switch bench (Ohm)
+``ron`` at 0.84 V      140.8       217.4       218.5       121.4       switch bench (Ohm)
+``c_hold``             3.107       3.413       3.415       2.805       capacitance at ``a``, switches open (pF)
+``c_out``              1.357       1.460       1.487       1.267       capacitance on ``out`` in hold, amplifier off (pF)
+``c_array``            2.004       2.204       2.205       1.805       the benches' array (pF)
+``x_track``            0.521       0.469       0.469       0.574       ``x`` in track at zero current (V)
+``e1``                 8.71        7.51        10.72       9.73        slope of ``x`` against track current (kOhm)
+``e3``                 -83.5       -69.2       -105.1      -96.5       cubic term of ``x`` (uV/uA^3)
+``i_branch``           3.94        3.54        3.78        4.46        idle output-branch current (uA)
+``a_rise``             0.853       0.807       0.826       0.874       from the peak sourced current
+``a_fall``             0.799       0.718       0.766       0.836       from the peak sunk current
+``t_boost_rise``       76          64          88          99          63% of the boost after a step of ``x`` (ns)
+``t_boost_fall``       56          43          61          79          the same, sinking (ns)
+``f_cross``            4.71        5.19        3.55        4.35        hold loop crossover, array on (MHz)
+``phase_margin``       73.0        80.2        76.8        63.3        hold loop, array on (deg)
+``held_error`` 0.24 V  0.224       0.217       0.798       0.732       hold path, after a step (mV)
+``held_error`` 0.54 V  -0.295      -0.115      -0.246      -0.630      hold path, after a step (mV)
+``held_error`` 0.84 V  -0.571      -0.334      -0.947      -0.987      hold path, after a step (mV)
+``t_bias``             195         228         231         162         ibias and ``vcm`` within 1%, over ln 100 (ns)
+=====================  ==========  ==========  ==========  ==========  =======================================================
+
+The agreement with the extracted transistors on the 0.6 V steps, 400 ns into
+hold, and the model's spur-free range were:
+
+=========  ===========  ============  ==============  ===========
+Corner     first hold   step up       step down       spur-free
+=========  ===========  ============  ==============  ===========
+tt         -0.091 mV    0.005 mV      0.051 mV        56.0 dB
+slow_cold  -0.083 mV    -0.007 mV     0.030 mV        55.1 dB
+slow_hot   -0.119 mV    -0.044 mV     0.043 mV        51.8 dB
+fast_hot   -0.054 mV    0.059 mV      0.115 mV        57.5 dB
+=========  ===========  ============  ==============  ===========
+
+The first hold after ``ready`` is printed but not judged, because its plate
+and its track history differ from the steps. The model's spur is the third
+harmonic. With ``e3`` set to zero the model gives 69.9 dB at tt, and with a
+flat switch resistance 56.0 dB, so the amplifier's track-path error limits the
+spur-free range (a run of the model at tt with those plusargs, outside the CI
+run). The transistors give 52.0 dB on twelve phases of the same sine.
+
+.. image:: model_step.png
+
+Read against its own settled value at 80, 100, 150, 200 and 300 ns into the
+two steps, the model's error lies within 20 mV of the transistors' at tt and
+within 55 mV at the other corners from 80 ns on, within 9 mV at 200 ns and
+within 0.8 mV at 300 ns (the model bench's waveforms of the CI run). Before
+80 ns the model is ahead, because it slews while the transistors still switch
+the pair, and it kicks at exactly 60 ns, where the transistors' array gate
+takes a few ns more. It has no slow doublet, so at fast_hot it settles a
+little sooner than the transistors.
+
+.. image:: model_spectrum.png
+
+What was not run
+----------------
+
+- Only the hold amplifier is drawn and extracted. The input switch, hold
+  capacitor block, clock generator and bias are simulated as schematics with
+  estimated wire loads.
+- Extraction is capacitance only. Resistance and inductance of the wiring are
+  not in any figure.
+- Noise is not simulated in transient. The noise row is the .noise estimate
+  described above.
+- Mismatch was run on the rows that name seeds (offset at slow_cold, the boost
+  rows at four corners), not on the settling, wake-up or model rows.
+- The corners are the four of the sign-off. Crossings of process with other
+  supply and temperature ends are in the corner crossings note, which was run
+  before the last changes to the amplifier and the array gate.
+- The model's parameters at each corner come from its own block runs, but the
+  model was compared with the transistors only on the 0.6 V steps. Its
+  spur-free range has no transistor run of the same 4096 samples.
+- The sequencer's flow was timed by OpenSTA on its own extracted parasitics.
+  The flow's GDS was checked with the kit's KLayout main and extra decks, not
+  for density or by LVS.

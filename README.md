@@ -30,27 +30,30 @@ valid.
 
 ## Results
 
-Figures are from the CI run of `.ci/run` on a clean clone of commit c8ebf11 on
+Figures are from the CI run of `.ci/run` on a clean clone of commit e5af6e4 on
 2026-12-25. In `signoff run signoff/bleska.toml` every whole-circuit bench
 simulates the hold amplifier as its extracted layout and the other blocks as
-their schematics; `signoff run signoff/bleska_holdamp.toml` simulates the
-extracted core alone. Each figure is the worst over the corners tt, slow_cold,
-slow_hot and fast_hot, and over the 40 mismatch seeds where the row has them,
-unless the row names fewer. The run ended in SIGNOFF OPEN for the whole
-circuit, with every failing item on the pending list, and SIGNOFF PASS for the
-drawn core. Rows that are missed or not built are listed with their reasons in
-`signoff/pending`.
+their schematics, the model bench takes its parameters from block runs of the
+same cells at the same corner, and the sequencer's benches and flow run once;
+`signoff run signoff/bleska_holdamp.toml` simulates the extracted core alone.
+Each figure is the worst over the corners tt, slow_cold, slow_hot and
+fast_hot, and over the 40 mismatch seeds where the row has them, unless the
+row names fewer. The run ended in SIGNOFF OPEN for the whole circuit, with
+every failing item on the pending list, and SIGNOFF PASS for the drawn core.
+Rows that are missed are listed with their reasons and best figures in
+`signoff/pending`. The datasheet, `doc/datasheet.rst`, gives the minimum,
+typical and maximum of each row.
 
 | row | figure | limit | worst | status |
 |---|---|---|---|---|
-| function_typical | 0.6 V step held 400 ns into hold, against its settled value, tt | at most 0.3 mV | 0.076 mV | met |
+| function_typical | 0.6 V step held 400 ns into hold, against its settled value, tt | at most 0.3 mV | 0.077 mV | met |
 | function | settled held value against the input at 0.24, 0.54 and 0.84 V | at most 15 mV | 1.05 mV (fast_hot) | met |
 | settling | as function_typical, every corner | at most 0.3 mV | 0.201 mV (fast_hot) | met |
 | offset | held offset with pedestal, mean and 3 sigma of 40 seeds, slow_cold | within 15 mV | -0.178 mV (mean -0.024 mV, sigma 0.051 mV) | met |
 | boost | peak over quiescent output current, 40 seeds | at least 4 | 5.17 (slow_cold, seed 18) | met |
 | idle_tail | quiescent OTA tail, 40 seeds | at most 10 uA | 9.34 uA (fast_hot, seed 1) | met |
 | boost_loop_gain | loop gain A, each direction fully switched, 40 seeds | 0.75 to 1 | 0.672 to 1.062, 52 of 160 outside | missed |
-| boost_release | tail 3 us after a kick against the tail before it, 40 seeds | at most 10 % | 7.89 % (slow_hot, seed 36) | met |
+| boost_release | tail 3 us after a kick against the tail before it, 40 seeds | at most 10 % | 7.88 % (slow_hot, seed 36) | met |
 | noise | held-output noise at 85 C, estimate from .noise and kT/C | at most 150 uV | 162.0 uV (fast_hot) | missed |
 | phase_margin_idle | OTA loop, track and hold connections, idle | at least 60 deg | 62.2 deg (fast_hot) | met |
 | phase_margin_boosted | hold connection, pair balanced, tail at its boosted peak | at least 45 deg | 55.2 deg (slow_cold) | met |
@@ -60,47 +63,62 @@ drawn core. Rows that are missed or not built are listed with their reasons in
 | wakeup_settling | first held sample after ready, against its settled value | at most 0.3 mV | 0.264 mV (slow_hot) | met |
 | startup | ready after every bias line settled within 1 % | at least 0 us | 0.700 us (slow_hot) | met |
 | active_current | supply current at 1 MS/s, tt | at most 60 uA | 52.1 uA | met |
-| powerdown_current | supply current, en low, clocks stopped, fast_hot | at most 300 nA | 159 nA | met |
+| powerdown_current | supply current, en low, clocks stopped, fast_hot, routed sequencer | at most 300 nA | 159 nA | met |
 | x_headroom | lowest level of x while a hold settles, plate at the previous sample | at least 0.05 V | 0.090 V (fast_hot) | met |
 | array_start_settling | held value 400 ns into a hold after a plate reset to vss or vdd, slow_cold, slow_hot, fast_hot | at most 0.3 mV | 0.076 mV (fast_hot) | met |
+| model_agreement | held value at 400 ns, model against extracted transistors, 0.6 V steps, tt | at most 0.3 mV | 0.051 mV | met |
+| model_agreement_corners | as model_agreement, every corner (stretch) | at most 0.3 mV | 0.115 mV (fast_hot) | met |
+| model_settling | held value 400 ns into each hold of a 4096-sample full-scale sine against the model's settled value, tt | at most 0.3 mV | 0.00006 mV | met |
+| sfdr | spur-free range of held samples of a 490 kHz full-scale sine, model, tt (stretch) | at least 66 dB | 56.0 dB | missed |
+| track_linearity | the same sine held at twelve phases, transistors, tt (stretch) | at least 66 dB | 52.0 dB | missed |
 | switch_resistance | input switch resistance, 0.24 to 0.84 V, slow corners (stretch) | at most 400 Ohm | 219 Ohm (slow_hot) | met |
-| track_linearity | 490 kHz sine held at twelve phases, spur-free range, tt (stretch) | at least 66 dB | 52.0 dB | missed |
+| sequencer_bench | failures of the Verilator bench around the model and of the Icarus reset test | 0 | 0 | met |
+| sequencer_unknowns | outputs unknown after reset, Icarus, RTL and kit-cell netlist | 0 | 0 | met |
+| flow_setup_slack | worst setup slack of the routed sequencer, slow Liberty, 5 % derate | at least 0 ns | 61.51 ns | met |
+| flow_hold_slack | worst hold slack, fast Liberty, 5 % derate | at least 0 ns | 0.124 ns | met |
+| flow_violations | routing, DRC and antenna violations of the routed sequencer | 0 | 0 | met |
+| latchup_ties | N+ regions of the drawn core farther than 20 um from a tie (LU.b) | 0 | 0 | met |
+| wide_metal_spacing | wide-metal spacing violations of the drawn core | 0 | 0 | met |
 | drawn core | DRC errors, LVS, area (bleska_holdamp configuration) | no errors, a match | 0 errors, match, 6787 um2 | met |
-| layout rules | LU.b and wide-metal spacing violations on the drawn core (`make rules`) | none | 0 and 0 | met |
-| faults | planted faults of the whole-circuit configuration | each caught | tie_strips_at_row_ends caught; boost_mirror_runaway cannot be judged while boost_loop_gain is missed | open |
-| model_agreement, sfdr | real-number model |  |  | not built |
-| sequencer_bench, sequencer_unknowns | sequencer bench and reset test |  |  | not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | OpenROAD flow of the sequencer |  |  | not built |
+| faults | planted faults of the whole-circuit configuration | each caught | tie_strips_at_row_ends, tail_reference_units and sequencer_synchronous_clear caught; boost_mirror_runaway cannot be judged while boost_loop_gain is missed | open |
 
-The hold bench prints the settling error at 100, 200 and 300 ns beside the
-400 ns figure, so that a slow doublet shows; in the same run the worst were
-205 mV (slow_cold), 3.85 mV (fast_hot) and 0.558 mV (fast_hot).
+The routed sequencer's die is 8072 um2 (87.36 x 92.4 um), with 519 um2 of
+cells without fill. The hold bench prints the settling error at 100, 200 and
+300 ns beside the 400 ns figure, so that a slow doublet shows; in the same run
+the worst were 205 mV (slow_cold), 3.85 mV (fast_hot) and 0.558 mV
+(fast_hot).
 
-The CPU time of each bench in that run, one ngspice thread a run, is given
-below, as `scripts/bench_times.tcl` reads it from the sign-off's logs.
+The CPU time of each bench in that run, one ngspice thread a run and one
+process at a time in each command bench, is given below, as
+`scripts/bench_times.tcl` reads it from the sign-off's logs.
 
 | bench | runs | CPU minutes |
 |---|---|---|
 | array_start | 3 | 6.1 |
-| boost | 160 | 34.1 |
-| hold | 4 | 10.9 |
-| noise | 4 | 0.1 |
-| offset | 40 | 18.2 |
-| powerdown | 1 | 0.1 |
-| stability | 4 | 3.0 |
+| boost | 160 | 19.4 |
+| flow | 1 | 0.3 |
+| hold | 4 | 9.3 |
+| layout_rules | 1 | 0.0 |
+| model | 4 | 7.4 |
+| noise | 4 | 0.2 |
+| offset | 40 | 15.2 |
+| powerdown | 1 | 0.2 |
+| sequencer | 1 | 0.3 |
+| stability | 4 | 2.9 |
 | supply | 1 | 0.7 |
 | switch | 2 | 0.1 |
-| track | 1 | 2.6 |
-| wakeup | 4 | 3.7 |
-| all benches, whole circuit | 224 | 79.7 |
-| stability, drawn core alone | 4 | 2.9 |
+| track | 1 | 2.5 |
+| wakeup | 4 | 3.8 |
+| all benches, whole circuit | 231 | 68.3 |
+| stability, drawn core alone | 4 | 2.2 |
 
-The faults check rebuilds the circuit with the planted boost fault and reruns
-the boost bench at every corner and seed, which is most of the rest. The
-whole `.ci/run`, from the package check to the offset statistics, used
-111.8 CPU minutes (user and system time of the run and all its children, read
-by `/usr/bin/time -v`), within the 120 core-minutes that CI is given, and
-took 31.7 minutes of wall time on the machine it ran on.
+`make all` took 1.1 CPU minutes, the stock flow of the sequencer included.
+The faults check rebuilds the circuit for each planted fault and reruns its
+row, which is most of the rest: the boost fault reruns the boost bench at
+every corner and seed. The whole `.ci/run`, from the package check to the
+offset statistics, used 92.4 CPU minutes (user and system time of the run and
+all its children, read by `/usr/bin/time -v`), within the 120 core-minutes
+that CI is given, and took 20.3 minutes of wall time on the machine it ran on.
 
 ![hold waveform at tt](doc/hold_waveform.png)
 
@@ -160,25 +178,43 @@ both resets are accepted.
 
 ## Using it
 
+On a machine with the tools below, two commands do all the set-up. The first
+checks and installs the Debian packages that the build uses, builds the
+sequencer for d_cosim, and runs the whole circuit at typical, printing the
+simulated time every ten seconds for about two minutes. The second runs the
+project's tests.
+
+```
+make sim
+make test
+```
+
 The tools are ngspice 45 with the kit's PSP models, Verilator (through
-ngspice's `vlnggen` for d_cosim), Yosys, Tcl 8.6 with tcllib, gnuplot, and
-KLayout's Python module for the layout rule measurement, and the OpenROAD flow
-scripts with OpenROAD and KLayout for the sequencer's layout. `PDK_ROOT` must
-point at a tree that holds `ihp-sg13g2`, `FLOW_HOME` at the flow scripts'
-`flow` folder, and `PYTHON_EXE` at a Python that imports `klayout.db`.
+ngspice's `vlnggen` for d_cosim, and for the model), Icarus Verilog, Yosys,
+Tcl 8.6 with tcllib, gnuplot, KLayout's Python module for the layout rule
+measurement, and the OpenROAD flow scripts with OpenROAD and KLayout for the
+sequencer's layout. `PDK_ROOT` must point at a tree that holds `ihp-sg13g2`,
+`FLOW_HOME` at the flow scripts' `flow` folder, and `PYTHON_EXE` at a Python
+that imports `klayout.db`. `scripts/setup.sh`, which `make sim` and `.ci/run`
+call, installs the Debian packages (tcl, tcllib, make, patch, g++,
+gnuplot-nox, rsync, time) and fails when a tool or a path is missing.
 
 | command | what it does |
 |---|---|
-| `make all` | builds the sequencer for d_cosim, its netlist of kit cells, the drawn core and the routed sequencer |
-| `make flow` | places and routes the sequencer with the stock OpenROAD flow and writes its routed netlist of kit cells |
-| `make layout` | draws the hold amplifier with Magic, extracts it, and writes `doc/layout_holdamp.png` |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, and fails on any violation |
-| `make sim` | the whole circuit at typical: prints the held values and writes `build/sim/hold_waveform.png` |
+| `make sim` | checks the set-up, then the whole circuit at typical: prints the held values and writes `build/sim/hold_waveform.png` |
 | `make test` | the tests of the project's measurement code, Tcl and the layout rule script |
+| `make all` | builds the sequencer for d_cosim, its netlist of kit cells, the drawn core, the routed sequencer and the model |
+| `make model` | verilates the real-number model and its bench into `build/model/` |
+| `make layout` | draws the hold amplifier with Magic, extracts it, and writes `doc/layout_holdamp.png` |
+| `make flow` | places and routes the sequencer with the stock OpenROAD flow and writes its routed netlist of kit cells |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, and fails on any violation |
+| `make datasheet` | draws the datasheet's curves into `doc/` from the sign-off run in `build/signoff/bleska` (`RUN_FOLDER` and `OUT_FOLDER` choose others) |
 | `make sequencer` | the sequencer in d_cosim at tt, and its netlist of kit cells at fast_hot: wake-up, clear and leakage |
-| `signoff run signoff/bleska.toml` | the sign-off of the whole circuit, with the extracted core |
+| `signoff run signoff/bleska.toml` | the sign-off of the whole circuit, with the extracted core, the model, the sequencer's benches and its flow |
 | `signoff run signoff/bleska_holdamp.toml` | the sign-off of the drawn core alone: DRC, LVS, area and the stability bench |
-| `make plots` | draws the datasheet curves of hold, boost, switch and noise benches into `doc/` from the sign-off run in `build/signoff/bleska` (`RUN_FOLDER` and `OUT_FOLDER` choose others) |
+
+The datasheet, `doc/datasheet.rst`, gives the macro's characteristics and the
+model's use.
 
 `signoff` is the sign-off command that the project needs. It is installed on
 the design machines and is not part of this repository. Its last line is the
@@ -254,6 +290,59 @@ a narrow line faces a wide one. Two wide lines that are too close pass it,
 because in its separation check of a metal layer against its own wide lines
 the metal edge that lies on each wide edge shields that edge.
 
+## Real-number model
+
+`model/bleska_model.sv` is a real-number SystemVerilog model of the macro with
+the pins of `bleska`, the analog ones as `real`. It instantiates the
+sequencer's RTL, so `ready` and the bias follow the same count. Its parameters
+are plusargs whose defaults are the model bench's figures at tt, and the
+model bench gives every corner its own from block runs in the same sign-off
+run. The datasheet describes the equations, the parameters and the agreement
+with the transistors.
+
+The `model` bench (`scripts/model_bench.tcl`) runs the input switch bench, an
+amplifier deck (`benches/model/amplifier.sp`: output currents, boost build-up,
+track error, loads and hold loop) and a hold-path deck
+(`benches/model/hold_path.sp`: settled held error at 0.24, 0.54 and 0.84 V
+after a step, bias settling) through the sign-off's models and cells, runs the
+model on the 0.6 V steps and on a 4096-sample 490 kHz full-scale sine, and
+runs the whole circuit on the same steps (`benches/model/steps.sp`).
+
+| figure | meaning |
+|---|---|
+| `parameter_NAME` | each model parameter, in SI units |
+| `agreement_mv` | worst of the step up and the step down, model against transistors, 400 ns into hold |
+| `agreement_first_mv`, `agreement_step_up_mv`, `agreement_step_down_mv` | each hold, signed |
+| `settle_error_mv` | worst held value 400 ns into hold against the model's settled value over the sine record |
+| `sfdr_db` | spur-free range of the held samples of the sine |
+
+## Sequencer benches
+
+The `sequencer` bench (`scripts/sequencer_bench.tcl`) builds and runs two
+benches from the sources. `benches/sequencer/bleska_reset_test.sv` runs in
+Icarus on the RTL and on the synthesised netlist of kit cells, from unknown
+flip-flops in five cases (clock running, stopped low or high, `en` high at
+power-up, clock unknown during the clear), and counts every output that is
+unknown after the clear. `benches/sequencer/bleska_sequencer_tb.sv` runs in
+Verilator around the model, with 300 events from a fixed seed: `en` pulses,
+glitches shorter than the synchroniser, re-enables in mid-count, short drops
+and clock stops, with `clk_s` at 1 MHz and a random input. Each failure is
+printed with its time and the requirement that it breaks.
+
+| check | requirement |
+|---|---|
+| `late_ready` | `ready` within 2 us of `en`, where the clock ran throughout |
+| `slow_clear` | `ready` low at once when `en` falls |
+| `ready_while_off` | `ready` never high while `en` is low |
+| `early_ready` | `ready` only after every bias line has settled, 1.2 us after `en` |
+| `wrong_count` | `ready` on the 31st converter clock after `en` |
+| `held_error` | first held sample after `ready` within 15 mV of its input, 400 ns into hold |
+| `unsettled_hold` | first held sample after `ready` within 0.3 mV of its value at the end of the hold |
+| `unchecked` | the bench fails when no deadline or held sample was checked |
+
+`failures` is the sum of the Verilator bench's failures and the reset test's,
+and `unknown_outputs` counts the outputs found unknown after a clear.
+
 ## Sequencer flow
 
 The sequencer is placed and routed by the stock OpenROAD flow scripts for
@@ -304,9 +393,10 @@ extracted parasitics, and when the router's count and report disagree.
 |---|---|
 | `spice/` | one hand-written subcircuit for each block, the top level `bleska.spice` and the d_cosim wrapper of the sequencer |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `model/` | the real-number model of the macro |
 | `flow/` | the OpenROAD flow script of the sequencer, its settings and constraints |
-| `benches/` | plain ngspice decks, one for each bench of the sign-off |
+| `benches/` | plain ngspice decks, one for each bench of the sign-off, the block decks of the model bench in `benches/model/` with the model's own bench, and the sequencer's benches in `benches/sequencer/` |
 | `scripts/` | Tcl: build, synthesis, the runner behind `make sim`, and the measurements that the benches call. Python: the layout rule measurement |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their inputs and the generator of the drawn rule cases in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and the corner crossings |
+| `doc/` | datasheet and its curves, design review, design notes and the corner crossings |
