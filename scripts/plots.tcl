@@ -3,6 +3,7 @@
 
 source [file join [file dirname [info script]] measure hold.tcl]
 source [file join [file dirname [info script]] measure boost.tcl]
+source [file join [file dirname [info script]] measure model.tcl]
 
 namespace eval plots {
     variable corners {tt slow_cold slow_hot fast_hot}
@@ -201,22 +202,30 @@ proc plots::hold_steps {run} {
     return [list $times $out [list $begin(step_up) $high $begin(step_down) $low]]
 }
 
+# rows of time into hold in ns and value, from 20 ns before each edge to
+# 500 ns after it, an empty row between holds
+proc plots::around {times values edges} {
+    set rows {}
+    foreach edge $edges {
+        foreach t $times v $values {
+            set into [expr {$t - $edge}]
+            if {$into >= -20e-9 && $into <= 500e-9} {
+                lappend rows [list [format %.5g [expr {$into * 1e9}]] [format %.6g $v]]
+            }
+        }
+        lappend rows {}
+    }
+    return $rows
+}
+
 proc plots::hold_step {folder out} {
     variable corners
     set blocks ""
     set curves {}
     foreach {corner run} [plots::runs $folder hold $corners] {
         lassign [plots::hold_steps $run] times values steps
-        set rows {}
-        foreach {edge -} $steps {
-            foreach t $times v $values {
-                set into [expr {$t - $edge}]
-                if {$into >= -20e-9 && $into <= 500e-9} {
-                    lappend rows [list [format %.5g [expr {$into * 1e9}]] [format %.6g $v]]
-                }
-            }
-            lappend rows {}
-        }
+        lassign $steps up - down -
+        set rows [plots::around $times $values [list $up $down]]
         append blocks [plots::datablock $corner $rows]
         lappend curves "\$$corner using 1:2 with lines lw 1.2 lc rgb '[plots::color $corner]' title '[plots::label $corner $run]'"
     }
@@ -389,27 +398,6 @@ plot [join $curves {, }]
 "
 }
 
-# the model's wave file: time in ns, vin, vout, ready
-proc plots::model_wave {path} {
-    if {![file readable $path]} {
-        error "plots: cannot read $path"
-    }
-    set channel [open $path r]
-    set times {}
-    set values {}
-    foreach line [split [string trim [read $channel]] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4 || ![plots::finite [lindex $fields 0]] || ![plots::finite [lindex $fields 2]]} {
-            close $channel
-            error "plots: $path: unparsed line '$line'"
-        }
-        lappend times [expr {[lindex $fields 0] * 1e-9}]
-        lappend values [lindex $fields 2]
-    }
-    close $channel
-    return [list $times $values]
-}
-
 # the 0.6 V steps of the model bench at tt: transistors and model
 proc plots::model_step {folder out} {
     set run [file join $folder spec model tt]
@@ -430,25 +418,14 @@ proc plots::model_step {folder out} {
     if {[llength $edges] != 3} {
         error "plots: $run/steps has [llength $edges] holds, expected 3"
     }
-    lassign [plots::model_wave [file join $run model_wave.txt]] model_times model_out
-    set transistor_rows {}
-    set model_rows {}
-    foreach edge [lrange $edges 1 2] model_edge {2.9e-6 3.9e-6} {
-        foreach t $times v $out_transistor {
-            set into [expr {$t - $edge}]
-            if {$into >= -20e-9 && $into <= 500e-9} {
-                lappend transistor_rows [list [format %.5g [expr {$into * 1e9}]] [format %.6g $v]]
-            }
-        }
-        lappend transistor_rows {}
-        foreach t $model_times v $model_out {
-            set into [expr {$t - $model_edge}]
-            if {$into >= -20e-9 && $into <= 500e-9} {
-                lappend model_rows [list [format %.5g [expr {$into * 1e9}]] [format %.6g $v]]
-            }
-        }
-        lappend model_rows {}
+    set model_times {}
+    set model_out {}
+    foreach row [model::read_numbers [file join $run model_wave.txt] 4] {
+        lappend model_times [expr {[lindex $row 0] * 1e-9}]
+        lappend model_out [lindex $row 2]
     }
+    set transistor_rows [plots::around $times $out_transistor [lrange $edges 1 2]]
+    set model_rows [plots::around $model_times $model_out {2.9e-6 3.9e-6}]
     set path [file join $out model_step.png]
     plots::draw $path "[plots::header $path {0.6 V steps at tt, real-number model and extracted transistors}][plots::datablock transistors $transistor_rows][plots::datablock model $model_rows]
 set xlabel 'time into hold (ns)'
@@ -462,21 +439,10 @@ plot \$transistors using 1:2 with lines lw 1.5 lc rgb '#000000' title 'transisto
 
 # the model's held samples of the 490 kHz sine at tt, relative to the carrier
 proc plots::model_spectrum {folder out} {
-    set path_in [file join $folder spec model tt model_spectrum.txt]
-    if {![file readable $path_in]} {
-        error "plots: cannot read $path_in"
-    }
-    set channel [open $path_in r]
     set powers {}
-    foreach line [split [string trim [read $channel]] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![plots::finite [lindex $fields 1]]} {
-            close $channel
-            error "plots: $path_in: unparsed line '$line'"
-        }
-        lappend powers [lindex $fields 1]
+    foreach row [model::read_numbers [file join $folder spec model tt model_spectrum.txt] 2] {
+        lappend powers [lindex $row 1]
     }
-    close $channel
     set count [expr {2 * [llength $powers]}]
     set peak [tcl::mathfunc::max {*}$powers]
     set rows {}

@@ -181,9 +181,8 @@ proc model::transistor_holds {table supply} {
     return $held
 }
 
-# held samples that the model bench writes: time in ns, input, held value,
-# and the model's settled value
-proc model::read_held {path} {
+# rows of a text file of the model bench, each of count numbers
+proc model::read_numbers {path count} {
     if {![file readable $path]} {
         error "model: cannot read $path"
     }
@@ -191,20 +190,29 @@ proc model::read_held {path} {
     set rows {}
     foreach line [split [string trim [read $channel]] \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
+        if {[llength $fields] != $count} {
             close $channel
             error "model: $path: unparsed line '$line'"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![string is double -strict $field] || ![regexp {^[-+0-9.eE]+$} $field]} {
                 close $channel
-                error "model: $path: '$field' is no number"
+                error "model: $path: '$field' is no finite number"
             }
         }
         lappend rows $fields
     }
     close $channel
+    if {![llength $rows]} {
+        error "model: $path holds no rows"
+    }
     return $rows
+}
+
+# held samples that the model bench writes: time in ns, input, held value,
+# and the model's settled value
+proc model::read_held {path} {
+    return [model::read_numbers $path 4]
 }
 
 # spur-free range of a coherent record, power of two long, in dB
