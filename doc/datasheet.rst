@@ -13,7 +13,7 @@ device is sg13_lv or a kit passive. A SystemVerilog sequencer releases the
 bias when ``en`` rises and raises ``ready`` once the next held sample is valid.
 
 Figures in this datasheet are from the CI run of ``.ci/run`` on a clean clone
-of commit e5af6e4 on 2026-12-25, unless a figure names another run, and its
+of commit 4c90b58 on 2026-12-25, unless a figure names another run, and its
 curves are drawn from that run's output by ``make datasheet``
 (``scripts/plots.tcl``). Each
 figure says what it was simulated on. "Extracted" means the whole circuit with
@@ -126,7 +126,7 @@ corner at which it did not run.
      - Source
    * - Settling error of a 0.6 V step 400 ns into hold, against the settled value
      - 0.029
-     - 0.077
+     - 0.076
      - 0.201
      - mV
      - at most 0.3
@@ -273,14 +273,14 @@ corner at which it did not run.
      - model
    * - Held value at 400 ns, model against transistors, 0.6 V steps, tt
      - -
-     - 0.051
+     - 0.050
      - -
      - mV
      - at most 0.3
      - model, extracted
    * - The same at every corner (stretch)
      - 0.030
-     - 0.051
+     - 0.050
      - 0.115
      - mV
      - at most 0.3
@@ -333,7 +333,7 @@ the settling row, and the earlier ones show the doublet that the read hides.
 =========  =========  =========  =========  =========
 Corner     100 ns     200 ns     300 ns     400 ns
 =========  =========  =========  =========  =========
-tt         183.8 mV   1.77 mV    0.081 mV   0.077 mV
+tt         183.8 mV   1.77 mV    0.080 mV   0.076 mV
 slow_cold  205.3 mV   1.67 mV    0.030 mV   0.031 mV
 slow_hot   200.8 mV   1.94 mV    0.259 mV   0.029 mV
 fast_hot   150.6 mV   3.85 mV    0.558 mV   0.201 mV
@@ -463,7 +463,7 @@ hold, and the model's spur-free range were:
 =========  ===========  ============  ==============  ===========
 Corner     first hold   step up       step down       spur-free
 =========  ===========  ============  ==============  ===========
-tt         -0.091 mV    0.005 mV      0.051 mV        56.0 dB
+tt         -0.091 mV    0.005 mV      0.050 mV        56.0 dB
 slow_cold  -0.083 mV    -0.007 mV     0.030 mV        55.1 dB
 slow_hot   -0.119 mV    -0.044 mV     0.043 mV        51.8 dB
 fast_hot   -0.054 mV    0.059 mV      0.115 mV        57.5 dB

@@ -30,7 +30,7 @@ valid.
 
 ## Results
 
-Figures are from the CI run of `.ci/run` on a clean clone of commit e5af6e4 on
+Figures are from the CI run of `.ci/run` on a clean clone of commit 4c90b58 on
 2026-12-25. In `signoff run signoff/bleska.toml` every whole-circuit bench
 simulates the hold amplifier as its extracted layout and the other blocks as
 their schematics, the model bench takes its parameters from block runs of the
@@ -46,7 +46,7 @@ typical and maximum of each row.
 
 | row | figure | limit | worst | status |
 |---|---|---|---|---|
-| function_typical | 0.6 V step held 400 ns into hold, against its settled value, tt | at most 0.3 mV | 0.077 mV | met |
+| function_typical | 0.6 V step held 400 ns into hold, against its settled value, tt | at most 0.3 mV | 0.076 mV | met |
 | function | settled held value against the input at 0.24, 0.54 and 0.84 V | at most 15 mV | 1.05 mV (fast_hot) | met |
 | settling | as function_typical, every corner | at most 0.3 mV | 0.201 mV (fast_hot) | met |
 | offset | held offset with pedestal, mean and 3 sigma of 40 seeds, slow_cold | within 15 mV | -0.178 mV (mean -0.024 mV, sigma 0.051 mV) | met |
@@ -66,7 +66,7 @@ typical and maximum of each row.
 | powerdown_current | supply current, en low, clocks stopped, fast_hot, routed sequencer | at most 300 nA | 159 nA | met |
 | x_headroom | lowest level of x while a hold settles, plate at the previous sample | at least 0.05 V | 0.090 V (fast_hot) | met |
 | array_start_settling | held value 400 ns into a hold after a plate reset to vss or vdd, slow_cold, slow_hot, fast_hot | at most 0.3 mV | 0.076 mV (fast_hot) | met |
-| model_agreement | held value at 400 ns, model against extracted transistors, 0.6 V steps, tt | at most 0.3 mV | 0.051 mV | met |
+| model_agreement | held value at 400 ns, model against extracted transistors, 0.6 V steps, tt | at most 0.3 mV | 0.050 mV | met |
 | model_agreement_corners | as model_agreement, every corner (stretch) | at most 0.3 mV | 0.115 mV (fast_hot) | met |
 | model_settling | held value 400 ns into each hold of a 4096-sample full-scale sine against the model's settled value, tt | at most 0.3 mV | 0.00006 mV | met |
 | sfdr | spur-free range of held samples of a 490 kHz full-scale sine, model, tt (stretch) | at least 66 dB | 56.0 dB | missed |
@@ -94,31 +94,31 @@ process at a time in each command bench, is given below, as
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| array_start | 3 | 6.1 |
-| boost | 160 | 19.4 |
-| flow | 1 | 0.3 |
-| hold | 4 | 9.3 |
+| array_start | 3 | 6.2 |
+| boost | 160 | 18.1 |
+| flow | 1 | 0.2 |
+| hold | 4 | 9.6 |
 | layout_rules | 1 | 0.0 |
-| model | 4 | 7.4 |
+| model | 4 | 7.2 |
 | noise | 4 | 0.2 |
-| offset | 40 | 15.2 |
+| offset | 40 | 16.1 |
 | powerdown | 1 | 0.2 |
 | sequencer | 1 | 0.3 |
-| stability | 4 | 2.9 |
-| supply | 1 | 0.7 |
+| stability | 4 | 3.0 |
+| supply | 1 | 0.8 |
 | switch | 2 | 0.1 |
-| track | 1 | 2.5 |
-| wakeup | 4 | 3.8 |
-| all benches, whole circuit | 231 | 68.3 |
-| stability, drawn core alone | 4 | 2.2 |
+| track | 1 | 2.6 |
+| wakeup | 4 | 4.0 |
+| all benches, whole circuit | 231 | 68.6 |
+| stability, drawn core alone | 4 | 2.1 |
 
-`make all` took 1.1 CPU minutes, the stock flow of the sequencer included.
+`make all` took 1.3 CPU minutes, the stock flow of the sequencer included.
 The faults check rebuilds the circuit for each planted fault and reruns its
 row, which is most of the rest: the boost fault reruns the boost bench at
 every corner and seed. The whole `.ci/run`, from the package check to the
-offset statistics, used 92.4 CPU minutes (user and system time of the run and
+offset statistics, used 92.2 CPU minutes (user and system time of the run and
 all its children, read by `/usr/bin/time -v`), within the 120 core-minutes
-that CI is given, and took 20.3 minutes of wall time on the machine it ran on.
+that CI is given, and took 20.4 minutes of wall time on the machine it ran on.
 
 ![hold waveform at tt](doc/hold_waveform.png)
 
