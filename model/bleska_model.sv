@@ -58,7 +58,6 @@ module bleska_model (
   real bias_on_at;
   real hold_at;
   real start;  // out when the present settling segment began
-  real start_slope;
   real segment_at;
   real target;
   real level_out;
@@ -104,7 +103,6 @@ module bleska_model (
     bias_on_at = 0.0;
     hold_at = 0.0;
     start = 0.0;
-    start_slope = 0.0;
     segment_at = 0.0;
     target = 0.0;
     level_out = 0.0;
@@ -242,7 +240,6 @@ module bleska_model (
     real high;
     real middle;
     start = level;
-    start_slope = slope;
     segment_at = now();
     error = start - target;
     direction = (error < 0.0) ? -1.0 : 1.0;

@@ -13,35 +13,14 @@ namespace eval plots {
     variable largest_png 60000
 }
 
-# nan and inf count as numbers to string is double, and gnuplot drops them without a warning
-proc plots::finite {value} {
-    return [expr {[string is double -strict $value] && [regexp {^[-+0-9.eE]+$} $value]}]
-}
-
-# figures printed as "name = value" lines among simulator output
 proc plots::figures {path} {
     if {![file readable $path]} {
         error "plots: cannot read $path"
     }
     set channel [open $path r]
-    set lines [split [read $channel] \n]
+    set text [read $channel]
     close $channel
-    set figures [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (.*)$} [string trim $line] -> name value]} {
-            continue
-        }
-        if {![plots::finite $value]} {
-            error "plots: $path line $number: '$value' is no finite number"
-        }
-        if {[dict exists $figures $name]} {
-            error "plots: $path prints $name twice"
-        }
-        dict set figures $name $value
-    }
-    return $figures
+    return [waveform::figures $text "plots: $path"]
 }
 
 proc plots::figure {figures name path} {
@@ -65,7 +44,7 @@ proc plots::conditions {run} {
         error "plots: $path sets no .temp or no vdd"
     }
     foreach value [list $temperature $supply] {
-        if {![plots::finite $value]} {
+        if {![waveform::finite $value]} {
             error "plots: $path: '$value' is no finite number"
         }
     }
@@ -140,7 +119,7 @@ proc plots::datablock {name rows} {
             incr count
         }
         foreach value $row {
-            if {![plots::finite $value]} {
+            if {![waveform::finite $value]} {
                 error "plots: '$value' in the data of $name is no finite number"
             }
         }
@@ -408,7 +387,7 @@ proc plots::model_step {folder out} {
     set channel [open $header r]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^\.param\s+vdd\s*=\s*(\S+)\s*$} $text -> supply] || ![plots::finite $supply]} {
+    if {![regexp -line {^\.param\s+vdd\s*=\s*(\S+)\s*$} $text -> supply] || ![waveform::finite $supply]} {
         error "plots: $header sets no vdd"
     }
     set table [plots::table [file join $run steps steps.txt]]

@@ -11,14 +11,7 @@ namespace eval model {
 
 # "name = number" lines of a run log
 proc model::printed {text} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
-                && [string is double -strict $value]} {
-            dict set found $name $value
-        }
-    }
-    return $found
+    return [waveform::figures $text "model: run log"]
 }
 
 proc model::need {figures names where} {
@@ -195,7 +188,7 @@ proc model::read_numbers {path count} {
             error "model: $path: unparsed line '$line'"
         }
         foreach field $fields {
-            if {![string is double -strict $field] || ![regexp {^[-+0-9.eE]+$} $field]} {
+            if {![waveform::finite $field]} {
                 close $channel
                 error "model: $path: '$field' is no finite number"
             }

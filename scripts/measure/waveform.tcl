@@ -157,3 +157,29 @@ proc waveform::worst {numbers} {
     }
     return $worst
 }
+
+# nan and inf count as numbers to string is double, so they are refused here
+proc waveform::finite {value} {
+    return [expr {[string is double -strict $value] && [regexp {^[-+0-9.eE]+$} $value]}]
+}
+
+# figures printed as "name = value" lines among simulator output, each a
+# finite number printed once; where names the output in messages
+proc waveform::figures {text where} {
+    set figures [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} [string trim $line] -> name value]} {
+            continue
+        }
+        if {![waveform::finite $value]} {
+            error "$where line $number: '$value' is no finite number"
+        }
+        if {[dict exists $figures $name]} {
+            error "$where prints $name twice"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
