@@ -13,7 +13,7 @@ device is sg13_lv or a kit passive. A SystemVerilog sequencer releases the
 bias when ``en`` rises and raises ``ready`` once the next held sample is valid.
 
 Figures in this datasheet are from the CI run of ``.ci/run`` on a clean clone
-of commit 4c90b58 on 2026-12-25, unless a figure names another run, and its
+of commit 21273c6 on 2026-12-25, unless a figure names another run, and its
 curves are drawn from that run's output by ``make datasheet``
 (``scripts/plots.tcl``). Each
 figure says what it was simulated on. "Extracted" means the whole circuit with

@@ -30,7 +30,7 @@ valid.
 
 ## Results
 
-Figures are from the CI run of `.ci/run` on a clean clone of commit 4c90b58 on
+Figures are from the CI run of `.ci/run` on a clean clone of commit 21273c6 on
 2026-12-25. In `signoff run signoff/bleska.toml` every whole-circuit bench
 simulates the hold amplifier as its extracted layout and the other blocks as
 their schematics, the model bench takes its parameters from block runs of the
@@ -94,31 +94,31 @@ process at a time in each command bench, is given below, as
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| array_start | 3 | 6.2 |
-| boost | 160 | 18.1 |
-| flow | 1 | 0.2 |
-| hold | 4 | 9.6 |
+| array_start | 3 | 6.0 |
+| boost | 160 | 20.6 |
+| flow | 1 | 0.3 |
+| hold | 4 | 9.4 |
 | layout_rules | 1 | 0.0 |
-| model | 4 | 7.2 |
-| noise | 4 | 0.2 |
-| offset | 40 | 16.1 |
-| powerdown | 1 | 0.2 |
+| model | 4 | 7.1 |
+| noise | 4 | 0.1 |
+| offset | 40 | 16.3 |
+| powerdown | 1 | 0.1 |
 | sequencer | 1 | 0.3 |
-| stability | 4 | 3.0 |
-| supply | 1 | 0.8 |
+| stability | 4 | 2.3 |
+| supply | 1 | 0.6 |
 | switch | 2 | 0.1 |
 | track | 1 | 2.6 |
-| wakeup | 4 | 4.0 |
-| all benches, whole circuit | 231 | 68.6 |
-| stability, drawn core alone | 4 | 2.1 |
+| wakeup | 4 | 3.4 |
+| all benches, whole circuit | 231 | 69.1 |
+| stability, drawn core alone | 4 | 2.3 |
 
-`make all` took 1.3 CPU minutes, the stock flow of the sequencer included.
+`make all` took 1.2 CPU minutes, the stock flow of the sequencer included.
 The faults check rebuilds the circuit for each planted fault and reruns its
 row, which is most of the rest: the boost fault reruns the boost bench at
 every corner and seed. The whole `.ci/run`, from the package check to the
-offset statistics, used 92.2 CPU minutes (user and system time of the run and
+offset statistics, used 93.9 CPU minutes (user and system time of the run and
 all its children, read by `/usr/bin/time -v`), within the 120 core-minutes
-that CI is given, and took 20.4 minutes of wall time on the machine it ran on.
+that CI is given, and took 20.8 minutes of wall time on the machine it ran on.
 
 ![hold waveform at tt](doc/hold_waveform.png)
 
