@@ -33,20 +33,23 @@ xcaspa nodea vbp senpa vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xcasp
 xsensena senna left foota vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 sense copy of i_l
 xcasna nodea vbn senna vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasn, keeps the copy offset low
 xgatea diodea vbn2 nodea vss sg13_lv_nmos w=20u l=0.5u ng=4 $ common gate, passes only i_l - i_r, sized as xcasl
-xdiodea diodea diodea vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20 $ 20 units
+xdiodea dropa diodea vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20 $ 20 units
+xrepa diodea inp dropa tail sg13_lv_pmos w=40u l=0.5u ng=8 $ replica of xinl, holds the diode drain at the tail voltage
 xboosta tail diodea vdd vdd sg13_lv_pmos w=34u l=0.5u ng=17 $ 17 of 20 units sets a = 0.85
 xbleeda diodea bleed footba vss sg13_lv_nmos w=1.2u l=4u ng=1 $ 0.6 ua keeps the diode out of deep weak inversion, so the boost decays in tens of ns
 
+* i_l turned into a pmos diode, as i_r is, so that both rectifiers see the same chain
+xcopyl copyllow left footd vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of i_l
+xcascl pgatel vbn copyllow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcascr
+xpdiodel pdllow pgatel vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ matches xpdiode
+xcaspdl pgatel vbp pdllow vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xcaspd
+
 * rectifier for i_r above i_l
-xsensepb senpb pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 1:1 sense copy of i_r
-xcaspb nodeb vbp senpb vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xcasp, keeps the copy offset low
-xsensenb sennb left footb vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 sense copy of i_l
-xcasnb nodeb vbn sennb vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasn
-xgateb diodeb vbp2 nodeb vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ common gate, passes only i_r - i_l, sized as xcaspd
-xdiodeb diodeblow diodeb footd vss sg13_lv_nmos w=10u l=2u ng=2 $ cascoded diode, matches xturnb
-xcasdb diodeb vbn diodeblow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ equal drain voltages for xdiodeb and xturnb
-xturnb turnlow diodeb foott vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of xdiodeb
-xcasturn diodec vbn turnlow vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasdb
+xsensepb senpb pgatel vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 1:1 sense copy of i_l
+xcaspb nodeb vbp senpb vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xcaspa
+xsensenb sennb right footb vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 sense copy of i_r
+xcasnb nodeb vbn sennb vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasna
+xgateb diodec vbn2 nodeb vss sg13_lv_nmos w=20u l=0.5u ng=4 $ common gate, passes only i_r - i_l, matches xgatea
 xdiodec diodec diodec vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20 $ 20 units, matches xdiodea
 xboostb tail diodec vdd vdd sg13_lv_pmos w=34u l=0.5u ng=17 $ 17 of 20 units sets a = 0.85
 xbleedc diodec bleed footbc vss sg13_lv_nmos w=1.2u l=4u ng=1 $ matches xbleeda
@@ -80,7 +83,6 @@ xfootb footb en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
 xfootr footr en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
 xfootc footc en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
 xfootd footd en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
-xfoott foott en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
 xfootn footn en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootl
 xfootp footp en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootn
 xfootba footba en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ opens the bleed in power-down
@@ -90,12 +92,12 @@ xfootbr footbr en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xfootn
 * power-down clamps
 xclref ibias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds the reference gate at vdd, also with ibias floating
 xclpd pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, gate nodes only
+xclpdl pgatel en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, gate nodes only
 xcla diodea en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, gate nodes only
 xclc diodec en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, gate nodes only
 xclvbp vbp2 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, gate nodes only
 xclleft left enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
 xclright right enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
-xclb diodeb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
 xclvbn vbn2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
 xclbleed bleed enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, gate nodes only
 .ends bleska_holdamp
