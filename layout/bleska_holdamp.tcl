@@ -28,18 +28,19 @@ set devices {
     xsensena    n     senna      left     foota     vss   10    2     2
     xcasna      n     nodea      vbn      senna     vss   20    0.5   4
     xgatea      n     diodea     vbn2     nodea     vss   20    0.5   4
-    xdiodea     p     diodea     diodea   vdd       vdd   40    0.5   20
+    xdiodea     p     dropa      diodea   vdd       vdd   40    0.5   20
+    xrepa       p     diodea     inp      dropa     tail  40    0.5   8
     xboosta     p     tail       diodea   vdd       vdd   34    0.5   17
     xbleeda     n     diodea     bleed    footba    vss   1.2   4     1
-    xsensepb    p     senpb      pgate    vdd       vdd   20    1     4
+    xcopyl      n     copyllow   left     footd     vss   10    2     2
+    xcascl      n     pgatel     vbn      copyllow  vss   20    0.5   4
+    xpdiodel    p     pdllow     pgatel   vdd       vdd   20    1     4
+    xcaspdl     p     pgatel     vbp      pdllow    vdd   40    0.5   8
+    xsensepb    p     senpb      pgatel   vdd       vdd   20    1     4
     xcaspb      p     nodeb      vbp      senpb     vdd   40    0.5   8
-    xsensenb    n     sennb      left     footb     vss   10    2     2
+    xsensenb    n     sennb      right    footb     vss   10    2     2
     xcasnb      n     nodeb      vbn      sennb     vss   20    0.5   4
-    xgateb      p     diodeb     vbp2     nodeb     vdd   40    0.5   8
-    xdiodeb     n     diodeblow  diodeb   footd     vss   10    2     2
-    xcasdb      n     diodeb     vbn      diodeblow vss   20    0.5   4
-    xturnb      n     turnlow    diodeb   foott     vss   10    2     2
-    xcasturn    n     diodec     vbn      turnlow   vss   20    0.5   4
+    xgateb      n     diodec     vbn2     nodeb     vss   20    0.5   4
     xdiodec     p     diodec     diodec   vdd       vdd   40    0.5   20
     xboostb     p     tail       diodec   vdd       vdd   34    0.5   17
     xbleedc     n     diodec     bleed    footbc    vss   1.2   4     1
@@ -62,7 +63,6 @@ set devices {
     xfootr      n     footr      en       vss       vss   4     0.13  1
     xfootc      n     footc      en       vss       vss   4     0.13  1
     xfootd      n     footd      en       vss       vss   4     0.13  1
-    xfoott      n     foott      en       vss       vss   4     0.13  1
     xfootn      n     footn      en       vss       vss   4     0.13  1
     xfootp      n     footp      en       vss       vss   4     0.13  1
     xfootba     n     footba     en       vss       vss   1     0.13  1
@@ -70,12 +70,12 @@ set devices {
     xfootbr     n     footbr     en       vss       vss   4     0.13  1
     xclref      p     ibias      en       vdd       vdd   0.5   0.13  1
     xclpd       p     pgate      en       vdd       vdd   0.5   0.13  1
+    xclpdl      p     pgatel     en       vdd       vdd   0.5   0.13  1
     xcla        p     diodea     en       vdd       vdd   0.5   0.13  1
     xclc        p     diodec     en       vdd       vdd   0.5   0.13  1
     xclvbp      p     vbp2       en       vdd       vdd   0.5   0.13  1
     xclleft     n     left       enb      vss       vss   0.3   0.13  1
     xclright    n     right      enb      vss       vss   0.3   0.13  1
-    xclb        n     diodeb     enb      vss       vss   0.3   0.13  1
     xclvbn      n     vbn2       enb      vss       vss   0.3   0.13  1
     xclbleed    n     bleed      enb      vss       vss   0.3   0.13  1
     # dummies at the ends of the input pair, every terminal on tail, so lvs drops them
@@ -85,23 +85,23 @@ set devices {
 # rows from the bottom up: name, tap net, then placements left to right
 # a device named n times is split into n equal placements, name:k gives one of k fingers
 set rows {
-    footers   vss   xfootl xfoots xfoota xfootb xfootr xfootc xfootd xfoott xfootn xfootp xfootbr xfootba xfootbc xenn xclleft xclright xclb xclvbn xclbleed xbleeda xbleedc xbleeddiode xbiasn1 xbiasn2
-    nmirror   vss   xsinkn xloadl xsensena xsensenb xsensenb xsensena xloadl xsinkn xloadr xcopyr xcopyr xloadr xdiodeb xturnb xturnb xdiodeb
-    ncascode  vss   xcasn xcasna xcasl xcasr xcascr xcasnb xcasdb xcasturn xgatea xbiasn1t
-    pcascode  vdd   xcasp xcaspa xcaspd xcaspb xgateb xbiasp2t
-    pmirror   vdd   xpdiode xsrcp xsensepa xsensepb xsensepb xsensepa xsrcp xpdiode xpdiode xsrcp xsensepa xsensepb xsensepb xsensepa xsrcp xpdiode
+    footers   vss   xfootl xfoots xfoota xfootb xfootr xfootc xfootd xfootn xfootp xfootbr xfootba xfootbc xenn xclleft xclright xclvbn xclbleed xbleeda xbleedc xbleeddiode xbiasn1 xbiasn2
+    nmirror   vss   xsinkn xloadl xsensena xcopyl xcopyl xsensena xloadl xsinkn xloadr xcopyr xsensenb xsensenb xcopyr xloadr
+    ncascode  vss   xcasn xcasna xcasl xcascl xcasr xcascr xcasnb xgatea xgateb xbiasn1t
+    pcascode  vdd   xcasp xcaspa xcaspd xcaspdl xcaspb xbiasp2t
+    pmirror   vdd   xpdiode xsrcp xsensepa xpdiodel xsensepb xsensepb xpdiodel xsensepa xsrcp xpdiode xpdiode xsrcp xsensepa xpdiodel xsensepb xsensepb xpdiodel xsensepa xsrcp xpdiode
     boosta    vdd   xbiasa xdiodea:5 xboosta:5 xdiodea:5 xboosta:4 xdiodea:5 xboosta:4 xdiodea:5 xboosta:4 xbiasa
     boostc    vdd   xbiasc xdiodec:5 xboostb:5 xdiodec:5 xboostb:4 xdiodec:5 xboostb:4 xdiodec:5 xboostb:4 xbiasc
-    pbias     vdd   xclref xclpd xcla xclc xclvbp xenp xtail xbiasp1 xtail xbiasp1 xtail xref xbleedref xtail xbiasp1 xtail xbiasp1 xtail xbiasp2
-    pair      tail  dpair xinl xinr xinr xinl xinl xinr xinr xinl dpair
+    pbias     vdd   xclref xclpd xclpdl xcla xclc xclvbp xenp xtail xbiasp1 xtail xbiasp1 xtail xref xbleedref xtail xbiasp1 xtail xbiasp1 xtail xbiasp2
+    pair      tail  xrepa:4 dpair xinl xinr xinr xinl xinl xinr xinr xinl dpair xrepa:4
 }
 
 # trunk order, left to right
 set nets {
-    vss en enb footl foots foota footb footr footc footd foott footn footp footba footbc footbr
-    leftlow rightlow copylow sinkn senna sennb diodeblow turnlow
-    left right out nodea nodeb diodeb vbn vbn2 vbp vbp2 bleed
-    pgate pdlow srcp senpa senpb diodea diodec tail ibias inp inn vdd
+    vss en enb footl foots foota footb footr footc footd footn footp footba footbc footbr
+    leftlow rightlow copylow copyllow sinkn senna sennb
+    left right out nodea nodeb vbn vbn2 vbp vbp2 bleed
+    pgate pgatel pdlow pdllow srcp senpa senpb diodea dropa diodec tail ibias inp inn vdd
 }
 
 # spacings in um
