@@ -12,7 +12,7 @@ xbias iref en ibias vcm vdd vss bleska_bias
 * the amplifier in its hold connection, on its own supply so that
 * release_pct reads the tail alone
 vsupk vddk 0 {vdd}
-xamp y x outamp ibias en vddk vss bleska_holdamp
+xamp y x outamp ibias vcm en vddk vss bleska_holdamp
 vmeas outamp out 0
 xhold a x y out vcm phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdd vss bleska_holdcap
 

@@ -20,7 +20,7 @@ xbiash irefh en ibiash vcmh vdd vss bleska_bias
 
 * track: phi1 and phi1e high, phi2 low, the track capacitor in place of the array
 * Without clocks the input switch's gate rests near vdd, not at vin + vdd.
-xtrack yt xt outt ibiast en vdd vss bleska_holdamp
+xtrack yt xt outt ibiast vcmt en vdd vss bleska_holdamp
 xcapt at xt yt outt vcmt vdd vss vdd vss vss vdd vdd vss bleska_holdcap
 xswitcht vint at vdd vss vdd vss bleska_switch
 rsourcet vin vint 1k
@@ -33,7 +33,7 @@ bsample sample 0 v = v(at) + (v(yt) - v(xt))*(3.0 + 0.15)/3.0
 
 * hold: phi2 high, phi1 and phi1e low, the array on out
 * x and y float on their capacitors, so noiseless 1 gohm paths give them an operating point.
-xhold yh xh outh ibiash en vdd vss bleska_holdamp
+xhold yh xh outh ibiash vcmh en vdd vss bleska_holdamp
 xcaph ah xh yh outh vcmh vss vdd vss vdd vdd vss vdd vss bleska_holdcap
 xswitchh vinh ah vss vdd vdd vss bleska_switch
 rsourceh vin vinh 1k

@@ -25,7 +25,7 @@ xbiasg irefg en ibiasg vcmg vdd vss bleska_bias
 * track: phi1 and phi1e high, phi2 low, the track capacitor in place of the array
 * Without clocks the input switch's gate rests near vdd, not at vin + vdd, so
 * plate a sees somewhat more resistance than in operation.
-xtrack yt xt drvt ibiast en vdd vss bleska_holdamp
+xtrack yt xt drvt ibiast vcmt en vdd vss bleska_holdamp
 vzt outt drvt dc 0 ac 1
 izt 0 outt dc 0 ac 0
 xcapt at xt yt outt vcmt vdd vss vdd vss vss vdd vdd vss bleska_holdcap
@@ -38,7 +38,7 @@ rsourcet vin vint 1k
 * operating point then fails and falls back to a transient too short for the
 * 1 gohm paths, so every node also gets a 1 tohm shunt.
 .option rshunt=1e12
-xhold yh xh drvh ibiash en vdd vss bleska_holdamp
+xhold yh xh drvh ibiash vcmh en vdd vss bleska_holdamp
 vzh outh drvh dc 0 ac 0
 izh 0 outh dc 0 ac 0
 xcaph ah xh yh outh vcmh vss vdd vss vdd vdd vss vdd vss bleska_holdcap
@@ -49,7 +49,7 @@ rdcxh outh xh 1g noisy=0
 rdcyh vcmh yh 1g noisy=0
 
 * boosted: the hold connection with ibias raised until the balanced tail equals the peak tail
-xboost yb xb drvb ibiasb en vdd vss bleska_holdamp
+xboost yb xb drvb ibiasb vcmb en vdd vss bleska_holdamp
 vzb outb drvb dc 0 ac 0
 izb 0 outb dc 0 ac 0
 xcapb ab xb yb outb vcmb vss vdd vss vdd vdd vss vdd vss bleska_holdcap
@@ -60,13 +60,13 @@ rdcxb outb xb 1g noisy=0
 rdcyb vcmb yb 1g noisy=0
 
 * dc step for the peak tail: x swept about vcm, out held at 0 V or vdd
-xstep vcms xs outs ibiass en vdd vss bleska_holdamp
+xstep vcms xs outs ibiass vcms en vdd vss bleska_holdamp
 vmeas outs force 0
 vforce force 0 0
 vstep xs vcms 0
 
 * open loop, inp swept finely about vcm until out crosses the span
-xgain gin vcmg outg ibiasg en vdd vss bleska_holdamp
+xgain gin vcmg outg ibiasg vcmg en vdd vss bleska_holdamp
 xloadg outg vss cap_cmim w=36.5u l=36.5u
 vgin gin vcmg 0
 

@@ -147,16 +147,46 @@ Attempts on the noise row
    capacitor alone gave 153 uV. None was kept. A lower noise factor of the
    amplifier is needed together with more capacitance on out.
 
-Attempts on the boost loop gain
-   With each direction read fully switched, the direction in which the input
-   device at vcm carries the whole tail reads 0.69 to 0.76 at slow_cold,
-   because the tail and boost devices keep about 0.13 V at 1.08 V. A doubled
-   input pair with four-times boost mirrors at 69/80 gave 0.745 to 0.806 over
-   40 seeds but cut the boosted margin to 39.6 degrees at fast_hot and raised
-   the power-down current to 109 nA. Wider boost mirrors and diodes made the
-   other direction worse (0.43). The bleeds of the rectifier diodes left it
-   at 0.73. At fast_hot some seeds read a local ratio above 1 in mid-sweep
-   while the release stays under 3 %, so the loop does not latch.
+Boost loop gain outside 0.75 to 1
+   The landed amplifier read 0.672 to 1.062 over 40 seeds at the four
+   corners (52 of 160 outside). Two causes were found from the device
+   currents along the boost bench's sweep.
+
+   The direction in which the input device at vcm carries the whole tail
+   read 0.72 at slow_cold without mismatch. Its boost diode sat at a drain
+   voltage of a Vsg, about 0.5 V, while the boost device at the tail had
+   0.11 V, so the 17 of 20 units gave a current ratio of 0.73. The diode of
+   that rectifier now sits below a replica of the input device (xrepa, gate
+   on inp, well on tail, drawn in the pair row), which holds the diode's
+   drain at the tail voltage of that direction. Diode and boost device then
+   see the same Vsg and Vsd, in saturation or not, and the ratio stays
+   17/20. The other direction's tail sits a swing lower and keeps its
+   headroom, so its diode needs no replica, and none loads inn.
+
+   At fast_hot the other direction read up to 0.99 near balance without
+   mismatch and over 1 in ten seeds. Its rectifier turned the current
+   i_r - i_l around in an nmos mirror (xdiodeb to xturnb) whose diode ran
+   near zero current at balance, with 40 mV across it against 0.39 V across
+   its copy, so the copy read up to a third high there. The rectifier now
+   takes a pmos copy of i_l from its own diode (xcopyl, xpdiodel) and an
+   nmos copy of i_r, as the first rectifier does with the currents
+   exchanged, and its common-gate device passes the difference straight to
+   the boost diode. Both directions now carry the same chain, and no mirror
+   of the boost path runs at zero current.
+
+   The earlier attempts are kept for their findings. A doubled input pair
+   with four-times boost mirrors at 69/80 gave 0.745 to 0.806 over 40 seeds
+   but cut the boosted margin to 39.6 degrees at fast_hot and raised the
+   power-down current to 109 nA. Wider boost mirrors and diodes made the
+   other direction worse (0.43). The bleeds of the rectifier diodes left the
+   weak direction at 0.73. A 0.6 uA bleed into xdiodeb, before the mirror
+   was removed, took the fast_hot peak from 0.99 to 0.95 only.
+
+   With both changes the schematic reads 0.823 to 0.888 at the four corners
+   without mismatch and 0.788 to 0.878 over 40 seeds at each corner, the
+   highest local ratio of any seed being 0.932 (``signoff sim`` of boost,
+   schematic). The idle margin in the hold connection rose from 65 to
+   72 degrees at fast_hot, because pgate lost one gate.
 
 Attempts on the open-loop gain
    Three output stacks were simulated on the schematic along the voltage

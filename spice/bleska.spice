@@ -30,7 +30,7 @@ xbias iref bias_en ibias vcm vdd vss bleska_bias
 xclock clk_s_int bias_en phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdd vss bleska_clockgen
 xswitch vin a phi1 phi1_b vdd vss bleska_switch
 xhold a x y vout vcm phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdd vss bleska_holdcap
-xamp y x vout ibias bias_en vdd vss bleska_holdamp
+xamp y x vout ibias vcm bias_en vdd vss bleska_holdamp
 
 * wire loads between blocks
 * The blocks load their own port nets with their share of the wire. These are

@@ -7,12 +7,12 @@ iref 0 iref 1u
 xbias iref en ibias vcm vdd vss bleska_bias
 
 * open loop, inp on vcm, inn set so that out sits at a span end
-xamp vcm inn out ibias en vdd vss bleska_holdamp
+xamp vcm inn out ibias vcm en vdd vss bleska_holdamp
 xload out vss cap_cmim w=36.5u l=36.5u
 vinn inn vcm 0
 
 * boosted, out at mid-span and inn 0.3 V off, so one input device carries the whole tail
-xpeak vcm innp outp ibias en vdd vss bleska_holdamp
+xpeak vcm innp outp ibias vcm en vdd vss bleska_holdamp
 vpeak innp vcm 0.3
 vforce outp 0 0.54
 

@@ -13,7 +13,7 @@ irefh 0 irefh 1u
 xbiash irefh en ibiash vcmh vdd vss bleska_bias
 
 * output currents: x swept about vcm, out held at 0 V or vdd
-xstep vcms xs outs ibiass en vdd vss bleska_holdamp
+xstep vcms xs outs ibiass vcms en vdd vss bleska_holdamp
 vmeas outs force 0
 vforce force 0 0
 vstep xs vcms 0
@@ -21,17 +21,17 @@ vstep xs vcms 0
 * boost build-up: x stepped 0.3 V off vcm each way, out held mid-span
 irefk 0 irefk 1u
 xbiask irefk en ibiask vcmk vdd vss bleska_bias
-xkickr vcmk xkr outkr ibiask en vdd vss bleska_holdamp
+xkickr vcmk xkr outkr ibiask vcmk en vdd vss bleska_holdamp
 vkickr xkr vcmk pwl(0 0 10n 0 10.2n -0.3)
 vmeasr outkr 0 0.54
 irefk2 0 irefk2 1u
 xbiask2 irefk2 en ibiask2 vcmk2 vdd vss bleska_bias
-xkickf vcmk2 xkf outkf ibiask2 en vdd vss bleska_holdamp
+xkickf vcmk2 xkf outkf ibiask2 vcmk2 en vdd vss bleska_holdamp
 vkickf xkf vcmk2 pwl(0 0 10n 0 10.2n 0.3)
 vmeasf outkf 0 0.54
 
 * track connection, phi1 and phi1e high, a dc current into x
-xtrack yt xt outt ibiast en vdd vss bleska_holdamp
+xtrack yt xt outt ibiast vcmt en vdd vss bleska_holdamp
 xcapt at xt yt outt vcmt vdd vss vdd vss vss vdd vdd vss bleska_holdcap
 xswitcht vint at vdd vss vdd vss bleska_switch
 rsourcet vin vint 1k
@@ -40,7 +40,7 @@ itrack 0 xt dc 0
 * hold connection, phi2 high, the array on out through its gate
 * x and y float on their capacitors, so 1 gohm paths give them an operating point
 .option rshunt=1e12
-xhold yh xh drvh ibiash en vdd vss bleska_holdamp
+xhold yh xh drvh ibiash vcmh en vdd vss bleska_holdamp
 vzh outh drvh dc 0 ac 0
 izh 0 outh dc 0 ac 0
 xcaph ah xh yh outh vcmh vss vdd vss vdd vdd vss vdd vss bleska_holdcap
@@ -53,7 +53,7 @@ rdcxh outh xh 1g noisy=0
 rdcyh vcmh yh 1g noisy=0
 
 * loads: the hold connection with the amplifier off, and the array alone
-xload yl xl outl ibiasl vss vdd vss bleska_holdamp
+xload yl xl outl ibiasl vcml vss vdd vss bleska_holdamp
 iload 0 outl dc 0 ac 0
 xcapl al xl yl outl vcml vss vdd vss vdd vdd vss vdd vss bleska_holdcap
 xswitchl vinl al vss vdd vdd vss bleska_switch

@@ -26,7 +26,7 @@ vin vin_source 0 pwl(0 0.84 2.02u 0.84 2.0202u 0.24 3.52u 0.24 3.5202u 0.84 5.02
 rsource vin_source vin 1k
 xswitch vin a phi1 phi1_b vdd vss bleska_switch
 xhold a x y out vcm phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdd vss bleska_holdcap
-xamp y x out ibias en vdd vss bleska_holdamp
+xamp y x out ibias vcm en vdd vss bleska_holdamp
 
 * converter array from 60 to 401 ns into each hold, through the benches' gate
 varray array_source 0 pwl(0 0 1.56u 0 1.5602u {vdd} 1.901u {vdd} 1.9012u 0
