@@ -137,15 +137,29 @@ First sample after ready at slow_hot
    1.88 us after en in the wake-up bench and 1.94 us at the latest clock
    phase in the sequencer's own run, within the 2 us of the wakeup row.
 
-Attempts on the noise row
-   Held noise is 149 to 167 uV at 85 C against 150 uV, worst at fast_hot.
-   Three changes were simulated. The I_R mirror in strong inversion (2/4 um)
-   gave 161 uV at fast_hot but the pair no longer switched fully under boost.
-   A 2 pF noise capacitor on out gave 141 uV at tt and 150.1 uV at fast_hot,
+Held noise over 150 uV at 85 C
+   Held noise was 149 to 167 uV at 85 C against 150 uV, worst at fast_hot,
+   with the amplifier's hold term the largest. Three changes were simulated
+   on the first amplifier. The I_R mirror in strong inversion (2/4 um) gave
+   161 uV at fast_hot but the pair no longer switched fully under boost. A
+   2 pF noise capacitor on out gave 141 uV at tt and 150.1 uV at fast_hot,
    and it slowed the track settling, so the first sample after ready at
    slow_hot moved from 0.32 to 0.53 mV off its settled value. A 2.5 pF noise
-   capacitor alone gave 153 uV. None was kept. A lower noise factor of the
-   amplifier is needed together with more capacitance on out.
+   capacitor alone gave 153 uV. None was kept.
+
+   After the change of the boost rectifiers below, the idle margin at
+   fast_hot was 72 instead of 65 degrees, and the noise capacitor was tried
+   again together with the track capacitor, which loads out in track only
+   (``signoff sim`` of noise and wakeup at fast_hot and slow_hot, extracted
+   core). A 2.2 pF noise capacitor with the 2 pF track capacitor gave
+   145.4 uV but a first sample after ready 0.39 mV off at slow_hot, because
+   out then carried 4.2 pF in track. With the track capacitor cut so that out
+   carries about 3.3 pF in track, 2.0 and 1.0 pF gave 151.2 uV, 2.2 and
+   1.0 pF 148.7 uV, 2.5 and 0.8 pF 146.0 uV with the first sample 0.17 mV
+   off, and 2.8 and 0.5 pF 143.9 uV but a settling error of 0.311 mV at
+   slow_hot. The noise capacitor is now 2.5 pF and the track capacitor
+   0.8 pF: 130.7 to 146.0 uV at the four corners, settling 0.230 mV and the
+   first sample after ready 0.178 mV.
 
 Boost loop gain outside 0.75 to 1
    The landed amplifier read 0.672 to 1.062 over 40 seeds at the four
@@ -187,6 +201,40 @@ Boost loop gain outside 0.75 to 1
    highest local ratio of any seed being 0.932 (``signoff sim`` of boost,
    schematic). The idle margin in the hold connection rose from 65 to
    72 degrees at fast_hot, because pgate lost one gate.
+
+Spur-free range of a 490 kHz sine under 66 dB
+   The held samples of a full-scale 490 kHz sine reach 56.0 dB on the model
+   and 51 to 53 dB on the transistors at tt, both under the 66 dB of the
+   stretch rows. In track the amplifier carries the hold capacitor's
+   current, up to 2.8 uA, and x moves with it. The boost raises the tail
+   roughly as A times that current, which compresses the x error
+   (e3 = -8.3e13 V/A^3 against about +4.5e13 for the plain pair), and the
+   third harmonic of the sampled error sets the range. Three attempts were
+   simulated on the schematic of the amplifier as it stood before the
+   rectifier change above, each with a track-phase input (phi1) on the
+   amplifier and a 1 uA ramp on 0.3 pF that cuts the boost about 200 ns
+   into track, once the step at the start of track has slewed. Cutting it
+   for the whole track left x 3.8 mV off at 400 ns and a settling error of
+   0.733 mV. Figures are at tt (``signoff sim`` of model and track, then
+   hold, supply, stability and boost without mismatch).
+
+   1. The cut with two reference units of tail in its place: 61.9 dB on the
+      model and 65.9 dB on transistors, now expansive (e3 = +4.3e13).
+   2. Six units of tail in track: 72.3 and 75.4 dB, but 58.2 uA of active
+      current and a release of 31 %, since the release is read against the
+      track current.
+   3. 1.25 units of tail in track and 4 of the 17 units of each boost
+      mirror left connected, so the remaining boost cancels the pair's
+      expansion: 69.5 and 68.9 dB at tt, 71.0 and 69.8 dB at slow_cold,
+      with every other row run at tt met. At fast_hot every attempt stays
+      near 60 dB on a second harmonic of the held error that the amplifier
+      had before.
+
+   None was built into the drawn core. The third needs a new port, a timer
+   with a capacitor in the core and series switches at the boost devices,
+   which take part of the 0.1 V that the boost devices keep at slow_cold,
+   where the replica of the rectifier change above now holds the loop gain.
+   Both rows stay printed as missed.
 
 Attempts on the open-loop gain
    Three output stacks were simulated on the schematic along the voltage

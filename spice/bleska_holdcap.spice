@@ -18,14 +18,13 @@ xflip_p a phi2_b out vdd sg13_lv_pmos w=40u l=0.13u ng=4 ; twice the nmos, carri
 * It stays on out in track too. Precharged from vcm it moved vcm by up to
 * 70 mv each track, and the amplifier lagged the recovering level by 3 to 5 mv
 * at the sampling edge.
-xnoise_cap out vss cap_cmim w=25.8u l=25.8u ; 1.0 pf, cuts the held noise bandwidth in hold and track
+xnoise_cap out vss cap_cmim w=40.8u l=40.8u ; 2.5 pf, cuts the held noise bandwidth in hold and track
 
 * track load, off in hold
-* The converter array leaves out in track, so this capacitor stands in for it
-* and keeps the noise sampled in track where it was. It is never reset, so the
-* amplifier charges it from out and it rests near vcm.
-xtrack_switch out phi1e track vss sg13_lv_nmos w=10u l=0.13u ng=2 ; same device as the autozero switch, under 5 kohm at vcm, slow_cold
-xtrack_cap track vss cap_cmim w=36.5u l=36.5u ; 2.0 pf, the converter array's share of the track load
+* The converter array leaves out in track, so out carries this capacitor and
+* the noise capacitor there. It is never reset, so the amplifier charges it
+* from out and it rests near vcm.
+xtrack_cap track vss cap_cmim w=23.1u l=23.1u ; 0.8 pf, 3.3 pf on out in track with the noise capacitor
 
 * wire loads
 xwire_a a vss cparasitic c=10f ; wire load, 100 um to the input switch
