@@ -34,7 +34,7 @@ Block diagram
                  |                       3 pF    |              |         |
                  |                 flip a-out    +-- inn        |         |
                  |        vcm --ref-- y -------- inp  bleska_holdamp out --+--> vout
-                 |                   3 pF             (boosted tail) | 1 pF|
+                 |                   3 pF             (boosted tail) |2.5pF|
       iref ----->| bleska_bias ---- ibias, vcm ----------------------+     |
       clk_s ---->| bleska_clockgen --- phi1, phi1e, phi2 to the switches   |
       clk_c ---->| bleska_sequencer (switched rail) --- bias_en            |
@@ -44,11 +44,21 @@ Block diagram
 In track (``clk_s`` high) the input switch connects ``vin`` to plate ``a``,
 and the autozero switches close the amplifier's loop from ``out`` to ``x``
 and connect ``y`` to ``vcm``, so the hold capacitor charges to the input less
-the amplifier's offset. A 2 pF capacitor inside the macro loads ``out`` in
-place of the converter's array. When ``clk_s`` falls, the autozero switches
-open first, then the input switch, and the flip switch connects ``a`` to
-``out``. The amplifier then drives ``out`` until ``x`` returns to ``y``, which
+the amplifier's offset. A 0.8 pF capacitor inside the macro joins the 2.5 pF
+noise capacitor on ``out`` in place of the converter's array. When ``clk_s``
+falls, the autozero switches open first, then the input switch, and the flip
+switch connects ``a`` to ``out``. The amplifier then drives ``out`` until ``x`` returns to ``y``, which
 restores the sampled input on ``vout`` with the offset cancelled.
+
+The amplifier's tail is an idle current I0 from six reference units plus the
+output of two rectifiers. Each rectifier subtracts a PMOS copy of one load
+current from an NMOS copy of the other and passes the excess through a
+common-gate device into a PMOS diode of 20 units, whose 17-unit copy feeds
+the tail. The loop gain A is therefore 0.85, and a fully switched pair drives
+``out`` with up to I0/(1 - A). The diode that acts when the input device on
+``vcm`` carries the whole tail sits below a replica of that input device, so
+it sees the same drain voltage as its copy at the tail, which keeps about
+0.1 V at 1.08 V and -40 C.
 
 Pins
 ----

@@ -20,7 +20,7 @@ valid.
              |                       3 pF    |                  |          |
              |                 flip a-out    +-- inn            |          |
              |        vcm --ref-- y -------- inp  bleska_holdamp out ------+--> vout
-             |                   3 pF             (boosted tail)  |  1 pF  |
+             |                   3 pF             (boosted tail)  | 2.5 pF |
   iref ----->| bleska_bias ---- ibias, vcm -----------------------+        |
   clk_s ---->| bleska_clockgen --- phi1, phi1e, phi2 to the switches       |
   clk_c ---->| bleska_sequencer (switched rail) --- bias_en to the blocks  |
@@ -148,8 +148,8 @@ slow_cold`, schematic).
 
 The converter's sampling array must be open in track. It may connect to `vout`
 60 ns after hold begins, when `out` has slewed to the sample at slow_hot, and
-it leaves at 400 ns. In track a 2 pF capacitor inside the macro takes its
-place on `out`. The array's switch may leak at most 7 nA into or out of `vout`
+it leaves at 400 ns. In track a 0.8 pF capacitor inside the macro joins the
+2.5 pF noise capacitor on `out` in its place. The array's switch may leak at most 7 nA into or out of `vout`
 while it is open, with its plate anywhere from `vss` to `vdd`, because the
 amplifier autozeroes in track with that current on `out`, and its
 on-resistance may reach 8 kOhm. The benches switch the array through a kit
