@@ -29,7 +29,7 @@ set devices {
     xcasna      n     nodea      vbn      senna     vss   20    0.5   4
     xgatea      n     diodea     vbn2     nodea     vss   20    0.5   4
     xdiodea     p     dropa      diodea   vdd       vdd   40    0.5   20
-    xrepa       p     diodea     vcm      dropa     vdd   40    0.5   8
+    xrepa       p     diodea     vcm      dropa     dropa 40    0.5   8
     xboosta     p     tail       diodea   vdd       vdd   34    0.5   17
     xbleeda     n     diodea     bleed    footba    vss   1.2   4     1
     xcopyl      n     copyllow   left     footd     vss   10    2     2
@@ -88,12 +88,13 @@ set rows {
     footers   vss   xfootl xfoots xfoota xfootb xfootr xfootc xfootd xfootn xfootp xfootbr xfootba xfootbc xenn xclleft xclright xclvbn xclbleed xbleeda xbleedc xbleeddiode xbiasn1 xbiasn2
     nmirror   vss   xsinkn xloadl xsensena xcopyl xcopyl xsensena xloadl xsinkn xloadr xcopyr xsensenb xsensenb xcopyr xloadr
     ncascode  vss   xcasn xcasna xcasl xcascl xcasr xcascr xcasnb xgatea xgateb xbiasn1t
-    pcascode  vdd   xcasp xcaspa xcaspd xcaspdl xcaspb xrepa xbiasp2t
+    pcascode  vdd   xcasp xcaspa xcaspd xcaspdl xcaspb xbiasp2t
     pmirror   vdd   xpdiode xsrcp xsensepa xpdiodel xsensepb xsensepb xpdiodel xsensepa xsrcp xpdiode xpdiode xsrcp xsensepa xpdiodel xsensepb xsensepb xpdiodel xsensepa xsrcp xpdiode
     boosta    vdd   xbiasa xdiodea:5 xboosta:5 xdiodea:5 xboosta:4 xdiodea:5 xboosta:4 xdiodea:5 xboosta:4 xbiasa
     boostc    vdd   xbiasc xdiodec:5 xboostb:5 xdiodec:5 xboostb:4 xdiodec:5 xboostb:4 xdiodec:5 xboostb:4 xbiasc
     pbias     vdd   xclref xclpd xclpdl xcla xclc xclvbp xenp xtail xbiasp1 xtail xbiasp1 xtail xref xbleedref xtail xbiasp1 xtail xbiasp1 xtail xbiasp2
     pair      tail  dpair xinl xinr xinr xinl xinl xinr xinr xinl dpair
+    replica   dropa xrepa:4 xrepa:4
 }
 
 # trunk order, left to right

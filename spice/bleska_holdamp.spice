@@ -34,7 +34,7 @@ xsensena senna left foota vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 sense copy of i
 xcasna nodea vbn senna vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasn, keeps the copy offset low
 xgatea diodea vbn2 nodea vss sg13_lv_nmos w=20u l=0.5u ng=4 $ common gate, passes only i_l - i_r, sized as xcasl
 xdiodea dropa diodea vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20 $ 20 units
-xrepa diodea vcm dropa vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ replica of xinl, holds the diode drain near the tail voltage. gate on vcm, not on the floating inp, since it leaks up to 0.5 na; well on vdd, where the power-down clamp takes diodea
+xrepa diodea vcm dropa dropa sg13_lv_pmos w=40u l=0.5u ng=8 $ replica of xinl with its well on its source as xinl's is, holds the diode drain at the tail voltage. gate on vcm, not on the floating inp, since it leaks up to 0.5 na
 xboosta tail diodea vdd vdd sg13_lv_pmos w=34u l=0.5u ng=17 $ 17 of 20 units sets a = 0.85
 xbleeda diodea bleed footba vss sg13_lv_nmos w=1.2u l=4u ng=1 $ 0.6 ua keeps the diode out of deep weak inversion, so the boost decays in tens of ns
 
