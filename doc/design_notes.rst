@@ -171,10 +171,10 @@ Boost loop gain outside 0.75 to 1
    voltage of a Vsg, about 0.5 V, while the boost device at the tail had
    0.11 V, so the 17 of 20 units gave a current ratio of 0.73. The diode of
    that rectifier now sits below a replica of the input device (xrepa, gate
-   on inp, well on tail, drawn in the pair row), which holds the diode's
-   drain at the tail voltage of that direction. Diode and boost device then
-   see the same Vsg and Vsd, in saturation or not, and the ratio stays
-   17/20. The other direction's tail sits a swing lower and keeps its
+   on vcm, well on its own source, in a row of its own), which holds the
+   diode's drain at the tail voltage of that direction. Diode and boost
+   device then see the same Vsg and Vsd, in saturation or not, and the ratio
+   stays 17/20. The other direction's tail sits a swing lower and keeps its
    headroom, so its diode needs no replica, and none loads inn.
 
    At fast_hot the other direction read up to 0.99 near balance without
@@ -188,6 +188,22 @@ Boost loop gain outside 0.75 to 1
    the boost diode. Both directions now carry the same chain, and no mirror
    of the boost path runs at zero current.
 
+   The replica took three tries. With its gate on inp and its well on the
+   tail, the power-down clamp that takes diodea to vdd forward-biased its
+   drain into the tail's well, and the macro drew 47 uA in power-down at
+   fast_hot. With its well on vdd, its gate, at 0.58 V below its channel in
+   idle, leaked 0.48 nA into the floating inp at fast_hot, and a 3 us hold
+   drifted by 0.45 mV. The gate went to vcm, a new port of the amplifier,
+   which the bias block drives. The body effect of the vdd well then held
+   dropa 5.7 mV above the tail, which left the boost device 50 mV at
+   slow_cold and raised that direction's ratio to 0.94 with a 70 uA peak
+   tail. The well is now on dropa itself, and the ratio stays at 0.85.
+
+   The replica's gate capacitance on vcm slowed vcm's settling after
+   bias_en, and the first sample after ready read 0.329 mV off at slow_hot.
+   The divider units went from 22 to 20 um (about 4.9 uA at 1.2 V), which
+   gave 0.254 mV.
+
    The earlier attempts are kept for their findings. A doubled input pair
    with four-times boost mirrors at 69/80 gave 0.745 to 0.806 over 40 seeds
    but cut the boosted margin to 39.6 degrees at fast_hot and raised the
@@ -196,11 +212,13 @@ Boost loop gain outside 0.75 to 1
    weak direction at 0.73. A 0.6 uA bleed into xdiodeb, before the mirror
    was removed, took the fast_hot peak from 0.99 to 0.95 only.
 
-   With both changes the schematic reads 0.823 to 0.888 at the four corners
-   without mismatch and 0.788 to 0.878 over 40 seeds at each corner, the
-   highest local ratio of any seed being 0.932 (``signoff sim`` of boost,
-   schematic). The idle margin in the hold connection rose from 65 to
-   72 degrees at fast_hot, because pgate lost one gate.
+   With both changes, the replica's gate on inp and its well on the tail,
+   the schematic read 0.823 to 0.888 at the four corners without mismatch
+   and 0.788 to 0.878 over 40 seeds at each corner, the highest local ratio
+   of any seed being 0.932 (``signoff sim`` of boost, schematic). The idle
+   margin in the hold connection rose from 65 to 72 degrees at fast_hot,
+   because pgate lost one gate. With the final replica the extracted core
+   reads 0.823 to 0.887 at the four corners without mismatch.
 
 Spur-free range of a 490 kHz sine under 66 dB
    The held samples of a full-scale 490 kHz sine reach 56.0 dB on the model

@@ -414,3 +414,58 @@ for it.
      - 167.5 / 162.0
      - 89.5 / 88.1
      - 127.2 / 120.8
+
+Review of the boost rectifier change
+------------------------------------
+
+The change of the boost rectifiers, the replica below the first rectifier's
+diode, the amplifier's vcm port and the shorter divider units (design notes,
+boost loop gain outside 0.75 to 1) was reviewed from its netlist, the plan
+and runs made for the review: boost over 40 seeds at slow_cold and slow_hot
+on the schematic, hold at four corners, wake-up and stability at slow_hot,
+noise at fast_hot and slow_hot, and DC sweeps and operating points of the
+boost bench's circuit with device currents. Supply, offset, power-down of
+the whole circuit, boost seeds at tt and fast_hot, and stability at the
+other corners were not run for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With the replica's well on vdd, its threshold at slow_cold was 7 mV
+       above the input device's (Vsb 44 mV), so dropa sat 5.7 mV above the
+       tail. Diode and boost device had 44 and 50 mV, both in triode, and
+       the ratio rose from 0.848 to 0.939 along the sweep, with the tail
+       50 mV under vdd and a DC peak tail of 69.8 uA. Over 40 seeds that
+       direction read 0.891 to 0.909 at slow_cold and 0.907 to 0.921 at
+       slow_hot against the plan's 0.76 to 0.94.
+     - medium
+     - The replica's well is on its own source, in a row of its own in the
+       drawn core. That direction reads 0.835 at slow_cold and 0.840 at
+       slow_hot without mismatch.
+     - ``boost`` at four corners, 40 seeds (row boost_loop_gain).
+   * - R2
+     - With the new rectifier the hold settling at slow_hot reached
+       0.284 mV on the schematic and 0.239 mV extracted, against 0.224 mV
+       with the old turnaround and the replica. The 0.3 mV point came at
+       about 381 ns extracted, where the plan budgets 120 ns of margin.
+     - medium
+     - Not located. With the replica's well on its source (R1) the extracted
+       core reads 0.207 mV at slow_hot. The slow_hot settling against time
+       is in the datasheet.
+     - ``hold`` at four corners (rows settling, function).
+   * - R3
+     - The pmos copy of i_l for the second rectifier carries i_l at all
+       times, 3.9 uA at tt, so boost sensing draws about 13.9 uA against the
+       plan's 8 uA, and the divider 0.5 uA more. The active current is
+       55.8 uA against 60 uA.
+     - medium
+     - Not fixed. The budget of the boost sensing is 14 uA, and the active
+       current row holds with 4 uA to spare.
+     - ``supply`` at tt (row active_current).
