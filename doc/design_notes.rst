@@ -161,6 +161,16 @@ Held noise over 150 uV at 85 C
    0.8 pF: 130.7 to 146.0 uV at the four corners, settling 0.230 mV and the
    first sample after ready 0.178 mV.
 
+Noise operating point from a transient
+   With the replica's well on its own source, the noise bench's operating
+   point no longer converged by Newton steps at any corner, and ngspice fell
+   back to a transient operating point. That transient is far too short to
+   charge x and y through their 1 gohm paths, so the hold connection sat
+   with y at 0.04 V and read a hold term of 75 uV instead of 100 uV at
+   fast_hot. The noise bench now gives every node a 1 tohm shunt, as the
+   stability bench does, and its operating point converges directly:
+   149.4 uV at fast_hot on the extracted core (``signoff sim`` of noise).
+
 Boost loop gain outside 0.75 to 1
    The landed amplifier read 0.672 to 1.062 over 40 seeds at the four
    corners (52 of 160 outside). Two causes were found from the device
