@@ -8,12 +8,12 @@ bottom-plate timing on the falling edge of the sample clock, and drives the
 sample into the converter's 2 pF capacitor array through a flip-around
 connection. The amplifier is a single-stage current-mirror OTA whose tail is
 boosted by the rectified difference of its load currents, so an idle tail of
-about 8 uA slews with five to almost seven times its quiescent output current. Every
+about 8 uA slews with six to eight and a half times its quiescent output current. Every
 device is sg13_lv or a kit passive. A SystemVerilog sequencer releases the
 bias when ``en`` rises and raises ``ready`` once the next held sample is valid.
 
 Figures in this datasheet are from the CI run of ``.ci/run`` on a clean clone
-of commit 21273c6 on 2026-12-25, unless a figure names another run, and its
+of commit 961768b on 2026-12-26, unless a figure names another run, and its
 curves are drawn from that run's output by ``make datasheet``
 (``scripts/plots.tcl``). Each
 figure says what it was simulated on. "Extracted" means the whole circuit with
@@ -135,72 +135,72 @@ corner at which it did not run.
      - Limit
      - Source
    * - Settling error of a 0.6 V step 400 ns into hold, against the settled value
-     - 0.029
-     - 0.076
-     - 0.201
+     - 0.016
+     - 0.016
+     - 0.208
      - mV
      - at most 0.3
      - extracted
    * - Settled held value against the input, 0.24, 0.54 and 0.84 V (magnitude)
-     - 0.357
-     - 0.608
-     - 1.050
+     - 0.270
+     - 0.512
+     - 1.092
      - mV
      - at most 15
      - extracted
    * - Offset with pedestal, 40 seeds at slow_cold, mean and 3 sigma about it
-     - -0.178
-     - -0.024
-     - 0.130
+     - -0.209
+     - -0.067
+     - 0.076
      - mV
      - within 15
      - extracted
    * - Peak over quiescent output current of the amplifier
-     - 5.17
-     - 6.26
-     - 6.75
+     - 6.12
+     - 7.57
+     - 8.51
      -
      - at least 4
      - extracted
    * - Quiescent amplifier tail
-     - 6.65
-     - 7.89
-     - 9.34
+     - 6.71
+     - 7.86
+     - 9.03
      - uA
      - at most 10
      - extracted
    * - Tail-boost loop gain A
-     - 0.672
-     - 0.800
-     - 1.062
+     - 0.789
+     - 0.844
+     - 0.878
      -
      - 0.75 to 1
      - extracted
    * - Tail 3 us after a full-scale kick, against the tail before it
      - 0.01
-     - 2.85
-     - 7.88
+     - 1.05
+     - 3.76
      - %
      - at most 10
      - extracted
    * - Held-output noise at 85 C, estimate
-     - 144.2
-     - 152.1
-     - 162.0
+     - 133.4
+     - 140.3
+     - 149.4
      - uV rms
      - at most 150
      - extracted
    * - Phase margin, track and hold connections, idle
-     - 62.2
-     - 71.2
-     - 73.6
+     - 75.6
+     - 78.2
+     - 79.4
      - deg
      - at least 60
      - extracted
    * - Phase margin, hold connection, tail at its boosted peak
-     - 55.2
-     - 61.9
-     - 63.8
+     - 68.4
+     - 73.8
+     - 73.8
      - deg
      - at least 45
      - extracted
@@ -219,22 +219,22 @@ corner at which it did not run.
      - at most 2.0
      - extracted
    * - First held sample after ``ready``, against its settled value
-     - 0.026
-     - 0.060
-     - 0.264
+     - 0.025
+     - 0.110
+     - 0.134
      - mV
      - at most 0.3
      - extracted
    * - Margin of ``ready`` after every bias line settled within 1%
-     - 0.700
-     - 0.904
-     - 1.046
+     - 0.720
+     - 0.897
+     - 1.051
      - us
      - at least 0
      - extracted
    * - Supply current at 1 MS/s, tt
      - -
-     - 52.1
+     - 55.7
      - -
      - uA
      - at most 60
@@ -242,21 +242,21 @@ corner at which it did not run.
    * - Supply current in power-down, fast_hot
      - -
      - -
-     - 158.9
+     - 168.7
      - nA
      - at most 300
      - extracted, routed sequencer
    * - Lowest level of ``x`` while a hold settles
-     - 0.090
-     - 0.177
-     - 0.177
+     - 0.082
+     - 0.175
+     - 0.175
      - V
      - at least 0.05
      - extracted
    * - Held value 400 ns into hold after a plate reset to ``vss`` or ``vdd``, slow_cold, slow_hot, fast_hot
-     - 0.023
+     - 0.027
      - -
-     - 0.076
+     - 0.232
      - mV
      - at most 0.3
      - extracted
@@ -269,55 +269,55 @@ corner at which it did not run.
      - schematic
    * - Spur-free range of a 490 kHz full-scale sine held at twelve phases, tt (stretch)
      - -
-     - 52.0
+     - 52.8
      - -
      - dB
      - at least 66
      - extracted
    * - Spur-free range of 4096 held samples of a 490 kHz full-scale sine, tt (stretch)
      - -
-     - 56.0
+     - 55.9
      - -
      - dB
      - at least 66
      - model
    * - Held value at 400 ns, model against transistors, 0.6 V steps, tt
      - -
-     - 0.050
+     - 0.013
      - -
      - mV
      - at most 0.3
      - model, extracted
    * - The same at every corner (stretch)
-     - 0.030
-     - 0.050
-     - 0.115
+     - 0.011
+     - 0.013
+     - 0.154
      - mV
      - at most 0.3
      - model, extracted
    * - Held value 400 ns into each hold of the 4096-sample record, against the model's settled value, tt
      - -
-     - 0.00006
+     - 0.000028
      - -
      - mV
      - at most 0.3
      - model
    * - Phase margin of the drawn core alone, tail at its boosted peak
-     - 55.2
-     - 61.9
-     - 63.8
+     - 68.4
+     - 73.8
+     - 73.8
      - deg
      - at least 45
      - extracted core alone
 
-Rows that miss their limit stay on the project's pending list with their three
-recorded attempts: the held-output noise, the tail-boost loop gain and the
-open-loop gain. The two spur-free rows are stretch rows, which gate nothing.
+The open-loop gain is the one row that misses its limit. It stays on the
+project's pending list with its three recorded attempts. The two spur-free rows
+also miss theirs, but they are stretch rows, which gate nothing.
 
 The offset row is the spread about the mean. Over the 40 seeds at slow_cold
-the held offset has a mean of -0.024 mV and a sigma of 0.051 mV, so the mean
-less and plus 3 sigma are -0.178 and 0.130 mV, and |mean| + 3 sigma is
-0.178 mV. The largest offset of a single seed was -0.165 mV. The row ran at
+the held offset has a mean of -0.067 mV and a sigma of 0.048 mV, so the mean
+less and plus 3 sigma are -0.209 and 0.076 mV, and \|mean\| + 3 sigma is
+0.209 mV. The largest offset of a single seed was -0.182 mV. The row ran at
 slow_cold alone, as the specification names, on the extracted core.
 
 Noise is an estimate, because ngspice has no periodic noise analysis and its
@@ -327,9 +327,9 @@ switched in, integrates each output spectrum, and adds the kT/C of the hold
 and reference capacitors. The held figure is the root sum of squares of the
 amplifier's share in track, the whole hold term and the two kT/C terms. The
 switches and the source in track are printed beside it and not added, because
-the kT/C terms stand for what they sample. At fast_hot the terms are 88.1 uV
-from the amplifier in track, 120.8 uV in hold (120.3 uV of it from the
-amplifier) and 44.0 uV from each kT/C, 162.0 uV in all, with 41.5 uV from the
+the kT/C terms stand for what they sample. At fast_hot the terms are 92.0 uV
+from the amplifier in track, 100.0 uV in hold (99.7 uV of it from the
+amplifier) and 44.0 uV from each kT/C, 149.4 uV in all, with 39.9 uV from the
 switches and source in track beside them. Every noise figure is at 85 C, as
 the row asks, so slow_cold runs at slow_hot's temperature there.
 
@@ -343,10 +343,10 @@ the settling row, and the earlier ones show the doublet that the read hides.
 =========  =========  =========  =========  =========
 Corner     100 ns     200 ns     300 ns     400 ns
 =========  =========  =========  =========  =========
-tt         183.8 mV   1.77 mV    0.080 mV   0.076 mV
-slow_cold  205.3 mV   1.67 mV    0.030 mV   0.031 mV
-slow_hot   200.8 mV   1.94 mV    0.259 mV   0.029 mV
-fast_hot   150.6 mV   3.85 mV    0.558 mV   0.201 mV
+tt         80.5 mV    1.62 mV    0.162 mV   0.016 mV
+slow_cold  90.4 mV    1.95 mV    0.177 mV   0.025 mV
+slow_hot   121.8 mV   6.10 mV    1.010 mV   0.208 mV
+fast_hot   87.7 mV    1.12 mV    0.263 mV   0.111 mV
 =========  =========  =========  =========  =========
 
 .. image:: hold_step.png
@@ -354,10 +354,10 @@ fast_hot   150.6 mV   3.85 mV    0.558 mV   0.201 mV
 .. image:: hold_settling.png
 
 The amplifier's supply current through a full-scale kick, one seed at each
-corner, is below. It rises to about twice its quiescent level within 100 ns
-of the kick, while the output current reaches five to almost seven times its
-quiescent level (the peak ratio row), and it is back within 8% of its level
-before the kick 3 us later.
+corner, is below. It rises to about three times its quiescent level within
+100 ns of the kick, while the output current reaches six to eight and a half
+times its quiescent level (the peak ratio row), and it is back within 4% of its
+level before the kick 3 us later.
 
 .. image:: boost_tail.png
 
@@ -380,7 +380,7 @@ worst hold slack, fast Liberty, 5% derate, routed               0.124 ns     at 
 routing, DRC and antenna violations, routed                     0            0
 sequencer die area, routed                                      8072 um2     reported
 sequencer cell area without fill                                519 um2      reported
-drawn hold amplifier area                                       6787 um2     reported
+drawn hold amplifier area                                       7451 um2     reported
 DRC errors and LVS of the drawn hold amplifier                  0, match     0, match
 LU.b and wide-metal spacing violations, drawn hold amplifier    0 and 0      0 and 0
 ==============================================================  ===========  ==========
@@ -390,7 +390,7 @@ the synchroniser, 61 re-enables in mid-count, 32 short drops and 63 clock
 stops), checked 240 two-microsecond deadlines and 167 first holds after
 ``ready``, and found the largest first held sample 0.57 mV from its input.
 
-The drawn hold amplifier is 55.30 x 122.72 um. Its input pair is
+The drawn hold amplifier is 56.71 x 131.40 um. Its input pair is
 common-centroid with a dummy at each end.
 
 .. image:: layout_holdamp.png
@@ -448,23 +448,23 @@ Parameter              tt          slow_cold   slow_hot    fast_hot    Block run
 =====================  ==========  ==========  ==========  ==========  =======================================================
 ``ron`` at 0.24 V      110.4       149.2       162.0       103.7       switch bench (Ohm)
 ``ron`` at 0.84 V      140.8       217.4       218.5       121.4       switch bench (Ohm)
-``c_hold``             3.107       3.413       3.415       2.805       capacitance at ``a``, switches open (pF)
-``c_out``              1.357       1.460       1.487       1.267       capacitance on ``out`` in hold, amplifier off (pF)
+``c_hold``             3.107       3.413       3.415       2.803       capacitance at ``a``, switches open (pF)
+``c_out``              2.850       3.102       3.130       2.611       capacitance on ``out`` in hold, amplifier off (pF)
 ``c_array``            2.004       2.204       2.205       1.805       the benches' array (pF)
 ``x_track``            0.521       0.469       0.469       0.574       ``x`` in track at zero current (V)
-``e1``                 8.71        7.51        10.72       9.73        slope of ``x`` against track current (kOhm)
-``e3``                 -83.5       -69.2       -105.1      -96.5       cubic term of ``x`` (uV/uA^3)
-``i_branch``           3.94        3.54        3.78        4.46        idle output-branch current (uA)
-``a_rise``             0.853       0.807       0.826       0.874       from the peak sourced current
-``a_fall``             0.799       0.718       0.766       0.836       from the peak sunk current
-``t_boost_rise``       76          64          88          99          63% of the boost after a step of ``x`` (ns)
-``t_boost_fall``       56          43          61          79          the same, sinking (ns)
-``f_cross``            4.71        5.19        3.55        4.35        hold loop crossover, array on (MHz)
-``phase_margin``       73.0        80.2        76.8        63.3        hold loop, array on (deg)
-``held_error`` 0.24 V  0.224       0.217       0.798       0.732       hold path, after a step (mV)
-``held_error`` 0.54 V  -0.295      -0.115      -0.246      -0.630      hold path, after a step (mV)
-``held_error`` 0.84 V  -0.571      -0.334      -0.947      -0.987      hold path, after a step (mV)
-``t_bias``             195         228         231         162         ibias and ``vcm`` within 1%, over ln 100 (ns)
+``e1``                 8.76        7.50        10.79       9.95        slope of ``x`` against track current (kOhm)
+``e3``                 -84.4       -72.1       -107.6      -97.9       cubic term of ``x`` (uV/uA^3)
+``i_branch``           3.92        3.54        3.76        4.38        idle output-branch current (uA)
+``a_rise``             0.852       0.824       0.833       0.868       from the peak sourced current
+``a_fall``             0.847       0.835       0.835       0.851       from the peak sunk current
+``t_boost_rise``       44          34          52          68          63% of the boost after a step of ``x`` (ns)
+``t_boost_fall``       64          58          77          93          the same, sinking (ns)
+``f_cross``            3.36        3.68        2.48        3.36        hold loop crossover, array on (MHz)
+``phase_margin``       79.6        83.5        82.4        76.2        hold loop, array on (deg)
+``held_error`` 0.24 V  0.402       0.259       0.867       1.088       hold path, after a step (mV)
+``held_error`` 0.54 V  -0.145      -0.096      -0.226      -0.295      hold path, after a step (mV)
+``held_error`` 0.84 V  -0.518      -0.284      -0.838      -0.920      hold path, after a step (mV)
+``t_bias``             187         213         220         157         ibias and ``vcm`` within 1%, over ln 100 (ns)
 =====================  ==========  ==========  ==========  ==========  =======================================================
 
 The agreement with the extracted transistors on the 0.6 V steps, 400 ns into
@@ -473,29 +473,30 @@ hold, and the model's spur-free range were:
 =========  ===========  ============  ==============  ===========
 Corner     first hold   step up       step down       spur-free
 =========  ===========  ============  ==============  ===========
-tt         -0.091 mV    0.005 mV      0.050 mV        56.0 dB
-slow_cold  -0.083 mV    -0.007 mV     0.030 mV        55.1 dB
-slow_hot   -0.119 mV    -0.044 mV     0.043 mV        51.8 dB
-fast_hot   -0.054 mV    0.059 mV      0.115 mV        57.5 dB
+tt         -0.066 mV    0.004 mV      -0.013 mV       55.9 dB
+slow_cold  -0.067 mV    -0.005 mV     -0.011 mV       54.8 dB
+slow_hot   -0.055 mV    0.040 mV      -0.154 mV       51.6 dB
+fast_hot   0.025 mV     0.044 mV      0.077 mV        57.3 dB
 =========  ===========  ============  ==============  ===========
 
 The first hold after ``ready`` is printed but not judged, because its plate
 and its track history differ from the steps. The model's spur is the third
-harmonic. With ``e3`` set to zero the model gives 69.9 dB at tt, and with a
-flat switch resistance 56.0 dB, so the amplifier's track-path error limits the
-spur-free range (a run of the model at tt with those plusargs, outside the CI
-run). The transistors give 52.0 dB on twelve phases of the same sine.
+harmonic. With ``e3`` set to zero the model gives 82.3 dB at tt, and with a
+flat switch resistance 55.9 dB, so the amplifier's track-path error limits the
+spur-free range (a run of the model at tt with this run's tt parameters and
+those plusargs, outside the CI run). The transistors give 52.8 dB on twelve
+phases of the same sine.
 
 .. image:: model_step.png
 
 Read against its own settled value at 80, 100, 150, 200 and 300 ns into the
-two steps, the model's error lies within 20 mV of the transistors' at tt and
-within 55 mV at the other corners from 80 ns on, within 9 mV at 200 ns and
+two steps, the model's error lies within 22 mV of the transistors' at tt and
+within 68 mV at the other corners from 80 ns on, within 5.1 mV at 200 ns and
 within 0.8 mV at 300 ns (the model bench's waveforms of the CI run). Before
 80 ns the model is ahead, because it slews while the transistors still switch
 the pair, and it kicks at exactly 60 ns, where the transistors' array gate
-takes a few ns more. It has no slow doublet, so at fast_hot it settles a
-little sooner than the transistors.
+takes a few ns more. At fast_hot it recovers from that kick more slowly than
+the transistors, which gives the 68 mV at 100 ns.
 
 .. image:: model_spectrum.png
 
@@ -520,3 +521,4 @@ What was not run
 - The sequencer's flow was timed by OpenSTA on its own extracted parasitics.
   The flow's GDS was checked with the kit's KLayout main and extra decks, not
   for density or by LVS.
+- The drawn hold amplifier's DRC ran without the density and antenna rules.
