@@ -30,8 +30,8 @@ valid.
 
 ## Results
 
-Figures are from the CI run of `.ci/run` on a clean clone of commit 21273c6 on
-2026-12-25. In `signoff run signoff/bleska.toml` every whole-circuit bench
+Figures are from the CI run of `.ci/run` on a clean clone of commit 961768b on
+2026-12-26. In `signoff run signoff/bleska.toml` every whole-circuit bench
 simulates the hold amplifier as its extracted layout and the other blocks as
 their schematics, the model bench takes its parameters from block runs of the
 same cells at the same corner, and the sequencer's benches and flow run once;
@@ -46,32 +46,32 @@ typical and maximum of each row.
 
 | row | figure | limit | worst | status |
 |---|---|---|---|---|
-| function_typical | 0.6 V step held 400 ns into hold, against its settled value, tt | at most 0.3 mV | 0.076 mV | met |
-| function | settled held value against the input at 0.24, 0.54 and 0.84 V | at most 15 mV | 1.05 mV (fast_hot) | met |
-| settling | as function_typical, every corner | at most 0.3 mV | 0.201 mV (fast_hot) | met |
-| offset | held offset with pedestal, mean and 3 sigma of 40 seeds, slow_cold | within 15 mV | -0.178 mV (mean -0.024 mV, sigma 0.051 mV) | met |
-| boost | peak over quiescent output current, 40 seeds | at least 4 | 5.17 (slow_cold, seed 18) | met |
-| idle_tail | quiescent OTA tail, 40 seeds | at most 10 uA | 9.34 uA (fast_hot, seed 1) | met |
-| boost_loop_gain | loop gain A, each direction fully switched, 40 seeds | 0.75 to 1 | 0.672 to 1.062, 52 of 160 outside | missed |
-| boost_release | tail 3 us after a kick against the tail before it, 40 seeds | at most 10 % | 7.88 % (slow_hot, seed 36) | met |
-| noise | held-output noise at 85 C, estimate from .noise and kT/C | at most 150 uV | 162.0 uV (fast_hot) | missed |
-| phase_margin_idle | OTA loop, track and hold connections, idle | at least 60 deg | 62.2 deg (fast_hot) | met |
-| phase_margin_boosted | hold connection, pair balanced, tail at its boosted peak | at least 45 deg | 55.2 deg (slow_cold) | met |
-| phase_margin_boosted_drawn | as phase_margin_boosted, extracted core alone | at least 45 deg | 55.2 deg (slow_cold) | met |
+| function_typical | 0.6 V step held 400 ns into hold, against its settled value, tt | at most 0.3 mV | 0.016 mV | met |
+| function | settled held value against the input at 0.24, 0.54 and 0.84 V | at most 15 mV | 1.09 mV (fast_hot) | met |
+| settling | as function_typical, every corner | at most 0.3 mV | 0.208 mV (slow_hot) | met |
+| offset | held offset with pedestal, mean and 3 sigma of 40 seeds, slow_cold | within 15 mV | -0.209 mV (mean -0.067 mV, sigma 0.048 mV) | met |
+| boost | peak over quiescent output current, 40 seeds | at least 4 | 6.12 (fast_hot, seed 20) | met |
+| idle_tail | quiescent OTA tail, 40 seeds | at most 10 uA | 9.03 uA (fast_hot, seed 1) | met |
+| boost_loop_gain | loop gain A, each direction fully switched, 40 seeds | 0.75 to 1 | 0.789 (slow_cold, seed 3) to 0.878 (fast_hot, seed 21) | met |
+| boost_release | tail 3 us after a kick against the tail before it, 40 seeds | at most 10 % | 3.76 % (slow_hot, seed 36) | met |
+| noise | held-output noise at 85 C, estimate from .noise and kT/C | at most 150 uV | 149.4 uV (fast_hot) | met |
+| phase_margin_idle | OTA loop, track and hold connections, idle | at least 60 deg | 75.6 deg (fast_hot) | met |
+| phase_margin_boosted | hold connection, pair balanced, tail at its boosted peak | at least 45 deg | 68.4 deg (fast_hot) | met |
+| phase_margin_boosted_drawn | as phase_margin_boosted, extracted core alone | at least 45 deg | 68.4 deg (fast_hot) | met |
 | open_loop_gain | lowest open-loop gain, out from 0.24 to 0.84 V | at least 66 dB | 34.7 dB (fast_hot; 58.3 dB at slow_cold) | missed |
 | wakeup | en to ready | at most 2 us | 1.883 us | met |
-| wakeup_settling | first held sample after ready, against its settled value | at most 0.3 mV | 0.264 mV (slow_hot) | met |
-| startup | ready after every bias line settled within 1 % | at least 0 us | 0.700 us (slow_hot) | met |
-| active_current | supply current at 1 MS/s, tt | at most 60 uA | 52.1 uA | met |
-| powerdown_current | supply current, en low, clocks stopped, fast_hot, routed sequencer | at most 300 nA | 159 nA | met |
-| x_headroom | lowest level of x while a hold settles, plate at the previous sample | at least 0.05 V | 0.090 V (fast_hot) | met |
-| array_start_settling | held value 400 ns into a hold after a plate reset to vss or vdd, slow_cold, slow_hot, fast_hot | at most 0.3 mV | 0.076 mV (fast_hot) | met |
-| model_agreement | held value at 400 ns, model against extracted transistors, 0.6 V steps, tt | at most 0.3 mV | 0.050 mV | met |
-| model_agreement_corners | as model_agreement, every corner (stretch) | at most 0.3 mV | 0.115 mV (fast_hot) | met |
-| model_settling | held value 400 ns into each hold of a 4096-sample full-scale sine against the model's settled value, tt | at most 0.3 mV | 0.00006 mV | met |
-| sfdr | spur-free range of held samples of a 490 kHz full-scale sine, model, tt (stretch) | at least 66 dB | 56.0 dB | missed |
-| track_linearity | the same sine held at twelve phases, transistors, tt (stretch) | at least 66 dB | 52.0 dB | missed |
-| switch_resistance | input switch resistance, 0.24 to 0.84 V, slow corners (stretch) | at most 400 Ohm | 219 Ohm (slow_hot) | met |
+| wakeup_settling | first held sample after ready, against its settled value | at most 0.3 mV | 0.134 mV (fast_hot) | met |
+| startup | ready after every bias line settled within 1 % | at least 0 us | 0.720 us (slow_hot) | met |
+| active_current | supply current at 1 MS/s, tt | at most 60 uA | 55.7 uA | met |
+| powerdown_current | supply current, en low, clocks stopped, fast_hot, routed sequencer | at most 300 nA | 169 nA | met |
+| x_headroom | lowest level of x while a hold settles, plate at the previous sample | at least 0.05 V | 0.082 V (fast_hot) | met |
+| array_start_settling | held value 400 ns into a hold after a plate reset to vss or vdd, slow_cold, slow_hot, fast_hot | at most 0.3 mV | 0.232 mV (slow_hot) | met |
+| model_agreement | held value at 400 ns, model against extracted transistors, 0.6 V steps, tt | at most 0.3 mV | 0.013 mV | met |
+| model_agreement_corners | as model_agreement, every corner (stretch) | at most 0.3 mV | 0.154 mV (slow_hot) | met |
+| model_settling | held value 400 ns into each hold of a 4096-sample full-scale sine against the model's settled value, tt | at most 0.3 mV | 0.00003 mV | met |
+| sfdr | spur-free range of held samples of a 490 kHz full-scale sine, model, tt (stretch) | at least 66 dB | 55.9 dB | missed |
+| track_linearity | the same sine held at twelve phases, transistors, tt (stretch) | at least 66 dB | 52.8 dB | missed |
+| switch_resistance | input switch resistance, 0.24 to 0.84 V, slow corners (stretch) | at most 400 Ohm | 218.5 Ohm (slow_hot) | met |
 | sequencer_bench | failures of the Verilator bench around the model and of the Icarus reset test | 0 | 0 | met |
 | sequencer_unknowns | outputs unknown after reset, Icarus, RTL and kit-cell netlist | 0 | 0 | met |
 | flow_setup_slack | worst setup slack of the routed sequencer, slow Liberty, 5 % derate | at least 0 ns | 61.51 ns | met |
@@ -79,14 +79,13 @@ typical and maximum of each row.
 | flow_violations | routing, DRC and antenna violations of the routed sequencer | 0 | 0 | met |
 | latchup_ties | N+ regions of the drawn core farther than 20 um from a tie (LU.b) | 0 | 0 | met |
 | wide_metal_spacing | wide-metal spacing violations of the drawn core | 0 | 0 | met |
-| drawn core | DRC errors, LVS, area (bleska_holdamp configuration) | no errors, a match | 0 errors, match, 6787 um2 | met |
-| faults | planted faults of the whole-circuit configuration | each caught | tie_strips_at_row_ends, tail_reference_units and sequencer_synchronous_clear caught; boost_mirror_runaway cannot be judged while boost_loop_gain is missed | open |
+| drawn core | DRC errors, LVS, area (bleska_holdamp configuration) | no errors, a match | 0 errors, match, 7451 um2 | met |
+| faults | planted faults of the whole-circuit configuration | each caught | all four caught: boost_mirror_runaway, tail_reference_units, tie_strips_at_row_ends and sequencer_synchronous_clear | met |
 
 The routed sequencer's die is 8072 um2 (87.36 x 92.4 um), with 519 um2 of
 cells without fill. The hold bench prints the settling error at 100, 200 and
 300 ns beside the 400 ns figure, so that a slow doublet shows; in the same run
-the worst were 205 mV (slow_cold), 3.85 mV (fast_hot) and 0.558 mV
-(fast_hot).
+the worst were 122 mV, 6.10 mV and 1.01 mV, all at slow_hot.
 
 The CPU time of each bench in that run, one ngspice thread a run and one
 process at a time in each command bench, is given below, as
@@ -94,35 +93,36 @@ process at a time in each command bench, is given below, as
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| array_start | 3 | 6.0 |
-| boost | 160 | 20.6 |
-| flow | 1 | 0.3 |
-| hold | 4 | 9.4 |
+| array_start | 3 | 5.5 |
+| boost | 160 | 18.9 |
+| flow | 1 | 0.2 |
+| hold | 4 | 8.2 |
 | layout_rules | 1 | 0.0 |
-| model | 4 | 7.1 |
-| noise | 4 | 0.1 |
-| offset | 40 | 16.3 |
-| powerdown | 1 | 0.1 |
+| model | 4 | 6.3 |
+| noise | 4 | 0.2 |
+| offset | 40 | 14.1 |
+| powerdown | 1 | 0.2 |
 | sequencer | 1 | 0.3 |
-| stability | 4 | 2.3 |
+| stability | 4 | 2.1 |
 | supply | 1 | 0.6 |
 | switch | 2 | 0.1 |
-| track | 1 | 2.6 |
-| wakeup | 4 | 3.4 |
-| all benches, whole circuit | 231 | 69.1 |
+| track | 1 | 2.4 |
+| wakeup | 4 | 3.3 |
+| all benches, whole circuit | 231 | 62.4 |
 | stability, drawn core alone | 4 | 2.3 |
 
-`make all` took 1.2 CPU minutes, the stock flow of the sequencer included.
+`make all` took 1.0 CPU minutes, the stock flow of the sequencer included.
 The faults check rebuilds the circuit for each planted fault and reruns its
 row, which is most of the rest: the boost fault reruns the boost bench at
 every corner and seed. The whole `.ci/run`, from the package check to the
-offset statistics, used 93.9 CPU minutes (user and system time of the run and
+offset statistics, used 86.1 CPU minutes (user and system time of the run and
 all its children, read by `/usr/bin/time -v`), within the 120 core-minutes
-that CI is given, and took 20.8 minutes of wall time on the machine it ran on.
+that CI is given, and took 19.5 minutes of wall time on the machine it ran on.
 
 ![hold waveform at tt](doc/hold_waveform.png)
 
-The plot is written by `make sim` (schematic, tt) and copied to `doc/`.
+The plot is written by `make sim` (schematic, tt), here on the sources of
+commit 961768b, and copied to `doc/`.
 
 ## Pins
 
@@ -225,12 +225,14 @@ SIGNOFF OPEN.
 ## Drawn core
 
 The hold amplifier is drawn by `layout/bleska_holdamp.tcl` from the kit's
-Magic device generators, in nine rows with their own substrate and well ties.
+Magic device generators, in ten rows with their own substrate and well ties.
 The input pair is common-centroid (ABBAABBA) with a dummy at each end, the
 load, sense and output copies of each mirror are interdigitated with their
-diodes, and each boost mirror shares its row with its diode. Devices are wired
-by Metal2 stubs to Metal3 tracks between the rows and Metal4 trunks across
-them. The core is 55.30 x 122.72 um (6787 um2).
+diodes, and each boost mirror shares its row with its diode. The replica of
+the input device below the first boost diode has a row and a well of its own,
+since its well sits on its source. Devices are wired by Metal2 stubs to Metal3
+tracks between the rows and Metal4 trunks across them. The core is
+56.71 x 131.40 um (7451 um2).
 
 `make layout` writes the GDS and the extracted netlist under `build/layout/`.
 The extraction merges parallel fingers into one device with `m`, so that the
