@@ -41,11 +41,6 @@ xarrayh outh vss cap_cmim w=36.5u l=36.5u
 rdcxh outh xh 1g noisy=0
 rdcyh vcmh yh 1g noisy=0
 
-* the nodes behind the open track switch have no dc path, and when the
-* operating point then falls back to a transient, that transient is too short
-* to charge x and y through 1 gohm, so every node also gets a 1 tohm shunt
-.option rshunt=1e12
-
 * kt/c of the hold and reference capacitors, read from a resistor at the circuit temperature
 rsampleh kth 0 1k
 xcapkth kth 0 cap_cmim w=44.7u l=44.7u

@@ -159,18 +159,25 @@ Held noise over 150 uV at 85 C
    off, and 2.8 and 0.5 pF 143.9 uV but a settling error of 0.311 mV at
    slow_hot. The noise capacitor is now 2.5 pF and the track capacitor
    0.8 pF: 130.7 to 146.0 uV at the four corners, settling 0.230 mV and the
-   first sample after ready 0.178 mV. The CI run of 961768b, with the noise
-   bench's shunts below, gives 133.4 to 149.4 uV.
+   first sample after ready 0.178 mV.
 
-Noise operating point from a transient
-   With the replica's well on its own source, the noise bench's operating
-   point no longer converged by Newton steps at any corner, and ngspice fell
-   back to a transient operating point. That transient is far too short to
-   charge x and y through their 1 gohm paths, so the hold connection sat
+Track capacitor left floating
+   When the noise and track capacitors were resized, the track capacitor's
+   switch was dropped from the hold capacitor block with the comment above
+   it, so the track capacitor hung on a node of its own. Every row was still
+   met, but out carried only the 2.5 pF noise capacitor in track, and the
+   noise bench's operating point no longer converged by Newton steps.
+   ngspice fell back to a transient operating point, which is far too short
+   to charge x and y through their 1 gohm paths, so the hold connection sat
    with y at 0.04 V and read a hold term of 75 uV instead of 100 uV at
-   fast_hot. The noise bench now gives every node a 1 tohm shunt, as the
-   stability bench does, and its operating point converges directly:
-   149.4 uV at fast_hot on the extracted core (``signoff sim`` of noise).
+   fast_hot (``signoff sim`` of noise, and the sign-off's note on the
+   transient fallback). A 1 tohm shunt on every node of the noise bench
+   brought the operating point back, 149.4 uV at fast_hot, but the floating
+   node was the cause. With the switch restored the operating point
+   converges directly and the noise reads 145.9 uV at fast_hot, because the
+   track capacitor lowers the noise sampled in track from 92.0 to 86.3 uV.
+   The shunt was taken out again, so that the sign-off's note still flags a
+   floating node.
 
 Boost loop gain outside 0.75 to 1
    The landed amplifier read 0.672 to 1.062 over 40 seeds at the four

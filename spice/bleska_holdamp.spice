@@ -61,7 +61,7 @@ xbiasc vbn2 diodec vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ 8 of 20 units, so vb
 xbiasn1 vbn vbn footn vss sg13_lv_nmos w=2u l=4u ng=1 $ low w/l puts vbn one vdsat above the cascode vgs
 xbiasn1t vbn2 vbn2 vbn vss sg13_lv_nmos w=16u l=0.5u ng=4 $ lifts vbn2 about a vgs above vbn for the rectifier gates
 xbiasn2 vbp2 vbn footp vss sg13_lv_nmos w=2u l=4u ng=1 $ 4 ua copy for the pmos side
-xbiasp2t vbp2 vbp2 vbp vdd sg13_lv_pmos w=32u l=0.5u ng=4 $ drops vbp2 about a vsg below vbp for the rectifier gates
+xbiasp2t vbp2 vbp2 vbp vdd sg13_lv_pmos w=32u l=0.5u ng=4 $ drops vbp2 about a vsg below vbp. no gate has used vbp2 since both rectifiers' common-gate devices became nmos; the device stays, because without it the vbp leg and vbp move
 xbiasp2 vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 $ low w/l puts vbp one vdsat below the cascode vsg
 
 * bleed bias, fixed so that the bleeds do not follow the boost

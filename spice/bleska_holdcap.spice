@@ -24,6 +24,7 @@ xnoise_cap out vss cap_cmim w=40.8u l=40.8u ; 2.5 pf, cuts the held noise bandwi
 * The converter array leaves out in track, so out carries this capacitor and
 * the noise capacitor there. It is never reset, so the amplifier charges it
 * from out and it rests near vcm.
+xtrack_switch out phi1e track vss sg13_lv_nmos w=10u l=0.13u ng=2 ; same device as the autozero switch, under 5 kohm at vcm, slow_cold
 xtrack_cap track vss cap_cmim w=23.1u l=23.1u ; 0.8 pf, 3.3 pf on out in track with the noise capacitor
 
 * wire loads
