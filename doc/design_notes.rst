@@ -159,7 +159,8 @@ Held noise over 150 uV at 85 C
    off, and 2.8 and 0.5 pF 143.9 uV but a settling error of 0.311 mV at
    slow_hot. The noise capacitor is now 2.5 pF and the track capacitor
    0.8 pF: 130.7 to 146.0 uV at the four corners, settling 0.230 mV and the
-   first sample after ready 0.178 mV.
+   first sample after ready 0.178 mV. The CI run of 0e3d12f gives 130.5 to
+   145.9 uV.
 
 Track capacitor left floating
    When the noise and track capacitors were resized, the track capacitor's
@@ -237,15 +238,15 @@ Boost loop gain outside 0.75 to 1
    margin in the hold connection rose from 65 to 72 degrees at fast_hot,
    because pgate lost one gate. With the final replica the extracted core
    reads 0.823 to 0.887 at the four corners without mismatch, and the CI run
-   of 961768b gives 0.789 to 0.878 over 40 seeds at each corner, with the
+   of 0e3d12f gives 0.789 to 0.878 over 40 seeds at each corner, with the
    planted fault boost_mirror_runaway caught.
 
 Spur-free range of a 490 kHz sine under 66 dB
    The held samples of a full-scale 490 kHz sine reach 56.0 dB on the model
    and 52.0 dB on the transistors at tt in the CI run of 21273c6 (55.9 and
-   52.8 dB in the CI run of 961768b), both under the 66 dB of the stretch
-   rows. In track the amplifier carries the hold capacitor's
-   current, up to 2.8 uA, and x moves with it. The boost raises the tail
+   53.1 dB in the CI run of 0e3d12f), both under the 66 dB of the stretch
+   rows. In track the amplifier carries the hold capacitor's current, up to
+   2.8 uA, and x moves with it. The boost raises the tail
    roughly as A times that current, which compresses the x error
    (e3 = -8.3e13 V/A^3 against about +4.5e13 for the plain pair), and the
    third harmonic of the sampled error sets the range. Three attempts were

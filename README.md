@@ -30,7 +30,7 @@ valid.
 
 ## Results
 
-Figures are from the CI run of `.ci/run` on a clean clone of commit 961768b on
+Figures are from the CI run of `.ci/run` on a clean clone of commit 0e3d12f on
 2026-12-26. In `signoff run signoff/bleska.toml` every whole-circuit bench
 simulates the hold amplifier as its extracted layout and the other blocks as
 their schematics, the model bench takes its parameters from block runs of the
@@ -47,30 +47,30 @@ typical and maximum of each row.
 | row | figure | limit | worst | status |
 |---|---|---|---|---|
 | function_typical | 0.6 V step held 400 ns into hold, against its settled value, tt | at most 0.3 mV | 0.016 mV | met |
-| function | settled held value against the input at 0.24, 0.54 and 0.84 V | at most 15 mV | 1.09 mV (fast_hot) | met |
-| settling | as function_typical, every corner | at most 0.3 mV | 0.208 mV (slow_hot) | met |
-| offset | held offset with pedestal, mean and 3 sigma of 40 seeds, slow_cold | within 15 mV | -0.209 mV (mean -0.067 mV, sigma 0.048 mV) | met |
-| boost | peak over quiescent output current, 40 seeds | at least 4 | 6.12 (fast_hot, seed 20) | met |
+| function | settled held value against the input at 0.24, 0.54 and 0.84 V | at most 15 mV | 1.04 mV (fast_hot) | met |
+| settling | as function_typical, every corner | at most 0.3 mV | 0.235 mV (slow_hot) | met |
+| offset | held offset with pedestal, mean and 3 sigma of 40 seeds, slow_cold | within 15 mV | -0.223 mV (mean -0.058 mV, sigma 0.055 mV) | met |
+| boost | peak over quiescent output current, 40 seeds | at least 4 | 6.13 (fast_hot, seed 20) | met |
 | idle_tail | quiescent OTA tail, 40 seeds | at most 10 uA | 9.03 uA (fast_hot, seed 1) | met |
 | boost_loop_gain | loop gain A, each direction fully switched, 40 seeds | 0.75 to 1 | 0.789 (slow_cold, seed 3) to 0.878 (fast_hot, seed 21) | met |
-| boost_release | tail 3 us after a kick against the tail before it, 40 seeds | at most 10 % | 3.76 % (slow_hot, seed 36) | met |
-| noise | held-output noise at 85 C, estimate from .noise and kT/C | at most 150 uV | 149.4 uV (fast_hot) | met |
+| boost_release | tail 3 us after a kick against the tail before it, 40 seeds | at most 10 % | 4.43 % (slow_hot, seed 36) | met |
+| noise | held-output noise at 85 C, estimate from .noise and kT/C | at most 150 uV | 145.9 uV (fast_hot) | met |
 | phase_margin_idle | OTA loop, track and hold connections, idle | at least 60 deg | 75.6 deg (fast_hot) | met |
-| phase_margin_boosted | hold connection, pair balanced, tail at its boosted peak | at least 45 deg | 68.4 deg (fast_hot) | met |
-| phase_margin_boosted_drawn | as phase_margin_boosted, extracted core alone | at least 45 deg | 68.4 deg (fast_hot) | met |
+| phase_margin_boosted | hold connection, pair balanced, tail at its boosted peak | at least 45 deg | 68.5 deg (fast_hot) | met |
+| phase_margin_boosted_drawn | as phase_margin_boosted, extracted core alone | at least 45 deg | 68.5 deg (fast_hot) | met |
 | open_loop_gain | lowest open-loop gain, out from 0.24 to 0.84 V | at least 66 dB | 34.7 dB (fast_hot; 58.3 dB at slow_cold) | missed |
 | wakeup | en to ready | at most 2 us | 1.883 us | met |
-| wakeup_settling | first held sample after ready, against its settled value | at most 0.3 mV | 0.134 mV (fast_hot) | met |
+| wakeup_settling | first held sample after ready, against its settled value | at most 0.3 mV | 0.187 mV (fast_hot) | met |
 | startup | ready after every bias line settled within 1 % | at least 0 us | 0.720 us (slow_hot) | met |
 | active_current | supply current at 1 MS/s, tt | at most 60 uA | 55.7 uA | met |
 | powerdown_current | supply current, en low, clocks stopped, fast_hot, routed sequencer | at most 300 nA | 169 nA | met |
-| x_headroom | lowest level of x while a hold settles, plate at the previous sample | at least 0.05 V | 0.082 V (fast_hot) | met |
-| array_start_settling | held value 400 ns into a hold after a plate reset to vss or vdd, slow_cold, slow_hot, fast_hot | at most 0.3 mV | 0.232 mV (slow_hot) | met |
-| model_agreement | held value at 400 ns, model against extracted transistors, 0.6 V steps, tt | at most 0.3 mV | 0.013 mV | met |
-| model_agreement_corners | as model_agreement, every corner (stretch) | at most 0.3 mV | 0.154 mV (slow_hot) | met |
+| x_headroom | lowest level of x while a hold settles, plate at the previous sample | at least 0.05 V | 0.085 V (fast_hot) | met |
+| array_start_settling | held value 400 ns into a hold after a plate reset to vss or vdd, slow_cold, slow_hot, fast_hot | at most 0.3 mV | 0.235 mV (slow_hot) | met |
+| model_agreement | held value at 400 ns, model against extracted transistors, 0.6 V steps, tt | at most 0.3 mV | 0.014 mV | met |
+| model_agreement_corners | as model_agreement, every corner (stretch) | at most 0.3 mV | 0.149 mV (slow_hot) | met |
 | model_settling | held value 400 ns into each hold of a 4096-sample full-scale sine against the model's settled value, tt | at most 0.3 mV | 0.00003 mV | met |
 | sfdr | spur-free range of held samples of a 490 kHz full-scale sine, model, tt (stretch) | at least 66 dB | 55.9 dB | missed |
-| track_linearity | the same sine held at twelve phases, transistors, tt (stretch) | at least 66 dB | 52.8 dB | missed |
+| track_linearity | the same sine held at twelve phases, transistors, tt (stretch) | at least 66 dB | 53.1 dB | missed |
 | switch_resistance | input switch resistance, 0.24 to 0.84 V, slow corners (stretch) | at most 400 Ohm | 218.5 Ohm (slow_hot) | met |
 | sequencer_bench | failures of the Verilator bench around the model and of the Icarus reset test | 0 | 0 | met |
 | sequencer_unknowns | outputs unknown after reset, Icarus, RTL and kit-cell netlist | 0 | 0 | met |
@@ -85,7 +85,7 @@ typical and maximum of each row.
 The routed sequencer's die is 8072 um2 (87.36 x 92.4 um), with 519 um2 of
 cells without fill. The hold bench prints the settling error at 100, 200 and
 300 ns beside the 400 ns figure, so that a slow doublet shows; in the same run
-the worst were 122 mV, 6.10 mV and 1.01 mV, all at slow_hot.
+the worst were 122 mV, 6.16 mV and 1.04 mV, all at slow_hot.
 
 The CPU time of each bench in that run, one ngspice thread a run and one
 process at a time in each command bench, is given below, as
@@ -93,36 +93,36 @@ process at a time in each command bench, is given below, as
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| array_start | 3 | 5.5 |
-| boost | 160 | 18.9 |
-| flow | 1 | 0.2 |
-| hold | 4 | 8.2 |
+| array_start | 3 | 5.9 |
+| boost | 160 | 18.7 |
+| flow | 1 | 0.3 |
+| hold | 4 | 9.9 |
 | layout_rules | 1 | 0.0 |
-| model | 4 | 6.3 |
-| noise | 4 | 0.2 |
-| offset | 40 | 14.1 |
+| model | 4 | 7.2 |
+| noise | 4 | 0.1 |
+| offset | 40 | 16.1 |
 | powerdown | 1 | 0.2 |
-| sequencer | 1 | 0.3 |
-| stability | 4 | 2.1 |
-| supply | 1 | 0.6 |
+| sequencer | 1 | 0.4 |
+| stability | 4 | 2.9 |
+| supply | 1 | 0.7 |
 | switch | 2 | 0.1 |
-| track | 1 | 2.4 |
-| wakeup | 4 | 3.3 |
-| all benches, whole circuit | 231 | 62.4 |
-| stability, drawn core alone | 4 | 2.3 |
+| track | 1 | 2.6 |
+| wakeup | 4 | 3.7 |
+| all benches, whole circuit | 231 | 68.8 |
+| stability, drawn core alone | 4 | 3.5 |
 
-`make all` took 1.0 CPU minutes, the stock flow of the sequencer included.
+`make all` took 1.2 CPU minutes, the stock flow of the sequencer included.
 The faults check rebuilds the circuit for each planted fault and reruns its
 row, which is most of the rest: the boost fault reruns the boost bench at
 every corner and seed. The whole `.ci/run`, from the package check to the
-offset statistics, used 86.1 CPU minutes (user and system time of the run and
+offset statistics, used 92.7 CPU minutes (user and system time of the run and
 all its children, read by `/usr/bin/time -v`), within the 120 core-minutes
-that CI is given, and took 19.5 minutes of wall time on the machine it ran on.
+that CI is given, and took 21.0 minutes of wall time on the machine it ran on.
 
 ![hold waveform at tt](doc/hold_waveform.png)
 
 The plot is written by `make sim` (schematic, tt), here on the sources of
-commit 961768b, and copied to `doc/`.
+commit 0e3d12f, and copied to `doc/`.
 
 ## Pins
 
