@@ -13,7 +13,7 @@ device is sg13_lv or a kit passive. A SystemVerilog sequencer releases the
 bias when ``en`` rises and raises ``ready`` once the next held sample is valid.
 
 Figures in this datasheet are from the CI run of ``.ci/run`` on a clean clone
-of commit 961768b on 2026-12-26, unless a figure names another run, and its
+of commit 0e3d12f on 2026-12-26, unless a figure names another run, and its
 curves are drawn from that run's output by ``make datasheet``
 (``scripts/plots.tcl``). Each
 figure says what it was simulated on. "Extracted" means the whole circuit with
@@ -137,28 +137,28 @@ corner at which it did not run.
    * - Settling error of a 0.6 V step 400 ns into hold, against the settled value
      - 0.016
      - 0.016
-     - 0.208
+     - 0.235
      - mV
      - at most 0.3
      - extracted
    * - Settled held value against the input, 0.24, 0.54 and 0.84 V (magnitude)
-     - 0.270
-     - 0.512
-     - 1.092
+     - 0.282
+     - 0.569
+     - 1.037
      - mV
      - at most 15
      - extracted
    * - Offset with pedestal, 40 seeds at slow_cold, mean and 3 sigma about it
-     - -0.209
-     - -0.067
-     - 0.076
+     - -0.223
+     - -0.058
+     - 0.107
      - mV
      - within 15
      - extracted
    * - Peak over quiescent output current of the amplifier
-     - 6.12
-     - 7.57
-     - 8.51
+     - 6.13
+     - 7.58
+     - 8.47
      -
      - at least 4
      - extracted
@@ -178,27 +178,27 @@ corner at which it did not run.
      - extracted
    * - Tail 3 us after a full-scale kick, against the tail before it
      - 0.01
-     - 1.05
-     - 3.76
+     - 1.19
+     - 4.43
      - %
      - at most 10
      - extracted
    * - Held-output noise at 85 C, estimate
-     - 133.4
-     - 140.3
-     - 149.4
+     - 130.4
+     - 137.1
+     - 145.9
      - uV rms
      - at most 150
      - extracted
    * - Phase margin, track and hold connections, idle
      - 75.6
-     - 78.2
-     - 79.4
+     - 78.7
+     - 80.3
      - deg
      - at least 60
      - extracted
    * - Phase margin, hold connection, tail at its boosted peak
-     - 68.4
+     - 68.5
      - 73.8
      - 73.8
      - deg
@@ -219,16 +219,16 @@ corner at which it did not run.
      - at most 2.0
      - extracted
    * - First held sample after ``ready``, against its settled value
-     - 0.025
-     - 0.110
-     - 0.134
+     - 0.033
+     - 0.139
+     - 0.187
      - mV
      - at most 0.3
      - extracted
    * - Margin of ``ready`` after every bias line settled within 1%
      - 0.720
-     - 0.897
-     - 1.051
+     - 0.895
+     - 1.048
      - us
      - at least 0
      - extracted
@@ -242,12 +242,12 @@ corner at which it did not run.
    * - Supply current in power-down, fast_hot
      - -
      - -
-     - 168.7
+     - 168.8
      - nA
      - at most 300
      - extracted, routed sequencer
    * - Lowest level of ``x`` while a hold settles
-     - 0.082
+     - 0.085
      - 0.175
      - 0.175
      - V
@@ -256,7 +256,7 @@ corner at which it did not run.
    * - Held value 400 ns into hold after a plate reset to ``vss`` or ``vdd``, slow_cold, slow_hot, fast_hot
      - 0.027
      - -
-     - 0.232
+     - 0.235
      - mV
      - at most 0.3
      - extracted
@@ -269,7 +269,7 @@ corner at which it did not run.
      - schematic
    * - Spur-free range of a 490 kHz full-scale sine held at twelve phases, tt (stretch)
      - -
-     - 52.8
+     - 53.1
      - -
      - dB
      - at least 66
@@ -283,15 +283,15 @@ corner at which it did not run.
      - model
    * - Held value at 400 ns, model against transistors, 0.6 V steps, tt
      - -
-     - 0.013
+     - 0.014
      - -
      - mV
      - at most 0.3
      - model, extracted
    * - The same at every corner (stretch)
-     - 0.011
-     - 0.013
-     - 0.154
+     - 0.009
+     - 0.014
+     - 0.149
      - mV
      - at most 0.3
      - model, extracted
@@ -303,7 +303,7 @@ corner at which it did not run.
      - at most 0.3
      - model
    * - Phase margin of the drawn core alone, tail at its boosted peak
-     - 68.4
+     - 68.5
      - 73.8
      - 73.8
      - deg
@@ -315,9 +315,9 @@ project's pending list with its three recorded attempts. The two spur-free rows
 also miss theirs, but they are stretch rows, which gate nothing.
 
 The offset row is the spread about the mean. Over the 40 seeds at slow_cold
-the held offset has a mean of -0.067 mV and a sigma of 0.048 mV, so the mean
-less and plus 3 sigma are -0.209 and 0.076 mV, and \|mean\| + 3 sigma is
-0.209 mV. The largest offset of a single seed was -0.182 mV. The row ran at
+the held offset has a mean of -0.058 mV and a sigma of 0.055 mV, so the mean
+less and plus 3 sigma are -0.223 and 0.107 mV, and \|mean\| + 3 sigma is
+0.223 mV. The largest offset of a single seed was -0.250 mV. The row ran at
 slow_cold alone, as the specification names, on the extracted core.
 
 Noise is an estimate, because ngspice has no periodic noise analysis and its
@@ -327,9 +327,9 @@ switched in, integrates each output spectrum, and adds the kT/C of the hold
 and reference capacitors. The held figure is the root sum of squares of the
 amplifier's share in track, the whole hold term and the two kT/C terms. The
 switches and the source in track are printed beside it and not added, because
-the kT/C terms stand for what they sample. At fast_hot the terms are 92.0 uV
-from the amplifier in track, 100.0 uV in hold (99.7 uV of it from the
-amplifier) and 44.0 uV from each kT/C, 149.4 uV in all, with 39.9 uV from the
+the kT/C terms stand for what they sample. At fast_hot the terms are 86.3 uV
+from the amplifier in track, 99.9 uV in hold (99.6 uV of it from the
+amplifier) and 44.0 uV from each kT/C, 145.9 uV in all, with 41.9 uV from the
 switches and source in track beside them. Every noise figure is at 85 C, as
 the row asks, so slow_cold runs at slow_hot's temperature there.
 
@@ -343,10 +343,10 @@ the settling row, and the earlier ones show the doublet that the read hides.
 =========  =========  =========  =========  =========
 Corner     100 ns     200 ns     300 ns     400 ns
 =========  =========  =========  =========  =========
-tt         80.5 mV    1.62 mV    0.162 mV   0.016 mV
-slow_cold  90.4 mV    1.95 mV    0.177 mV   0.025 mV
-slow_hot   121.8 mV   6.10 mV    1.010 mV   0.208 mV
-fast_hot   87.7 mV    1.12 mV    0.263 mV   0.111 mV
+tt         78.9 mV    1.63 mV    0.165 mV   0.016 mV
+slow_cold  90.0 mV    1.97 mV    0.180 mV   0.027 mV
+slow_hot   122.2 mV   6.16 mV    1.044 mV   0.235 mV
+fast_hot   89.6 mV    1.10 mV    0.266 mV   0.117 mV
 =========  =========  =========  =========  =========
 
 .. image:: hold_step.png
@@ -356,8 +356,8 @@ fast_hot   87.7 mV    1.12 mV    0.263 mV   0.111 mV
 The amplifier's supply current through a full-scale kick, one seed at each
 corner, is below. It rises to about three times its quiescent level within
 100 ns of the kick, while the output current reaches six to eight and a half
-times its quiescent level (the peak ratio row), and it is back within 4% of its
-level before the kick 3 us later.
+times its quiescent level (the peak ratio row), and it is back within 4.5% of
+its level before the kick 3 us later.
 
 .. image:: boost_tail.png
 
@@ -449,21 +449,21 @@ Parameter              tt          slow_cold   slow_hot    fast_hot    Block run
 ``ron`` at 0.24 V      110.4       149.2       162.0       103.7       switch bench (Ohm)
 ``ron`` at 0.84 V      140.8       217.4       218.5       121.4       switch bench (Ohm)
 ``c_hold``             3.107       3.413       3.415       2.803       capacitance at ``a``, switches open (pF)
-``c_out``              2.850       3.102       3.130       2.611       capacitance on ``out`` in hold, amplifier off (pF)
+``c_out``              2.856       3.109       3.137       2.617       capacitance on ``out`` in hold, amplifier off (pF)
 ``c_array``            2.004       2.204       2.205       1.805       the benches' array (pF)
 ``x_track``            0.521       0.469       0.469       0.574       ``x`` in track at zero current (V)
 ``e1``                 8.76        7.50        10.79       9.95        slope of ``x`` against track current (kOhm)
-``e3``                 -84.4       -72.1       -107.6      -97.9       cubic term of ``x`` (uV/uA^3)
+``e3``                 -84.4       -72.1       -107.5      -97.9       cubic term of ``x`` (uV/uA^3)
 ``i_branch``           3.92        3.54        3.76        4.38        idle output-branch current (uA)
 ``a_rise``             0.852       0.824       0.833       0.868       from the peak sourced current
 ``a_fall``             0.847       0.835       0.835       0.851       from the peak sunk current
 ``t_boost_rise``       44          34          52          68          63% of the boost after a step of ``x`` (ns)
 ``t_boost_fall``       64          58          77          93          the same, sinking (ns)
-``f_cross``            3.36        3.68        2.48        3.36        hold loop crossover, array on (MHz)
+``f_cross``            3.36        3.67        2.48        3.35        hold loop crossover, array on (MHz)
 ``phase_margin``       79.6        83.5        82.4        76.2        hold loop, array on (deg)
-``held_error`` 0.24 V  0.402       0.259       0.867       1.088       hold path, after a step (mV)
-``held_error`` 0.54 V  -0.145      -0.096      -0.226      -0.295      hold path, after a step (mV)
-``held_error`` 0.84 V  -0.518      -0.284      -0.838      -0.920      hold path, after a step (mV)
+``held_error`` 0.24 V  0.366       0.242       0.904       1.045       hold path, after a step (mV)
+``held_error`` 0.54 V  -0.190      -0.116      -0.266      -0.360      hold path, after a step (mV)
+``held_error`` 0.84 V  -0.577      -0.296      -0.923      -1.036      hold path, after a step (mV)
 ``t_bias``             187         213         220         157         ibias and ``vcm`` within 1%, over ln 100 (ns)
 =====================  ==========  ==========  ==========  ==========  =======================================================
 
@@ -473,30 +473,31 @@ hold, and the model's spur-free range were:
 =========  ===========  ============  ==============  ===========
 Corner     first hold   step up       step down       spur-free
 =========  ===========  ============  ==============  ===========
-tt         -0.066 mV    0.004 mV      -0.013 mV       55.9 dB
-slow_cold  -0.067 mV    -0.005 mV     -0.011 mV       54.8 dB
-slow_hot   -0.055 mV    0.040 mV      -0.154 mV       51.6 dB
-fast_hot   0.025 mV     0.044 mV      0.077 mV        57.3 dB
+tt         -0.080 mV    -0.002 mV     -0.014 mV       55.9 dB
+slow_cold  -0.081 mV    -0.006 mV     -0.009 mV       54.8 dB
+slow_hot   -0.028 mV    0.034 mV      -0.149 mV       51.6 dB
+fast_hot   0.035 mV     0.043 mV      0.082 mV        57.3 dB
 =========  ===========  ============  ==============  ===========
 
 The first hold after ``ready`` is printed but not judged, because its plate
 and its track history differ from the steps. The model's spur is the third
-harmonic. With ``e3`` set to zero the model gives 82.3 dB at tt, and with a
+harmonic. With ``e3`` set to zero the model gave 82.3 dB at tt, and with a
 flat switch resistance 55.9 dB, so the amplifier's track-path error limits the
-spur-free range (a run of the model at tt with this run's tt parameters and
-those plusargs, outside the CI run). The transistors give 52.8 dB on twelve
-phases of the same sine.
+spur-free range. These two figures are from a run of the model at tt with the
+tt parameters of the earlier CI run of 961768b and those plusargs, outside
+either CI run, and they were not repeated with this run's parameters. The
+transistors give 53.1 dB on twelve phases of the same sine.
 
 .. image:: model_step.png
 
 Read against its own settled value at 80, 100, 150, 200 and 300 ns into the
 two steps, the model's error lies within 22 mV of the transistors' at tt and
-within 68 mV at the other corners from 80 ns on, within 5.1 mV at 200 ns and
+within 69 mV at the other corners from 80 ns on, within 5.1 mV at 200 ns and
 within 0.8 mV at 300 ns (the model bench's waveforms of the CI run). Before
 80 ns the model is ahead, because it slews while the transistors still switch
 the pair, and it kicks at exactly 60 ns, where the transistors' array gate
 takes a few ns more. At fast_hot it recovers from that kick more slowly than
-the transistors, which gives the 68 mV at 100 ns.
+the transistors, which gives the 69 mV at 100 ns.
 
 .. image:: model_spectrum.png
 
