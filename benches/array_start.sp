@@ -23,7 +23,7 @@ varray array_source 0 pwl(0 0
 + {7.45u+array_connect} 0 {7.45u+array_connect+0.2n} {vdd} {7.45u+array_leave} {vdd} {7.45u+array_leave+0.2n} 0
 + {8.45u+array_connect} 0 {8.45u+array_connect+0.2n} {vdd} {8.45u+array_leave} {vdd} {8.45u+array_leave+0.2n} 0
 + {9.45u+array_connect} 0 {9.45u+array_connect+0.2n} {vdd} {9.45u+array_leave} {vdd} {9.45u+array_leave+0.2n} 0)
-.ic v(array_plate)=0.84
+.param plate_start=0.84 plate_release=1.8u
 vin vin_source 0 pwl(0 0.84 6.97u 0.84 6.971u 0.24)
 
 * plate reset in track, as a converter resets it

@@ -50,7 +50,13 @@ vin vin_source 0 pwl(0 0.84 1.5u 0.84 1.5002u 0.24)
 varray array_source 0 pwl(0 0
 + {0.5u+array_connect} 0 {0.5u+array_connect+0.2n} {vdd} {0.5u+array_leave} {vdd} {0.5u+array_leave+0.2n} 0
 + {2u+array_connect} 0 {2u+array_connect+0.2n} {vdd} {2u+array_leave} {vdd} {2u+array_leave+0.2n} 0)
-.ic v(array_plate)=0.24
+.param plate_start=0.24 plate_release=0.45u
+* plate preset through an ideal switch that opens before the first hold, since
+* under uic the pass device conducts at t = 0 and would empty an .ic preset
+vplate_start plate_start 0 {plate_start}
+vplate_hold plate_hold 0 pwl(0 1 {plate_release} 1 {plate_release+1n} 0)
+splate_preset array_plate plate_start plate_hold 0 plate_preset
+.model plate_preset sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 * nodes behind the open switches leak almost nothing at -40 C, and the
 * operating point fails without a path to ground. With 1 tohm shunts each

@@ -24,14 +24,14 @@ varray array_source 0 pwl(0 0
 + {7.45u+array_connect} 0 {7.45u+array_connect+0.2n} {vdd} {7.45u+array_leave} {vdd} {7.45u+array_leave+0.2n} 0
 + {8.45u+array_connect} 0 {8.45u+array_connect+0.2n} {vdd} {8.45u+array_leave} {vdd} {8.45u+array_leave+0.2n} 0
 + {12.0u+array_connect} 0 {12.0u+array_connect+0.2n} {vdd} {12.0u+array_leave} {vdd} {12.0u+array_leave+0.2n} 0)
-.ic v(array_plate)=0.24
+.param plate_start=0.24 plate_release=1.8u
 
 vin vin_source 0 pwl(0 0.24 2.42u 0.24 2.421u 0.84 6.97u 0.84 6.971u 0.24 11.52u 0.24 11.521u 0.54)
 
 .control
-save v(clk_s) v(vout) v(vin_source) v(xdut.x)
+save v(clk_s) v(vout) v(vin_source) v(xdut.x) v(array_plate)
 tran 1n 15.01u uic
 set wr_singlescale
 set wr_vecnames
-wrdata hold.txt v(clk_s) v(vout) v(vin_source) v(xdut.x)
+wrdata hold.txt v(clk_s) v(vout) v(vin_source) v(xdut.x) v(array_plate)
 .endc

@@ -8,6 +8,7 @@ vclk_c clk_c_source 0 0
 vclk_s clk_s_source 0 0
 varray array_source 0 0
 vin vin_source 0 0.54
+.param plate_start=0.54 plate_release=10n
 
 .control
 save i(vmeasure)

@@ -37,12 +37,12 @@ varray array_source 0 pwl(0 0
 + {12.6143u+array_connect} 0 {12.6143u+array_connect+0.2n} {vdd} {12.6143u+array_leave} {vdd} {12.6143u+array_leave+0.2n} 0
 + {13.8048u+array_connect} 0 {13.8048u+array_connect+0.2n} {vdd} {13.8048u+array_leave} {vdd} {13.8048u+array_leave+0.2n} 0
 + {14.9952u+array_connect} 0 {14.9952u+array_connect+0.2n} {vdd} {14.9952u+array_leave} {vdd} {14.9952u+array_leave+0.2n} 0)
-.ic v(array_plate)=0.54
+.param plate_start=0.54 plate_release=1.8u
 
 .control
-save v(clk_s) v(vout) v(vin_source)
+save v(clk_s) v(vout) v(vin_source) v(array_plate)
 tran 1n 15.5u uic
 set wr_singlescale
 set wr_vecnames
-wrdata track.txt v(clk_s) v(vout) v(vin_source)
+wrdata track.txt v(clk_s) v(vout) v(vin_source) v(array_plate)
 .endc

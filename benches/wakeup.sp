@@ -15,12 +15,12 @@ vclk_s clk_s_source 0 pwl(0 {vdd} 2.0875u {vdd} 2.0877u 0 2.5875u 0 2.5877u {vdd
 varray array_source 0 pwl(0 0
 + {2.0875u+array_connect} 0 {2.0875u+array_connect+0.2n} {vdd} {2.0875u+array_leave} {vdd} {2.0875u+array_leave+0.2n} 0
 + {3.0875u+array_connect} 0 {3.0875u+array_connect+0.2n} {vdd} {3.0875u+array_leave} {vdd} {3.0875u+array_leave+0.2n} 0)
-.ic v(array_plate)=0.84
+.param plate_start=0.84 plate_release=1.9875u
 
 .control
-save v(en) v(ready) v(clk_s) v(vout) v(xdut.vcm) v(xdut.ibias) v(xdut.xamp.vbn) v(xdut.xamp.vbp)
+save v(en) v(ready) v(clk_s) v(vout) v(xdut.vcm) v(xdut.ibias) v(xdut.xamp.vbn) v(xdut.xamp.vbp) v(array_plate)
 tran 1n 6.1u uic
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt v(en) v(ready) v(clk_s) v(vout) v(xdut.vcm) v(xdut.ibias) v(xdut.xamp.vbn) v(xdut.xamp.vbp)
+wrdata wakeup.txt v(en) v(ready) v(clk_s) v(vout) v(xdut.vcm) v(xdut.ibias) v(xdut.xamp.vbn) v(xdut.xamp.vbp) v(array_plate)
 .endc

@@ -21,7 +21,7 @@ switch -- $bench {
         # every column that the deck saved beyond these is a bias line
         set lines {}
         foreach name [dict keys $table] {
-            if {$name ni {time v(en) v(ready) v(clk_s) v(vout)}} {
+            if {$name ni {time v(en) v(ready) v(clk_s) v(vout) v(array_plate)}} {
                 lappend lines $name
             }
         }
@@ -39,5 +39,15 @@ switch -- $bench {
     default {
         error "post: unknown bench '$bench'"
     }
+}
+# the array plate as the first hold begins, so that a preset that a device
+# emptied shows
+if {[dict exists $table v(array_plate)]} {
+    set first [lindex [hold::edges $table $supply] 0]
+    if {$first eq ""} {
+        error "post: $bench has no hold to read the plate at"
+    }
+    set plate [waveform::at [waveform::column $table time] [waveform::column $table v(array_plate)] $first]
+    dict set figures plate_first_v $plate
 }
 hold::print $figures

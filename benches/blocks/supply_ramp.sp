@@ -17,7 +17,7 @@ vclk_s clk_s_source 0 pwl(0 {vdd} {first_hold} {vdd} {first_hold+0.2n} 0
 varray array_source 0 pwl(0 0
 + {first_hold+array_connect} 0 {first_hold+array_connect+0.2n} {vdd} {first_hold+array_leave} {vdd} {first_hold+array_leave+0.2n} 0
 + {first_hold+1u+array_connect} 0 {first_hold+1u+array_connect+0.2n} {vdd} {first_hold+1u+array_leave} {vdd} {first_hold+1u+array_leave+0.2n} 0)
-.ic v(array_plate)=0.84
+.param plate_start=0.84 plate_release={first_hold-100n}
 
 .control
 set num_threads=1

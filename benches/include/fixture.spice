@@ -20,7 +20,7 @@ xdrive_en en_source en vdd_bench 0 bleska_buffer
 * converter sampling array, switched
 * Every deck drives array_source high from array_connect to array_leave into
 * each hold, timed from its own clk_s edges. Nothing resets the plate, so it
-* starts each hold at the previous sample.
+* starts each hold at the previous sample, and the first at plate_start.
 .param array_connect=60n array_leave=401n
 xdrive_array array_source array_on vdd_bench 0 bleska_buffer
 xarray_invert_n array_off array_on 0 0 sg13_lv_nmos w=1u l=0.13u
@@ -35,5 +35,16 @@ xarray_invert_p array_off array_on vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.13u
 xarray_pass_n vout array_on array_plate 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xarray_pass_p vout array_off array_plate vdd_bench sg13_lv_pmos w=16u l=0.26u ng=2
 xarray array_plate 0 cap_cmim w=36.5u l=36.5u
+
+* plate preset
+* Under uic every node starts at 0 V, the array gate's inverter too, so the
+* PMOS pass device conducts at t = 0 and would empty an .ic preset into vout.
+* An ideal switch holds the plate at plate_start instead and opens at
+* plate_release, before the first hold; every deck sets both, and its post
+* prints the plate at the first sampling edge.
+vplate_start plate_start 0 {plate_start}
+vplate_hold plate_hold 0 pwl(0 1 {plate_release} 1 {plate_release+1n} 0)
+splate_preset array_plate plate_start plate_hold 0 plate_preset
+.model plate_preset sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 xdut vdd 0 vin vout clk_s clk_c iref en ready bleska

@@ -38,7 +38,13 @@ xarray_invert_p array_off array_on vdd vdd sg13_lv_pmos w=2u l=0.13u
 xarray_pass_n out array_on array_plate vss sg13_lv_nmos w=4u l=0.13u ng=1
 xarray_pass_p out array_off array_plate vdd sg13_lv_pmos w=16u l=0.26u ng=2
 xarray array_plate vss cap_cmim w=36.5u l=36.5u
-.ic v(array_plate)=0.84
+.param plate_start=0.84 plate_release=1.45u
+* plate preset through an ideal switch that opens before the first hold, since
+* under uic the pass device conducts at t = 0 and would empty an .ic preset
+vplate_start plate_start 0 {plate_start}
+vplate_hold plate_hold 0 pwl(0 1 {plate_release} 1 {plate_release+1n} 0)
+splate_preset array_plate plate_start plate_hold 0 plate_preset
+.model plate_preset sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 .control
 set num_threads=1

@@ -18,14 +18,14 @@ varray array_source 0 pwl(0 0
 + {1.9u+array_connect} 0 {1.9u+array_connect+0.2n} {vdd} {1.9u+array_leave} {vdd} {1.9u+array_leave+0.2n} 0
 + {2.9u+array_connect} 0 {2.9u+array_connect+0.2n} {vdd} {2.9u+array_leave} {vdd} {2.9u+array_leave+0.2n} 0
 + {3.9u+array_connect} 0 {3.9u+array_connect+0.2n} {vdd} {3.9u+array_leave} {vdd} {3.9u+array_leave+0.2n} 0)
-.ic v(array_plate)=0.24
+.param plate_start=0.24 plate_release=1.8u
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk_s) v(vout) v(vin_source)
+save v(clk_s) v(vout) v(vin_source) v(array_plate)
 tran 1n 4.35u uic
-wrdata steps.txt v(clk_s) v(vout) v(vin_source)
+wrdata steps.txt v(clk_s) v(vout) v(vin_source) v(array_plate)
 .endc
 .end
