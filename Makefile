@@ -13,7 +13,7 @@ magicrc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 holdamp_gds := build/layout/bleska_holdamp.gds
 holdamp_spice := build/layout/bleska_holdamp.spice
 
-.PHONY: all setup rtl synth flow model sim test sequencer layout rules plots datasheet clean
+.PHONY: all setup rtl synth flow model model-defaults sim test sequencer layout rules plots datasheet clean
 
 all: rtl synth layout flow model
 
@@ -34,6 +34,12 @@ model: $(model)
 
 $(model): model/bleska_model.sv benches/model/bleska_model_tb.sv rtl/bleska_sequencer.sv scripts/build_model.tcl
 	$(TCLSH) scripts/build_model.tcl
+
+# the model's defaults from a model bench run at tt on the extracted core
+model-defaults: $(library) $(model) $(holdamp_gds) $(holdamp_spice)
+	rm -rf build/model_defaults
+	signoff sim signoff/bleska.toml model --corner tt -j 1 --out build/model_defaults
+	$(TCLSH) scripts/model_defaults.tcl build/model_defaults/spec/model/tt/command.log
 
 $(routed): rtl/bleska_sequencer.sv $(wildcard flow/*) scripts/cell_netlist.tcl
 	$(TCLSH) flow/run.tcl

@@ -12,9 +12,6 @@ module bleska_model (
     output logic ready
 );
 
-  // Defaults are the model bench's figures at tt on the extracted core,
-  // rounded. The bench gives every corner's own as plusargs.
-
   // source and converter array, outside the macro
   real r_source = 1.0e3;
   real c_array = 2.0e-12;
@@ -22,34 +19,41 @@ module bleska_model (
   real t_array_leave = 401.0e-9;
   real plate_start = 0.0;
 
-  // input switch resistance at 0.24 to 0.84 V in steps of 0.1 V
-  real ron[7] = '{110.4, 115.0, 119.7, 124.7, 129.8, 135.2, 140.8};
-
-  // hold capacitor and the loads on out
-  real c_hold = 3.11e-12;
-  real c_out = 1.36e-12;
-
-  // track: x against the current into it, x = x_track + e1 i + e2 i^2 + e3 i^3
-  real x_track = 0.521;
-  real e1 = 8.71e3;
-  real e2 = 8.78e6;
-  real e3 = -8.35e13;
+  // span of track current over which the x fit holds
   real i_span = 4.0e-6;
 
-  // hold: boosted slew, then the closed loop
-  real i_branch = 3.94e-6;
-  real a_rise = 0.853;
-  real a_fall = 0.799;
-  real f_cross = 4.70e6;
-  real phase_margin = 73.0;
-  real t_boost_rise = 68.0e-9;
-  real t_boost_fall = 44.0e-9;
+  // defaults written by scripts/model_defaults.tcl
+  // from the model bench at tt on the extracted core (make model-defaults).
+  // The bench gives every corner's own figures as plusargs.
 
-  // held error at 0.24, 0.54 and 0.84 V: offset, pedestal and gain error
-  real held_error[3] = '{0.22e-3, -0.29e-3, -0.57e-3};
+  // input switch resistance at 0.24 to 0.84 V in steps of 0.1 V
+  real ron[7] = '{110.4, 115, 119.7, 124.7, 129.8, 135.2, 140.8};
+
+  // hold capacitor and the loads on out
+  real c_hold = 3.107e-12;
+  real c_out = 2.856e-12;
+
+  // track: x against the current into it, x = x_track + e1 i + e2 i^2 + e3 i^3
+  real x_track = 0.5212;
+  real e1 = 8761;
+  real e2 = -5.841e+06;
+  real e3 = -8.439e+13;
+
+  // hold: boosted slew, then the closed loop
+  real i_branch = 3.916e-06;
+  real a_rise = 0.8521;
+  real a_fall = 0.8472;
+  real f_cross = 3.355e+06;
+  real phase_margin = 79.6;
+  real t_boost_rise = 4.397e-08;
+  real t_boost_fall = 6.41e-08;
+
+  // held error at 0.24 to 0.84 V in steps of 50 mV
+  real held_error[13] = '{0.000399, 0.0002034, 0.0001338, 4.213e-05, -2.71e-05, -9.257e-05, -0.0001358, -0.0003304, -0.0003897, -0.0004388, -0.0004819, -0.0005227, -0.0005621};
 
   // bias lines after bias_en
-  real t_bias = 0.195e-6;
+  real t_bias = 1.872e-07;
+  // end of written defaults
 
   // state
   real sampled;  // a - x + x_track, the level on the hold capacitor
@@ -121,12 +125,16 @@ module bleska_model (
     return ron[below] + (position - below) * (ron[below+1] - ron[below]);
   endfunction
 
-  // settled held value against the sample, quadratic through the three levels
+  // held value against the sample, straight between the transfer levels and
+  // on along the end segments outside them
   function automatic real static_error(real level);
-    real u;
-    u = (level - 0.54) / 0.3;
-    return held_error[1] + u * (held_error[2] - held_error[0]) / 2.0
-        + u * u * ((held_error[2] + held_error[0]) / 2.0 - held_error[1]);
+    real position;
+    int below;
+    position = (level - 0.24) / 0.05;
+    below = int'($floor(position));
+    if (below < 0) below = 0;
+    if (below > 11) below = 11;
+    return held_error[below] + (position - below) * (held_error[below+1] - held_error[below]);
   endfunction
 
   // x error for a track current, the amplifier as a follower through the

@@ -168,10 +168,11 @@ proc plots::hold_steps {run} {
     set supply [dict get [plots::conditions $run] supply]
     set table [plots::table [file join $run hold.txt]]
     set edges [hold::edges $table $supply]
-    if {[llength $edges] != [llength $hold::roles]} {
-        error "plots: $run has [llength $edges] holds, expected [llength $hold::roles]"
+    set count [expr {[llength $hold::roles] + $hold::transfer_holds}]
+    if {[llength $edges] != $count} {
+        error "plots: $run has [llength $edges] holds, expected $count"
     }
-    foreach role $hold::roles edge $edges {
+    foreach role $hold::roles edge [lrange $edges 0 [llength $hold::roles]-1] {
         set begin($role) $edge
     }
     set times [waveform::column $table time]

@@ -7,6 +7,10 @@ namespace eval hold {
     variable sample_delay 400e-9
     variable settled_delay 3e-6
     variable roles {preset step_up settled_high step_down settled_low settled_middle}
+
+    # the transfer holds that follow, read just before their track begins
+    variable transfer_holds 13
+    variable transfer_delay 480e-9
 }
 
 # beginnings of the holds, from the pin's clk_s
@@ -19,15 +23,19 @@ proc hold::figures {table supply} {
     variable sample_delay
     variable settled_delay
     variable roles
+    variable transfer_holds
+    variable transfer_delay
     set times [waveform::column $table time]
     set out [waveform::column $table v(vout)]
     set input [waveform::column $table v(vin_source)]
     set x [waveform::column $table v(xdut.x)]
     set edges [hold::edges $table $supply]
-    if {[llength $edges] != [llength $roles]} {
-        error "hold: found [llength $edges] holds, expected [llength $roles]"
+    set count [expr {[llength $roles] + $transfer_holds}]
+    if {[llength $edges] != $count} {
+        error "hold: found [llength $edges] holds, expected $count"
     }
-    foreach role $roles edge $edges {
+    set transfer_edges [lrange $edges [llength $roles] end]
+    foreach role $roles edge [lrange $edges 0 [llength $roles]-1] {
         set begin($role) $edge
         set level($role) [waveform::at $times $input $edge]
         set delay [expr {[string match settled_* $role] ? $settled_delay : $sample_delay}]
@@ -44,8 +52,8 @@ proc hold::figures {table supply} {
     # x must stay inside the rails while the flip settles
     set x_low 1e9
     set x_high -1e9
-    foreach role $roles {
-        lassign [waveform::extremes $times $x $begin($role) [expr {$begin($role) + $sample_delay}]] low high
+    foreach edge $edges {
+        lassign [waveform::extremes $times $x $edge [expr {$edge + $sample_delay}]] low high
         set x_low [expr {min($x_low, $low)}]
         set x_high [expr {max($x_high, $high)}]
     }
@@ -77,7 +85,43 @@ proc hold::figures {table supply} {
         set worst [waveform::worst [list [expr {$up - $held(settled_high)}] [expr {$down - $held(settled_low)}]]]
         dict set figures settle_${delay}ns_mv [expr {1e3 * abs($worst)}]
     }
-    return $figures
+
+    set levels {}
+    set values {}
+    foreach edge $transfer_edges {
+        lappend levels [waveform::at $times $input $edge]
+        lappend values [waveform::at $times $out [expr {$edge + $transfer_delay}]]
+    }
+    return [dict merge $figures [hold::transfer $levels $values]]
+}
+
+# endpoint-fit integral nonlinearity of held values against their inputs
+proc hold::transfer {levels values} {
+    set order [lsort -real -indices $levels]
+    set first [lindex $order 0]
+    set last [lindex $order end]
+    set low [lindex $levels $first]
+    set high [lindex $levels $last]
+    if {$high - $low < 0.3} {
+        error "hold: transfer levels span [expr {$high - $low}] V"
+    }
+    set slope [expr {([lindex $values $last] - [lindex $values $first]) / ($high - $low)}]
+    set worst 0.0
+    set worst_level $low
+    foreach level $levels value $values {
+        set line [expr {[lindex $values $first] + $slope * ($level - $low)}]
+        set deviation [expr {1e3 * ($value - $line)}]
+        if {abs($deviation) > abs($worst)} {
+            set worst $deviation
+            set worst_level $level
+        }
+    }
+    return [dict create \
+        transfer_inl_mv [expr {abs($worst)}] \
+        transfer_inl_signed_mv $worst \
+        transfer_inl_level_v $worst_level \
+        transfer_gain_error_pct [expr {100.0 * ($slope - 1.0)}] \
+        transfer_levels [llength $levels]]
 }
 
 # one sample at the first hold: held value against the input, signed
@@ -224,15 +268,15 @@ proc hold::powerdown {table window} {
 # a sine of the given frequency and amplitude sampled at every hold: the held
 # error against the input at each falling edge, resolved into harmonics of
 # the input by a discrete Fourier transform over the samples' phases
-proc hold::track {table supply frequency amplitude {harmonics 5}} {
+proc hold::track {table supply frequency amplitude {harmonics 4}} {
     variable sample_delay
     set times [waveform::column $table time]
     set out [waveform::column $table v(vout)]
     set input [waveform::column $table v(vin_source)]
     set edges [hold::edges $table $supply]
     set count [llength $edges]
-    if {$count < 2 * $harmonics + 2} {
-        error "track: $count holds resolve no more than [expr {($count - 2) / 2}] harmonics"
+    if {$count < 2 * $harmonics + 1} {
+        error "track: $count holds resolve no more than [expr {($count - 1) / 2}] harmonics"
     }
     set first [lindex $edges 0]
     set pi [expr {acos(-1)}]
@@ -250,16 +294,20 @@ proc hold::track {table supply frequency amplitude {harmonics 5}} {
     }
     set figures [dict create track_offset_mv [expr {1e3 * $real(0) / $count}]]
     set spur 0.0
+    set order 0
     for {set k 1} {$k <= $harmonics} {incr k} {
         set magnitude [expr {2.0 * hypot($real($k), $imaginary($k)) / $count}]
         dict set figures track_h${k}_mv [expr {1e3 * $magnitude}]
-        if {$k > 1} {
-            set spur [expr {max($spur, $magnitude)}]
+        if {$k > 1 && $magnitude > $spur} {
+            set spur $magnitude
+            set order $k
         }
     }
     if {$spur <= 0} {
         error "track: no harmonic above zero"
     }
     dict set figures track_sfdr_db [expr {20 * log10($amplitude / $spur)}]
+    dict set figures track_spur_mv [expr {1e3 * $spur}]
+    dict set figures track_spur_order $order
     return $figures
 }

@@ -7,6 +7,9 @@ package require math::fourier
 namespace eval model {
     # levels of the switch bench, 0.24 to 0.84 V
     variable switch_levels {0p24 0p34 0p44 0p54 0p64 0p74 0p84}
+
+    # levels of the hold path's transfer, as the model's held_error indices
+    variable transfer_levels {0.24 0.29 0.34 0.39 0.44 0.49 0.54 0.59 0.64 0.69 0.74 0.79 0.84}
 }
 
 # "name = number" lines of a run log
@@ -131,17 +134,23 @@ proc model::hold_path_parameters {table supply} {
     set out [waveform::column $table v(out)]
     set bias [waveform::column $table bias]
     set edges [waveform::crossings $times $clock [expr {$supply / 2.0}] fall]
-    if {[llength $edges] != 4} {
-        error "model: hold path shows [llength $edges] holds, expected 4"
+    set count [expr {[llength $model::transfer_levels] + 1}]
+    if {[llength $edges] != $count} {
+        error "model: hold path shows [llength $edges] holds, expected $count"
     }
-    # the stretched holds, ordered by level: 0.24, 0.84 and 0.54 V
+    # the transfer holds after the first, each read at its end and filed
+    # under its level's index from 0.24 V up
     set parameters [dict create]
-    foreach edge [lrange $edges 1 end] index {0 2 1} nominal {0.24 0.84 0.54} {
+    foreach edge [lrange $edges 1 end] {
         set level [waveform::at $times $input $edge]
-        if {abs($level - $nominal) > 1e-3} {
-            error "model: hold path samples $level V where $nominal V is expected"
+        set index [lsearch -real -sorted $model::transfer_levels [format %.2f $level]]
+        if {$index < 0 || abs($level - [lindex $model::transfer_levels $index]) > 1e-3} {
+            error "model: hold path samples $level V, not a transfer level"
         }
-        set held [waveform::at $times $out [expr {$edge + 0.99e-6}]]
+        if {[dict exists $parameters held_error$index]} {
+            error "model: hold path samples [lindex $model::transfer_levels $index] V twice"
+        }
+        set held [waveform::at $times $out [expr {$edge + 480e-9}]]
         dict set parameters held_error$index [expr {$held - $level}]
     }
     # bias current and vcm within 1% of their levels just before the first hold
