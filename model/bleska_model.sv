@@ -19,40 +19,39 @@ module bleska_model (
   real t_array_leave = 401.0e-9;
   real plate_start = 0.0;
 
-  // span of track current over which the x fit holds
-  real i_span = 4.0e-6;
+  // track current steps of the x table, which runs on straight past its ends
+  localparam int X_POINTS = 17;
+  localparam real X_STEP = 0.5e-6;
 
   // defaults written by scripts/model_defaults.tcl
   // from the model bench at tt on the extracted core (make model-defaults).
   // The bench gives every corner's own figures as plusargs.
 
   // input switch resistance at 0.24 to 0.84 V in steps of 0.1 V
-  real ron[7] = '{110.4, 115, 119.7, 124.7, 129.8, 135.2, 140.8};
+  real ron[7] = '{110.412, 114.972, 119.714, 124.652, 129.802, 135.181, 140.806};
 
   // hold capacitor and the loads on out
-  real c_hold = 3.107e-12;
-  real c_out = 2.856e-12;
+  real c_hold = 3.10679e-12;
+  real c_out = 2.85639e-12;
 
-  // track: x against the current into it, x = x_track + e1 i + e2 i^2 + e3 i^3
-  real x_track = 0.5212;
-  real e1 = 8761;
-  real e2 = -5.841e+06;
-  real e3 = -8.439e+13;
+  // track: x against the current into it, x_track + x_shift at -4 to 4 uA in steps of 0.5 uA
+  real x_track = 0.521243;
+  real x_shift[17] = '{-0.0301382, -0.027042, -0.0238136, -0.020427, -0.0168558, -0.0130761, -0.00904444, -0.00470853, 0, 0.00468003, 0.00899275, 0.0130053, 0.0167728, 0.0203251, 0.0236979, 0.0269154, 0.0299975};
 
   // hold: boosted slew, then the closed loop
-  real i_branch = 3.916e-06;
-  real a_rise = 0.8521;
-  real a_fall = 0.8472;
-  real f_cross = 3.355e+06;
-  real phase_margin = 79.6;
-  real t_boost_rise = 4.397e-08;
-  real t_boost_fall = 6.41e-08;
+  real i_branch = 3.91551e-06;
+  real a_rise = 0.852086;
+  real a_fall = 0.847183;
+  real f_cross = 3.35527e+06;
+  real phase_margin = 79.5982;
+  real t_boost_rise = 4.3974e-08;
+  real t_boost_fall = 6.41029e-08;
 
   // held error at 0.24 to 0.84 V in steps of 50 mV
-  real held_error[13] = '{0.000399, 0.0002034, 0.0001338, 4.213e-05, -2.71e-05, -9.257e-05, -0.0001358, -0.0003304, -0.0003897, -0.0004388, -0.0004819, -0.0005227, -0.0005621};
+  real held_error[13] = '{0.000398974, 0.000203416, 0.000133811, 4.21251e-05, -2.71015e-05, -9.25681e-05, -0.000135843, -0.000330375, -0.000389717, -0.000438786, -0.0004819, -0.000522703, -0.000562091};
 
   // bias lines after bias_en
-  real t_bias = 1.872e-07;
+  real t_bias = 1.87223e-07;
   // end of written defaults
 
   // state
@@ -88,10 +87,7 @@ module bleska_model (
     c_hold = plusarg("c_hold", c_hold);
     c_out = plusarg("c_out", c_out);
     x_track = plusarg("x_track", x_track);
-    e1 = plusarg("e1", e1);
-    e2 = plusarg("e2", e2);
-    e3 = plusarg("e3", e3);
-    i_span = plusarg("i_span", i_span);
+    foreach (x_shift[point]) x_shift[point] = plusarg($sformatf("x_shift%0d", point), x_shift[point]);
     i_branch = plusarg("i_branch", i_branch);
     a_rise = plusarg("a_rise", a_rise);
     a_fall = plusarg("a_fall", a_fall);
@@ -138,22 +134,25 @@ module bleska_model (
   endfunction
 
   // x error for a track current, the amplifier as a follower through the
-  // autozero switch; the fit holds over the swept span and runs on straight
-  function automatic real x_error(real current);
-    real limit;
-    real slope;
-    if (current > i_span || current < -i_span) begin
-      limit = (current > 0.0) ? i_span : -i_span;
-      slope = e1 + 2.0 * e2 * limit + 3.0 * e3 * limit * limit;
-      return x_error(limit) + slope * (current - limit);
-    end
-    return e1 * current + e2 * current * current + e3 * current * current * current;
+  // autozero switch, straight between the swept currents
+  function automatic int x_segment(real current);
+    int below;
+    below = int'($floor(current / X_STEP)) + (X_POINTS - 1) / 2;
+    if (below < 0) return 0;
+    if (below > X_POINTS - 2) return X_POINTS - 2;
+    return below;
   endfunction
 
   function automatic real x_error_slope(real current);
-    real limit;
-    limit = (current > i_span) ? i_span : ((current < -i_span) ? -i_span : current);
-    return e1 + 2.0 * e2 * limit + 3.0 * e3 * limit * limit;
+    int below;
+    below = x_segment(current);
+    return (x_shift[below+1] - x_shift[below]) / X_STEP;
+  endfunction
+
+  function automatic real x_error(real current);
+    int below;
+    below = x_segment(current);
+    return x_shift[below] + (current - (below - (X_POINTS - 1) / 2) * X_STEP) * x_error_slope(current);
   endfunction
 
   // wake-up sequencer, gated at the pins as in the macro
@@ -188,8 +187,8 @@ module bleska_model (
     for (int substep = 0; substep < SUBSTEPS; substep++) begin
       resistance = r_source + switch_resistance(sampled);
       drive = vin - sampled;
-      current = drive / (resistance + e1);
-      repeat (4) current -= (resistance * current + x_error(current) - drive)
+      current = drive / (resistance + x_error_slope(0.0));
+      repeat (8) current -= (resistance * current + x_error(current) - drive)
           / (resistance + x_error_slope(current));
       sampled += current * step / c_hold;
     end

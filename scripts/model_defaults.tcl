@@ -27,7 +27,7 @@ foreach {line name value} [regexp -all -inline -line {^parameter_(\w+) = (\S+)$}
 set groups {
     "input switch resistance at 0.24 to 0.84 V in steps of 0.1 V" {{ron 7}}
     "hold capacitor and the loads on out" {c_hold c_out}
-    "track: x against the current into it, x = x_track + e1 i + e2 i^2 + e3 i^3" {x_track e1 e2 e3}
+    "track: x against the current into it, x_track + x_shift at -4 to 4 uA in steps of 0.5 uA" {x_track {x_shift 17}}
     "hold: boosted slew, then the closed loop" {i_branch a_rise a_fall f_cross phase_margin t_boost_rise t_boost_fall}
     "held error at 0.24 to 0.84 V in steps of 50 mV" {{held_error 13}}
     "bias lines after bias_en" {t_bias}
@@ -39,7 +39,7 @@ proc value {name} {
         puts stderr "model defaults: the log has no parameter_$name"
         exit 1
     }
-    return [format %.4g [dict get $figures $name]]
+    return [format %.6g [dict get $figures $name]]
 }
 
 set block [list $begin_marker \

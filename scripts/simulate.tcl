@@ -1,5 +1,5 @@
 # runs one bench deck at one corner in build/sim/BENCH_CORNER with ngspice
-# usage: tclsh scripts/simulate.tcl BENCH|DECK.sp CORNER; leaves folder and supply set
+# usage: tclsh scripts/simulate.tcl BENCH|DECK.sp CORNER ?extracted?; leaves folder and supply set
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts deck.tcl]
@@ -19,10 +19,17 @@ dict set corners ff_low_hot    {ff 1.08 85  bcs bcs ff}
 dict set corners slow_cold_bcs {ss 1.08 -40 bcs bcs ss}
 dict set corners slow_hot_bcs  {ss 1.08 85  bcs bcs ss}
 dict set corners fast_hot_wcs  {ff 1.32 85  wcs wcs ff}
+dict set corners sf_low_cold   {sf 1.08 -40 typ typ tt}
+dict set corners sf_high_hot   {sf 1.32 85  typ typ tt}
+dict set corners fs_low_cold   {fs 1.08 -40 typ typ tt}
+dict set corners fs_high_hot   {fs 1.32 85  typ typ tt}
 
 set cells {bleska_switch bleska_holdcap bleska_clockgen bleska_bias bleska_holdamp}
 
-lassign $argv bench corner
+lassign $argv bench corner view
+if {$view ni {"" extracted}} {
+    error "simulate: unknown view '$view' (have extracted)"
+}
 if {![dict exists $corners $corner]} {
     error "simulate: unknown corner '$corner' (have [dict keys $corners])"
 }
@@ -38,7 +45,7 @@ if {![file readable $deck_path]} {
     error "simulate: no bench deck $deck_path"
 }
 
-set folder [file join $root build sim ${bench}_$corner]
+set folder [file join $root build sim ${bench}_$corner[expr {$view eq "" ? "" : "_$view"}]]
 file delete -force $folder
 file mkdir $folder
 
@@ -58,7 +65,14 @@ puts $deck ".option method=gear reltol=1e-4"
 puts $deck ".temp $temperature"
 puts $deck ".param vdd=$supply"
 foreach cell $cells {
-    puts $deck ".include [file join $root spice $cell.spice]"
+    set netlist [file join $root spice $cell.spice]
+    if {$view eq "extracted" && $cell eq "bleska_holdamp"} {
+        set netlist [file join $root build layout $cell.spice]
+        if {![file readable $netlist]} {
+            error "simulate: no $netlist (make layout)"
+        }
+    }
+    puts $deck ".include $netlist"
 }
 puts $deck $body
 puts $deck ".end"

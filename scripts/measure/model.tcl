@@ -91,38 +91,16 @@ proc model::track_parameters {table} {
     set names [dict keys $table]
     set current [waveform::column $table [lindex $names 0]]
     set level [waveform::column $table xlevel]
+    if {[lindex $current 0] > -4e-6 + 1e-12 || [lindex $current end] < 4e-6 - 1e-12} {
+        error "model: the track sweep does not span -4 to 4 uA"
+    }
     set zero [waveform::at $current $level 0.0]
-    # normal equations of e1 i + e2 i^2 + e3 i^3, in uA to keep them conditioned
-    for {set row 0} {$row < 3} {incr row} {
-        set right($row) 0.0
-        for {set column 0} {$column < 3} {incr column} {
-            set normal($row,$column) 0.0
-        }
+    set parameters [dict create x_track $zero]
+    for {set point 0} {$point < 17} {incr point} {
+        set shift [expr {[waveform::at $current $level [expr {($point - 8) * 0.5e-6}]] - $zero}]
+        dict set parameters x_shift$point $shift
     }
-    foreach i $current x $level {
-        set u [expr {$i * 1e6}]
-        set powers [list $u [expr {$u * $u}] [expr {$u * $u * $u}]]
-        for {set row 0} {$row < 3} {incr row} {
-            set right($row) [expr {$right($row) + [lindex $powers $row] * ($x - $zero)}]
-            for {set column 0} {$column < 3} {incr column} {
-                set normal($row,$column) [expr {$normal($row,$column) + [lindex $powers $row] * [lindex $powers $column]}]
-            }
-        }
-    }
-    set matrix {}
-    set vector {}
-    for {set row 0} {$row < 3} {incr row} {
-        set line {}
-        for {set column 0} {$column < 3} {incr column} {
-            lappend line $normal($row,$column)
-        }
-        lappend matrix $line
-        lappend vector $right($row)
-    }
-    package require math::linearalgebra
-    lassign [math::linearalgebra::solveGauss $matrix $vector] c1 c2 c3
-    return [dict create x_track $zero \
-        e1 [expr {$c1 * 1e6}] e2 [expr {$c2 * 1e12}] e3 [expr {$c3 * 1e18}]]
+    return $parameters
 }
 
 # settled held error at the three levels, and the bias settling constant,
