@@ -83,7 +83,8 @@ step "reading the routed netlist" [file join $build yosys.log] \
     read_verilog $verilog; hierarchy -top $top; write_json $json"
 step "cell_netlist.tcl" [file join $build cell_netlist.log] \
     tclsh [file join $root scripts cell_netlist.tcl] $json \
-    [file join $cells spice sg13g2_stdcell.spice] [file join $build $top.spice] flow/run.tcl
+    [file join $cells spice sg13g2_stdcell.spice] [file join $build $top.spice] flow/run.tcl \
+    [file join $results 6_final.spef]
 set handle [open [file join $build $top.spice]]
 set typed [regexp -all -line {\msg13g2_fill_\d+$} [read $handle]]
 close $handle
