@@ -60,8 +60,21 @@ check_error "wakeup: late first edge" {hold::wakeup $table 1.2 {v(line0)}} "*not
 
 # supply: 40 uA in the first 0.5 us of each hold, 20 uA else, 1 mA before ready
 set table [synthetic_wakeup 1.9e-6 {1.905e-6 2.905e-6 3.905e-6} {0.5e-6 0.5e-6 0.5e-6} {0.5 0.5 0.5} {0.2e-6 0.3e-6}]
-check "supply: two periods after ready" {dict get [hold::supply $table 1.2 2] active_ua} 30.0 0.05
+check_error "supply: no block meters" {hold::supply $table 1.2 2} "*saved no block meters*"
 check_error "supply: too few periods" {hold::supply $table 1.2 3} "*need 4*"
+
+# two block meters that take a third and two thirds of the supply
+proc metered {table {share 1.0}} {
+    set supply [dict get $table i(vmeasure)]
+    dict set table i(v.xdut.vmeter_bias) [lmap value $supply {expr {$value / 3.0}}]
+    dict set table i(v.xdut.vmeter_holdamp) [lmap value $supply {expr {$share * 2.0 * $value / 3.0}}]
+    return $table
+}
+set figures [hold::supply [metered $table] 1.2 2]
+check "supply: two periods after ready" {dict get $figures active_ua} 30.0 0.05
+check "supply: first block" {dict get $figures bias_ua} 10.0 0.02
+check "supply: second block" {dict get $figures holdamp_ua} 20.0 0.03
+check_error "supply: meters short of the supply" {hold::supply [metered $table 0.99] 1.2 2} "*add up to 29.8*"
 
 # power-down: the early 1 mA is outside the last microsecond
 check "powerdown: last window" {dict get [hold::powerdown $table 1e-6] idd_na} 20000.0 1.0

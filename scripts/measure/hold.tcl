@@ -192,7 +192,8 @@ proc hold::wakeup {table supply lines} {
         first_edge_ns [expr {1e9 * $lead}]]
 }
 
-# mean supply current over whole sampling periods after ready
+# mean supply current over whole sampling periods after ready, in total and
+# in each block's meter; the meters must add up to the total
 proc hold::supply {table supply periods} {
     set times [waveform::column $table time]
     set middle [expr {$supply / 2.0}]
@@ -209,8 +210,28 @@ proc hold::supply {table supply periods} {
     if {[llength $edges] < $periods + 1} {
         error "supply: [llength $edges] holds after ready, need [expr {$periods + 1}]"
     }
-    set current [waveform::mean $times [waveform::column $table i(vmeasure)] [lindex $edges 0] [lindex $edges $periods]]
-    return [dict create active_ua [expr {1e6 * $current}]]
+    set start [lindex $edges 0]
+    set stop [lindex $edges $periods]
+    set current [waveform::mean $times [waveform::column $table i(vmeasure)] $start $stop]
+    set figures [dict create active_ua [expr {1e6 * $current}]]
+
+    # block meters
+    set metered 0.0
+    foreach name [dict keys $table] {
+        if {[regexp {^i\(v\.xdut\.vmeter_(\w+)\)$} $name -> block]} {
+            set part [waveform::mean $times [waveform::column $table $name] $start $stop]
+            dict set figures ${block}_ua [expr {1e6 * $part}]
+            set metered [expr {$metered + $part}]
+        }
+    }
+    if {[dict size $figures] == 1} {
+        error "supply: the deck saved no block meters"
+    }
+    if {abs($metered - $current) > 1e-3 * abs($current)} {
+        error [format "supply: the block meters add up to %.4g uA, the supply to %.4g uA" \
+            [expr {1e6 * $metered}] [expr {1e6 * $current}]]
+    }
+    return $figures
 }
 
 # mean supply current over the last window of a power-down record
