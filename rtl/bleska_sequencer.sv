@@ -35,11 +35,36 @@ module bleska_sequencer #(
   logic             sync;
   logic [WIDTH-1:0] state;
   logic [WIDTH-1:0] next_state;
+  logic             counting;
+  logic             clock_gated;
 
   assign next_state = advance(state);
 
+  // clock gate
+  // The registers only hold once ready is set, so their clock is stopped to
+  // save the current of its 16 MHz edges, and en falling clears ready and
+  // opens the gate again. The latch follows while clk is low, so the gated
+  // clock carries no shortened pulse. Synthesis takes the kit's gating cell,
+  // which the flow times as a clock gate.
+  assign counting = !ready;
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 clock_gate (
+      .CLK (clk),
+      .GATE(counting),
+      .GCLK(clock_gated)
+  );
+`else
+  logic gate_open;
+
+  always_latch begin
+    if (!clk) gate_open = counting;
+  end
+
+  assign clock_gated = clk && gate_open;
+`endif
+
   // enable synchroniser
-  always_ff @(posedge clk or negedge en) begin
+  always_ff @(posedge clock_gated or negedge en) begin
     if (!en) begin
       sync    <= 1'b0;
       bias_en <= 1'b0;
@@ -50,9 +75,9 @@ module bleska_sequencer #(
   end
 
   // settling count
-  // Zeros are shifted in until bias_en and again after ready, so the register
-  // rests at zero and stops toggling once ready is set.
-  always_ff @(posedge clk or negedge en) begin
+  // Zeros are shifted in until bias_en, and the register holds from ready
+  // until en falls, because the gate stops its clock.
+  always_ff @(posedge clock_gated or negedge en) begin
     if (!en) begin
       state <= '0;
       ready <= 1'b0;

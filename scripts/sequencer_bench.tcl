@@ -91,8 +91,8 @@ run [file join $work verilator_build.log] verilator --binary --timing -j 1 -Wno-
     --top-module bleska_sequencer_tb -Mdir $objects $testbench $model $rtl
 set log [file join $work bench.log]
 run $log [file join $objects Vbleska_sequencer_tb]
-set counts {events glitches reenables drops clock_stops ready_rises deadlines_checked holds_checked}
-set checks {late_ready slow_clear ready_while_off early_ready wrong_count held_error unsettled_hold unchecked}
+set counts {events glitches reenables drops clock_stops ready_rises deadlines_checked holds_checked stopped_clocks}
+set checks {late_ready slow_clear ready_while_off early_ready wrong_count held_error unsettled_hold clock_after_ready unchecked}
 set names [concat $counts [lmap check $checks {string cat $check _failures}] bench_failures]
 set found [figures $log $names {worst_held_error_mv worst_settling_mv}]
 set sum 0

@@ -8,9 +8,10 @@ module bleska_reset_test;
   localparam real RESET_TIME = 300.1;
   localparam real ENABLE_TIME = 1000.1;
   localparam real CLEAR_TIME = 4000.1;
-  localparam real END_TIME = 4500.0;
+  localparam real RESTART_TIME = 4600.1;
+  localparam real END_TIME = 7000.0;
 
-  typedef enum int {RESET, COUNTING, CLEAR} phase_t;
+  typedef enum int {RESET, COUNTING, CLEAR, RECOUNTING} phase_t;
 
   logic [CASES-1:0] clk = 'x;
   logic [CASES-1:0] en = 'x;
@@ -20,9 +21,11 @@ module bleska_reset_test;
   string view;
 
   int edges[CASES];
+  int restart_edges[CASES];
   int found_unknown[CASES][2];
   real first_unknown[CASES][2];
-  bit failed[CASES][2][3];
+  bit failed[CASES][2][4];
+  bit clock_failed[CASES];
   int failures = 0;
   int unknown_outputs = 0;
 
@@ -89,13 +92,27 @@ module bleska_reset_test;
     #RESET_TIME en = '0;
     #(ENABLE_TIME - RESET_TIME) en = '1;
     #(CLEAR_TIME - ENABLE_TIME) en = '0;
+    #(RESTART_TIME - CLEAR_TIME) en = '1;
   end
 
-  // clocks counted since en rose
+  // clocks counted since en rose, for each enable
   for (genvar index = 0; index < CASES; index++) begin : g_edges
     always @(posedge clk[index]) begin
       if ($realtime >= ENABLE_TIME && $realtime < CLEAR_TIME && en[index] === 1'b1)
         edges[index] += 1;
+      if ($realtime >= RESTART_TIME && en[index] === 1'b1) restart_edges[index] += 1;
+    end
+  end
+
+  // the registers' clock stays stopped while ready is set
+  for (genvar index = 0; index < CASES; index++) begin : g_gate
+    always @(posedge g_case[index].dut.clock_gated) begin
+      if (ready[index] === 1'b1 && !clock_failed[index]) begin
+        clock_failed[index] = 1;
+        failures += 1;
+        $display("FAIL %0.3f ns: %s: the registers' clock ran with ready set", $realtime,
+                 case_name(index));
+      end
     end
   end
 
@@ -104,7 +121,8 @@ module bleska_reset_test;
     logic expected;
     case (phase)
       RESET, CLEAR: expected = 1'b0;
-      default: expected = which == 0 ? edges[index] >= 2 : edges[index] >= COUNT + 2;
+      COUNTING: expected = which == 0 ? edges[index] >= 2 : edges[index] >= COUNT + 2;
+      default: expected = which == 0 ? restart_edges[index] >= 2 : restart_edges[index] >= COUNT + 2;
     endcase
     if ($isunknown(value)) begin
       if (found_unknown[index][which] == 0) first_unknown[index][which] = $realtime;
@@ -115,7 +133,7 @@ module bleska_reset_test;
       failures += 1;
       $display("FAIL %0.3f ns: %s %s %s: expected %b, found %b after %0d clocks",
                $realtime, case_name(index), output_name(which), phase.name(), expected, value,
-               edges[index]);
+               phase == RECOUNTING ? restart_edges[index] : edges[index]);
     end
   endtask
 
@@ -123,7 +141,9 @@ module bleska_reset_test;
     phase_t phase;
     #(RESET_TIME + 0.2);
     while ($realtime < END_TIME) begin
-      phase = $realtime < ENABLE_TIME ? RESET : $realtime < CLEAR_TIME ? COUNTING : CLEAR;
+      phase = $realtime < ENABLE_TIME ? RESET
+            : $realtime < CLEAR_TIME ? COUNTING
+            : $realtime < RESTART_TIME ? CLEAR : RECOUNTING;
       for (int index = 0; index < CASES; index++) begin
         check_output(index, 0, bias_en[index], phase);
         check_output(index, 1, ready[index], phase);

@@ -21,6 +21,7 @@ module bleska_sequencer_tb;
     WRONG_COUNT,
     HELD_ERROR,
     UNSETTLED,
+    CLOCK_RUNNING,
     UNCHECKED,
     CHECKS
   } check_t;
@@ -62,6 +63,7 @@ module bleska_sequencer_tb;
 
   int deadlines_checked = 0;
   int ready_rises = 0;
+  int stopped_clocks = 0;
   int holds_checked = 0;
   real worst_held = 0.0;
   real worst_settling = 0.0;
@@ -78,6 +80,7 @@ module bleska_sequencer_tb;
       WRONG_COUNT: return "ready on the 31st converter clock after en";
       HELD_ERROR: return "first held sample after ready within 15 mV of its input";
       UNSETTLED: return "first held sample after ready within 0.3 mV of its end of hold";
+      CLOCK_RUNNING: return "the sequencer's registers get no clock while ready is high";
       default: return "every check of the bench has run";
     endcase
   endfunction
@@ -91,6 +94,7 @@ module bleska_sequencer_tb;
       WRONG_COUNT: return "wrong_count";
       HELD_ERROR: return "held_error";
       UNSETTLED: return "unsettled_hold";
+      CLOCK_RUNNING: return "clock_after_ready";
       default: return "unchecked";
     endcase
   endfunction
@@ -159,6 +163,17 @@ module bleska_sequencer_tb;
       reported_off = 1'b1;
       fail(WHILE_OFF, "ready high at a converter clock with en low");
     end
+  end
+
+  // clock gate
+  // ready is read before the edge's own updates, so the edge that sets it
+  // is not counted
+  always @(posedge clk_c) begin
+    if (ready) stopped_clocks += 1;
+  end
+
+  always @(posedge dut.sequencer.clock_gated) begin
+    if (ready) fail(CLOCK_RUNNING, "the gated clock rose with ready high");
   end
 
   // ready
@@ -294,6 +309,7 @@ module bleska_sequencer_tb;
     if (deadlines_checked == 0) fail(UNCHECKED, "no wake-up reached its 2 us deadline with the clock running");
     if (ready_rises == 0) fail(UNCHECKED, "ready never rose");
     if (holds_checked == 0) fail(UNCHECKED, "no held sample after ready was checked");
+    if (stopped_clocks == 0) fail(UNCHECKED, "no converter clock came while ready was high");
 
     $display("events = %0d", events);
     $display("glitches = %0d", glitches);
@@ -303,6 +319,7 @@ module bleska_sequencer_tb;
     $display("ready_rises = %0d", ready_rises);
     $display("deadlines_checked = %0d", deadlines_checked);
     $display("holds_checked = %0d", holds_checked);
+    $display("stopped_clocks = %0d", stopped_clocks);
     $display("worst_held_error_mv = %0.6f", worst_held * 1e3);
     $display("worst_settling_mv = %0.6f", worst_settling * 1e3);
     for (int check = 0; check < CHECKS; check++)
