@@ -14,40 +14,41 @@ xbias iref en ibias_block vcm vdd vss bleska_bias
 vibias ibias_block ibias 0
 
 * the analog path of the macro
-* The first hold, at 1.5 us, times the bias. Holds at 1 MS/s from 2.5 us then
-* take 0.24 to 0.84 V in 50 mV steps in the hold bench's order that jumps,
-* because the boosted tail takes microseconds to release and the held error
-* carries some of it.
+* The first hold, at 1.5 us, times the bias. Holds stretched to 1 us from
+* 2.5 us then take 0.24 to 0.84 V in 50 mV steps in the hold bench's order
+* that jumps, because the boosted tail takes microseconds to release and the
+* held error carries some of it. The model adds its own settling, so these
+* are read settled, at the end of each hold.
 vclk clk_source 0 pwl(0 {vdd} 1.5u {vdd} 1.5002u 0
 + 2u 0 2.0002u {vdd} 2.5u {vdd} 2.5002u 0
-+ 3u 0 3.0002u {vdd} 3.5u {vdd} 3.5002u 0
-+ 4u 0 4.0002u {vdd} 4.5u {vdd} 4.5002u 0
++ 3.5u 0 3.5002u {vdd} 4u {vdd} 4.0002u 0
 + 5u 0 5.0002u {vdd} 5.5u {vdd} 5.5002u 0
-+ 6u 0 6.0002u {vdd} 6.5u {vdd} 6.5002u 0
-+ 7u 0 7.0002u {vdd} 7.5u {vdd} 7.5002u 0
++ 6.5u 0 6.5002u {vdd} 7u {vdd} 7.0002u 0
 + 8u 0 8.0002u {vdd} 8.5u {vdd} 8.5002u 0
-+ 9u 0 9.0002u {vdd} 9.5u {vdd} 9.5002u 0
-+ 10u 0 10.0002u {vdd} 10.5u {vdd} 10.5002u 0
++ 9.5u 0 9.5002u {vdd} 10u {vdd} 10.0002u 0
 + 11u 0 11.0002u {vdd} 11.5u {vdd} 11.5002u 0
-+ 12u 0 12.0002u {vdd} 12.5u {vdd} 12.5002u 0
-+ 13u 0 13.0002u {vdd} 13.5u {vdd} 13.5002u 0
-+ 14u 0 14.0002u {vdd} 14.5u {vdd} 14.5002u 0)
++ 12.5u 0 12.5002u {vdd} 13u {vdd} 13.0002u 0
++ 14u 0 14.0002u {vdd} 14.5u {vdd} 14.5002u 0
++ 15.5u 0 15.5002u {vdd} 16u {vdd} 16.0002u 0
++ 17u 0 17.0002u {vdd} 17.5u {vdd} 17.5002u 0
++ 18.5u 0 18.5002u {vdd} 19u {vdd} 19.0002u 0
++ 20u 0 20.0002u {vdd} 20.5u {vdd} 20.5002u 0)
 xdrive_clk clk_source clk vdd vss bleska_buffer
 xclock clk en phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdd vss bleska_clockgen
 vin vin_source 0 pwl(0 0.84
 + 2.02u 0.84 2.0202u 0.54
-+ 3.02u 0.54 3.0202u 0.24
-+ 4.02u 0.24 4.0202u 0.84
-+ 5.02u 0.84 5.0202u 0.39
-+ 6.02u 0.39 6.0202u 0.69
-+ 7.02u 0.69 7.0202u 0.29
-+ 8.02u 0.29 8.0202u 0.79
-+ 9.02u 0.79 9.0202u 0.44
-+ 10.02u 0.44 10.0202u 0.64
-+ 11.02u 0.64 11.0202u 0.34
-+ 12.02u 0.34 12.0202u 0.74
-+ 13.02u 0.74 13.0202u 0.49
-+ 14.02u 0.49 14.0202u 0.59)
++ 3.52u 0.54 3.5202u 0.24
++ 5.02u 0.24 5.0202u 0.84
++ 6.52u 0.84 6.5202u 0.39
++ 8.02u 0.39 8.0202u 0.69
++ 9.52u 0.69 9.5202u 0.29
++ 11.02u 0.29 11.0202u 0.79
++ 12.52u 0.79 12.5202u 0.44
++ 14.02u 0.44 14.0202u 0.64
++ 15.52u 0.64 15.5202u 0.34
++ 17.02u 0.34 17.0202u 0.74
++ 18.52u 0.74 18.5202u 0.49
++ 20.02u 0.49 20.0202u 0.59)
 rsource vin_source vin 1k
 xswitch vin a phi1 phi1_b vdd vss bleska_switch
 xhold a x y out vcm phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdd vss bleska_holdcap
@@ -57,18 +58,18 @@ xamp y x out ibias vcm en vdd vss bleska_holdamp
 varray array_source 0 pwl(0 0
 + 1.56u 0 1.5602u {vdd} 1.901u {vdd} 1.9012u 0
 + 2.56u 0 2.5602u {vdd} 2.901u {vdd} 2.9012u 0
-+ 3.56u 0 3.5602u {vdd} 3.901u {vdd} 3.9012u 0
-+ 4.56u 0 4.5602u {vdd} 4.901u {vdd} 4.9012u 0
++ 4.06u 0 4.0602u {vdd} 4.401u {vdd} 4.4012u 0
 + 5.56u 0 5.5602u {vdd} 5.901u {vdd} 5.9012u 0
-+ 6.56u 0 6.5602u {vdd} 6.901u {vdd} 6.9012u 0
-+ 7.56u 0 7.5602u {vdd} 7.901u {vdd} 7.9012u 0
++ 7.06u 0 7.0602u {vdd} 7.401u {vdd} 7.4012u 0
 + 8.56u 0 8.5602u {vdd} 8.901u {vdd} 8.9012u 0
-+ 9.56u 0 9.5602u {vdd} 9.901u {vdd} 9.9012u 0
-+ 10.56u 0 10.5602u {vdd} 10.901u {vdd} 10.9012u 0
++ 10.06u 0 10.0602u {vdd} 10.401u {vdd} 10.4012u 0
 + 11.56u 0 11.5602u {vdd} 11.901u {vdd} 11.9012u 0
-+ 12.56u 0 12.5602u {vdd} 12.901u {vdd} 12.9012u 0
-+ 13.56u 0 13.5602u {vdd} 13.901u {vdd} 13.9012u 0
-+ 14.56u 0 14.5602u {vdd} 14.901u {vdd} 14.9012u 0)
++ 13.06u 0 13.0602u {vdd} 13.401u {vdd} 13.4012u 0
++ 14.56u 0 14.5602u {vdd} 14.901u {vdd} 14.9012u 0
++ 16.06u 0 16.0602u {vdd} 16.401u {vdd} 16.4012u 0
++ 17.56u 0 17.5602u {vdd} 17.901u {vdd} 17.9012u 0
++ 19.06u 0 19.0602u {vdd} 19.401u {vdd} 19.4012u 0
++ 20.56u 0 20.5602u {vdd} 20.901u {vdd} 20.9012u 0)
 xdrive_array array_source array_on vdd vss bleska_buffer
 xarray_invert_n array_off array_on vss vss sg13_lv_nmos w=1u l=0.13u
 xarray_invert_p array_off array_on vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -88,7 +89,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vin_source) v(clk) v(vcm) i(vibias)
-tran 1n 15.01u uic
+tran 1n 21.51u uic
 let bias = i(vibias)
 wrdata hold_path.txt v(clk) v(vin_source) v(out) v(vcm) bias
 .endc

@@ -128,7 +128,7 @@ proc model::hold_path_parameters {table supply} {
         if {[dict exists $parameters held_error$index]} {
             error "model: hold path samples [lindex $model::transfer_levels $index] V twice"
         }
-        set held [waveform::at $times $out [expr {$edge + 480e-9}]]
+        set held [waveform::at $times $out [expr {$edge + 980e-9}]]
         dict set parameters held_error$index [expr {$held - $level}]
     }
     # bias current and vcm within 1% of their levels just before the first hold
