@@ -63,19 +63,19 @@ it sees the same drain voltage as its copy at the tail, which keeps about
 Pins
 ----
 
-=============  =========  ==========================================================
+=============  =========  =============================================================
 Pin            Direction  Description
-=============  =========  ==========================================================
+=============  =========  =============================================================
 ``vin``        in         input, 0.24 to 0.84 V, from a source of up to 1 kOhm
 ``vout``       out        held sample into the converter's 2 pF array
 ``clk_s``      in         1 MHz sample clock, 50% duty, high for track
 ``clk_c``      in         16 MHz converter clock, counted by the sequencer
-``iref``       in         1 uA reference current into the pin, returning to ``vss``
+``iref``       in         1 uA into the pin while ``en`` is high, returning to ``vss``
 ``en``         in         high to run, low for power-down
 ``ready``      out        high once the next held sample is valid
 ``vdd``        supply     1.08 to 1.32 V
 ``vss``        supply     ground
-=============  =========  ==========================================================
+=============  =========  =============================================================
 
 Hold begins at the 50% point of the falling ``clk_s`` edge at the pin, and the
 held value is valid 400 ns later. The converter's array must be open in track.
@@ -91,8 +91,13 @@ its plate anywhere from ``vss`` to ``vdd``, and its on-resistance may reach
 sequencer does not watch the supply. ``ready`` rises 29 converter clocks after
 the two-stage synchroniser, 1.883 us after ``en`` in the wake-up bench and
 1.94 us at the latest clock phase, and falls at once when ``en`` falls. The
-first falling ``clk_s`` edge may follow ``ready`` by 5 ns. ``iref`` must flow
-in power-down too.
+first falling ``clk_s`` edge may follow ``ready`` by 5 ns. The 2 us wake-up
+time holds for ``clk_c`` at most 3% below 16 MHz (15.5 MHz), because ``ready``
+counts converter clocks.
+
+``iref`` must be at 1 uA when ``en`` rises and may stop while ``en`` is low.
+The power-down current is given with ``iref`` stopped, and the wake-up figures
+with ``iref`` starting at the rising edge of ``en``.
 
 Operating conditions
 --------------------
@@ -104,9 +109,9 @@ supply ``vdd``                1.08 to 1.32 V
 temperature                   -40 to 85 C
 input span                    0.24 to 0.84 V
 source impedance              up to 1 kOhm
-reference current ``iref``    1 uA
+reference current ``iref``    1 uA while ``en`` is high
 sample clock ``clk_s``        1 MHz, 50% duty, edges of 0.2 ns
-converter clock ``clk_c``     16 MHz
+converter clock ``clk_c``     16 MHz, at least 15.5 MHz
 load on ``vout``              2 pF array, switched as above
 ============================  ===========================================
 

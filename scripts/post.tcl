@@ -25,7 +25,9 @@ switch -- $bench {
                 lappend lines $name
             }
         }
-        set figures [hold::wakeup $table $supply $lines]
+        # the deck runs once for each step of the array plate
+        set rise [waveform::read [file join $env(SIGNOFF_DIR) wakeup_rise.txt]]
+        set figures [hold::wakeups [list $table $rise] $supply $lines]
     }
     supply {
         set figures [hold::supply $table $supply 2]

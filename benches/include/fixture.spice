@@ -7,7 +7,9 @@ vsupply vdd_bench 0 {vdd}
 vmeasure vdd_bench vdd 0
 
 * reference current into the pin, returning through vss
-ireference 0 iref 1u
+* It starts and stops with en at the source, as the pin table allows, so no
+* reference current flows in power-down.
+greference 0 iref en_source 0 {1u/vdd}
 
 * input through the source impedance
 rsource vin_source vin 1k

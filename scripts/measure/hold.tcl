@@ -144,52 +144,181 @@ proc hold::print {figures} {
     }
 }
 
-# wake-up from power-down: the first hold begins just after ready and the
-# second, stretched hold samples the same input as its settled reference
+# wake-ups from power-down, each with its first hold just after ready and a
+# second, stretched hold of the same input as its settled reference. A wake-up
+# is named by its step: fall when the array plate starts its first hold above
+# the sample, rise when below.
 proc hold::wakeup {table supply lines} {
     variable sample_delay
     variable settled_delay
     set times [waveform::column $table time]
-    set middle [expr {$supply / 2.0}]
-    set enable [lindex [waveform::crossings $times [waveform::column $table v(en)] $middle rise] 0]
-    set ready [lindex [waveform::crossings $times [waveform::column $table v(ready)] $middle rise] 0]
-    if {$enable eq "" || $ready eq ""} {
-        error "wakeup: en or ready never rises"
-    }
-    set edges [hold::edges $table $supply]
-    if {[llength $edges] != 2} {
-        error "wakeup: found [llength $edges] holds, expected 2"
-    }
-    lassign $edges first second
-    set lead [expr {$first - $ready}]
-    if {$lead < 3e-9 || $lead > 7e-9} {
-        error "wakeup: first hold begins [format %.2f [expr {$lead * 1e9}]] ns after ready, not 5 ns"
-    }
-
-    set out [waveform::column $table v(vout)]
-    set held [waveform::at $times $out [expr {$first + $sample_delay}]]
-    set settled [waveform::at $times $out [expr {$second + $settled_delay}]]
-
-    # each bias line settles within 1% of its level at the end of the record
-    set latest $enable
     set end [lindex $times end]
-    foreach line $lines {
-        set values [waveform::column $table $line]
-        set final [waveform::at $times $values $end]
-        set tolerance [expr {0.01 * abs($final)}]
-        if {$tolerance == 0} {
-            error "wakeup: bias line $line ends at 0 V"
+    set middle [expr {$supply / 2.0}]
+    set enable_column [waveform::column $table v(en)]
+    set enables [waveform::crossings $times $enable_column $middle rise]
+    set sleeps {}
+    foreach time [waveform::crossings $times $enable_column $middle fall] {
+        if {[llength $enables] > 0 && $time > [lindex $enables 0]} {
+            lappend sleeps $time
         }
-        set settled_at [waveform::settled $times $values $enable $first $final $tolerance]
-        set latest [expr {max($latest, $settled_at)}]
+    }
+    set readies [waveform::crossings $times [waveform::column $table v(ready)] $middle rise]
+    set edges [hold::edges $table $supply]
+    if {[llength $enables] == 0} {
+        error "wakeup: en never rises"
+    }
+    set out [waveform::column $table v(vout)]
+    set plate {}
+    if {[dict exists $table v(array_plate)]} {
+        set plate [waveform::column $table v(array_plate)]
     }
 
-    return [dict create \
-        ready_us [expr {1e6 * ($ready - $enable)}] \
-        settle_error_mv [expr {1e3 * abs($held - $settled)}] \
-        startup_margin_us [expr {1e6 * ($ready - $latest)}] \
-        bias_settled_us [expr {1e6 * ($latest - $enable)}] \
-        first_edge_ns [expr {1e9 * $lead}]]
+    # vcm settled: its level at the end of the first active stretch, which
+    # closes on a track long after the last hold
+    set vcm {}
+    if {[dict exists $table v(xdut.vcm)]} {
+        set vcm [waveform::column $table v(xdut.vcm)]
+        set last [expr {[llength $sleeps] > 0 ? [lindex $sleeps 0] - 2e-9 : $end}]
+        set vcm_final [waveform::at $times $vcm $last]
+    }
+
+    set figures [dict create]
+    set readies_us {}
+    set errors {}
+    set margins {}
+    set settled_us {}
+    set leads {}
+    set vcm_ready {}
+    set vcm_reference {}
+    foreach enable $enables next [concat [lrange $enables 1 end] $end] {
+        set ready {}
+        foreach time $readies {
+            if {$time > $enable && $time < $next} {
+                set ready $time
+                break
+            }
+        }
+        if {$ready eq ""} {
+            error "wakeup: ready never rises after en at [format %.3f [expr {$enable * 1e6}]] us"
+        }
+        set holds {}
+        foreach edge $edges {
+            if {$edge > $ready && $edge < $next} {
+                lappend holds $edge
+            }
+        }
+        if {[llength $holds] != 2} {
+            error "wakeup: found [llength $holds] holds after ready at [format %.3f [expr {$ready * 1e6}]] us, expected 2"
+        }
+        lassign $holds first second
+        set lead [expr {$first - $ready}]
+        if {$lead < 3e-9 || $lead > 7e-9} {
+            error "wakeup: first hold begins [format %.2f [expr {$lead * 1e9}]] ns after ready, not 5 ns"
+        }
+
+        # the settled read must come before en falls again
+        set read [expr {$second + $settled_delay}]
+        foreach sleep $sleeps {
+            if {$sleep > $enable && $sleep < $read} {
+                error "wakeup: en falls before the settled read at [format %.3f [expr {$read * 1e6}]] us"
+            }
+        }
+        if {$read > $end} {
+            error "wakeup: record ends before the settled read at [format %.3f [expr {$read * 1e6}]] us"
+        }
+        set held [waveform::at $times $out [expr {$first + $sample_delay}]]
+        set settled [waveform::at $times $out $read]
+        set error [expr {1e3 * ($held - $settled)}]
+
+        # each bias line settles within 1% of its level at the settled read
+        set latest $enable
+        foreach line $lines {
+            set values [waveform::column $table $line]
+            set final [waveform::at $times $values $read]
+            set tolerance [expr {0.01 * abs($final)}]
+            if {$tolerance == 0} {
+                error "wakeup: bias line $line ends at 0 V"
+            }
+            set settled_at [waveform::settled $times $values $enable $first $final $tolerance]
+            set latest [expr {max($latest, $settled_at)}]
+        }
+
+        set step _[expr {[llength $readies_us] + 1}]
+        if {$plate ne ""} {
+            set start [waveform::at $times $plate $first]
+            set step [expr {$start > $held ? "_fall" : "_rise"}]
+            if {[dict exists $figures settle${step}_mv]} {
+                error "wakeup: two wake-ups step [string range $step 1 end]"
+            }
+            dict set figures plate${step}_v $start
+        }
+        dict set figures settle${step}_mv $error
+        dict set figures ready${step}_us [expr {1e6 * ($ready - $enable)}]
+        if {$vcm ne ""} {
+            set at_ready [expr {1e3 * ([waveform::at $times $vcm $ready] - $vcm_final)}]
+            set at_reference [expr {1e3 * ([waveform::at $times $vcm $second] - $vcm_final)}]
+            dict set figures vcm_ready${step}_mv $at_ready
+            dict set figures vcm_reference${step}_mv $at_reference
+            lappend vcm_ready $at_ready
+            lappend vcm_reference $at_reference
+        }
+        lappend readies_us [expr {1e6 * ($ready - $enable)}]
+        lappend errors $error
+        lappend margins [expr {1e6 * ($ready - $latest)}]
+        lappend settled_us [expr {1e6 * ($latest - $enable)}]
+        lappend leads [expr {1e9 * $lead}]
+    }
+
+    set summary [dict create \
+        ready_us [tcl::mathfunc::max {*}$readies_us] \
+        settle_error_mv [expr {abs([waveform::worst $errors])}] \
+        startup_margin_us [tcl::mathfunc::min {*}$margins] \
+        bias_settled_us [tcl::mathfunc::max {*}$settled_us] \
+        first_edge_ns [waveform::worst $leads]]
+    if {$vcm ne ""} {
+        dict set summary vcm_ready_mv [expr {abs([waveform::worst $vcm_ready])}]
+        dict set summary vcm_reference_mv [expr {abs([waveform::worst $vcm_reference])}]
+    }
+    return [dict merge $summary $figures]
+}
+
+# wake-ups recorded in separate tables, one run each, merged: the summary
+# takes the worst of every run and the named figures keep their step
+proc hold::wakeups {tables supply lines} {
+    set figures [dict create]
+    set summaries {}
+    foreach table $tables {
+        set run [hold::wakeup $table $supply $lines]
+        set summary {}
+        foreach name {ready_us settle_error_mv startup_margin_us bias_settled_us first_edge_ns vcm_ready_mv vcm_reference_mv} {
+            if {[dict exists $run $name]} {
+                dict set summary $name [dict get $run $name]
+                dict unset run $name
+            }
+        }
+        lappend summaries $summary
+        dict for {name value} $run {
+            if {[dict exists $figures $name]} {
+                error "wakeup: two runs give $name"
+            }
+            dict set figures $name $value
+        }
+    }
+    set merged [dict create]
+    foreach summary $summaries {
+        dict for {name value} $summary {
+            if {![dict exists $merged $name]} {
+                dict set merged $name $value
+            } elseif {$name eq "startup_margin_us"} {
+                dict set merged $name [expr {min([dict get $merged $name], $value)}]
+            } elseif {$name eq "first_edge_ns"} {
+                dict set merged $name [waveform::worst [list [dict get $merged $name] $value]]
+            } else {
+                dict set merged $name [expr {max([dict get $merged $name], $value)}]
+            }
+        }
+    }
+    return [dict merge $merged $figures]
 }
 
 # mean supply current over whole sampling periods after ready
