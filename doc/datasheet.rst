@@ -85,7 +85,9 @@ switch may leak at most 7 nA into or out of ``vout`` while it is open, with
 its plate anywhere from ``vss`` to ``vdd``, and its on-resistance may reach
 8 kOhm. The benches switch the array through a 4/0.13 um NMOS and a
 16/0.26 um PMOS. The plate may start a hold at the previous sample, or reset to
-``vss`` or ``vdd``.
+``vss`` or ``vdd``. While connected, the array may draw a DC current of at most
+60 nA from ``vout`` or feed that much into it, which covers the leakage of a
+plate reset pair of a 10/0.13 um NMOS and a 20/0.13 um PMOS at fast_hot.
 
 ``en`` may rise only once ``vdd`` is within 1.08 to 1.32 V, because the
 sequencer does not watch the supply. ``ready`` rises 29 converter clocks after

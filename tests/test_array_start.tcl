@@ -37,36 +37,41 @@ proc synthetic_array {edges lengths helds plates extremes} {
     return $table
 }
 
-set edges {1.9e-6 2.9e-6 3.9e-6 7.45e-6 8.45e-6 9.45e-6}
-set lengths {0.5e-6 0.5e-6 3.05e-6 0.5e-6 0.5e-6 3.01e-6}
-set plates {0.84 0.0 0.84 0.84 1.2 0.24}
-set extremes {0.02 0.06 {} 0.97 0.95 {}}
+set edges {1.9e-6 2.9e-6 3.9e-6 4.9e-6 8.45e-6 9.45e-6 10.45e-6 11.45e-6}
+set lengths {0.5e-6 0.5e-6 0.5e-6 3.05e-6 0.5e-6 0.5e-6 0.5e-6 3.01e-6}
+set plates {0.84 0.0 0.0 0.84 0.84 1.2 1.2 0.24}
+set extremes {0.02 0.06 0.05 {} 0.97 0.95 0.96 {}}
 
-# settling 0.6 mV after the vss reset and -0.7 mV after the vdd reset,
-# charge 3 pF times 0.4 mV and times -0.5 mV, and x in the short holds,
-# which carry no reset, left out
-set helds {{0.8 0.8} {0.8404 0.8404} {0.8400 0.8398} {0.2 0.2} {0.2395 0.2395} {0.2400 0.2402}}
+# after the vss reset 0.6 mV drawing and -0.1 mV feeding, after the vdd reset
+# -0.7 mV drawing and 0.1 mV feeding; charge against the reference's 400 ns
+# value; x in the short holds, which carry no reset, left out
+set helds {{0.8 0.8} {0.8404 0.8404} {0.8397 0.8397} {0.8400 0.8398} {0.2 0.2} {0.2395 0.2395} {0.2403 0.2403} {0.2400 0.2402}}
 set figures [hold::array_start [synthetic_array $edges $lengths $helds $plates $extremes] 1.2]
-check "array_start: settling, vdd reset worse" {dict get $figures settle_error_mv} 0.7 1e-6
-check "array_start: settling after the vss reset" {dict get $figures settle_low_mv} 0.6 1e-6
-check "array_start: settling after the vdd reset" {dict get $figures settle_high_mv} -0.7 1e-6
-check "array_start: charge after the vss reset" {dict get $figures charge_low_fc} 1.2 1e-6
-check "array_start: charge after the vdd reset" {dict get $figures charge_high_fc} -1.5 1e-6
-check "array_start: x low" {dict get $figures x_min_v} 0.06 1e-9
-check "array_start: x high" {dict get $figures x_max_v} 0.95 1e-9
+check "array_start: settling, vdd reset drawing worse" {dict get $figures settle_error_mv} 0.7 1e-6
+check "array_start: vss reset, drawing" {dict get $figures settle_low_draw_mv} 0.6 1e-6
+check "array_start: vss reset, feeding" {dict get $figures settle_low_feed_mv} -0.1 1e-6
+check "array_start: vdd reset, drawing" {dict get $figures settle_high_draw_mv} -0.7 1e-6
+check "array_start: vdd reset, feeding" {dict get $figures settle_high_feed_mv} 0.1 1e-6
+check "array_start: charge after the vss reset, drawing" {dict get $figures charge_low_draw_fc} 1.2 1e-6
+check "array_start: charge after the vdd reset, drawing" {dict get $figures charge_high_draw_fc} -1.5 1e-6
+check "array_start: charge after the vdd reset, feeding" {dict get $figures charge_high_feed_fc} 0.9 1e-6
+check "array_start: current shift at the low level" {dict get $figures current_shift_low_mv} -0.7 1e-6
+check "array_start: current shift at the high level" {dict get $figures current_shift_high_mv} 0.8 1e-6
+check "array_start: x low" {dict get $figures x_min_v} 0.05 1e-9
+check "array_start: x high" {dict get $figures x_max_v} 0.96 1e-9
 
 # the vss reset worse
-set helds {{0.8 0.8} {0.8407 0.8407} {0.8400 0.8398} {0.2 0.2} {0.2395 0.2395} {0.2400 0.2402}}
+set helds {{0.8 0.8} {0.8407 0.8407} {0.8397 0.8397} {0.8400 0.8398} {0.2 0.2} {0.2395 0.2395} {0.2403 0.2403} {0.2400 0.2402}}
 set figures [hold::array_start [synthetic_array $edges $lengths $helds $plates $extremes] 1.2]
 check "array_start: settling, vss reset worse" {dict get $figures settle_error_mv} 0.9 1e-6
 
 # a plate that was never reset, a missing hold and a missing column
-set table [synthetic_array $edges $lengths $helds {0.84 0.84 0.84 0.84 1.2 0.24} $extremes]
+set table [synthetic_array $edges $lengths $helds {0.84 0.0 0.84 0.84 0.84 1.2 1.2 0.24} $extremes]
 check_error "array_start: plate not reset to vss" {hold::array_start $table 1.2} "*plate at 0.840 V when the low reset*"
-set table [synthetic_array $edges $lengths $helds {0.84 0.0 0.84 0.84 0.24 0.24} $extremes]
+set table [synthetic_array $edges $lengths $helds {0.84 0.0 0.0 0.84 0.84 1.2 0.24 0.24} $extremes]
 check_error "array_start: plate not reset to vdd" {hold::array_start $table 1.2} "*plate at 0.240 V when the high reset*"
-set table [synthetic_array [lrange $edges 0 4] [lrange $lengths 0 4] [lrange $helds 0 4] [lrange $plates 0 4] [lrange $extremes 0 4]]
-check_error "array_start: a hold missing" {hold::array_start $table 1.2} "*found 5 holds*"
+set table [synthetic_array [lrange $edges 0 6] [lrange $lengths 0 6] [lrange $helds 0 6] [lrange $plates 0 6] [lrange $extremes 0 6]]
+check_error "array_start: a hold missing" {hold::array_start $table 1.2} "*found 7 holds*"
 set table [synthetic_array $edges $lengths $helds $plates $extremes]
 dict unset table v(array_plate)
 check_error "array_start: no plate column" {hold::array_start $table 1.2} "*no column 'v(array_plate)'*"

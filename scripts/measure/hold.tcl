@@ -95,11 +95,13 @@ proc hold::offset {table supply} {
 }
 
 # converter array reset to vss before a 0.84 V sample and to vdd before a
-# 0.24 V sample. At each level a short hold sets the history, the reset hold
-# follows, and then a stretched hold whose plate starts at the sample. The
-# charge that x loses is the hold capacitor times the shift of the value held
-# 400 ns into the reset hold against that of the next hold, positive when out
-# ends high. What the reset disturbs and has not settled by then counts too.
+# 0.24 V sample. At each level a short hold sets the history, two reset holds
+# follow, the array drawing its stated current from out in the first and
+# feeding it in the second, and then a stretched hold whose plate starts at
+# the sample and draws nothing. The charge that x loses is the hold capacitor
+# times the shift of the value held 400 ns into a reset hold against that of
+# the reference hold, positive when out ends high. What the reset disturbs and
+# has not settled by then counts too.
 proc hold::array_start {table supply {hold_capacitor 3e-12}} {
     variable sample_delay
     variable settled_delay
@@ -108,29 +110,33 @@ proc hold::array_start {table supply {hold_capacitor 3e-12}} {
     set x [waveform::column $table v(xdut.x)]
     set plate [waveform::column $table v(array_plate)]
     set edges [hold::edges $table $supply]
-    if {[llength $edges] != 6} {
-        error "array_start: found [llength $edges] holds, expected 6"
+    if {[llength $edges] != 8} {
+        error "array_start: found [llength $edges] holds, expected 8"
     }
 
     set figures {}
     set errors {}
     set x_low 1e9
     set x_high -1e9
-    foreach {preset reset reference} $edges name {low high} rail [list 0.0 $supply] {
-        set start [waveform::at $times $plate $reset]
-        if {abs($start - $rail) > 0.05} {
-            error "array_start: plate at [format %.3f $start] V when the $name reset hold begins, not $rail V"
-        }
-        set held [waveform::at $times $out [expr {$reset + $sample_delay}]]
+    foreach {preset draw feed reference} $edges name {low high} rail [list 0.0 $supply] {
         set next [waveform::at $times $out [expr {$reference + $sample_delay}]]
         set settled [waveform::at $times $out [expr {$reference + $settled_delay}]]
-        set error [expr {1e3 * ($held - $settled)}]
-        lappend errors $error
-        dict set figures settle_${name}_mv $error
-        dict set figures charge_${name}_fc [expr {1e15 * $hold_capacitor * ($held - $next)}]
-        lassign [waveform::extremes $times $x $reset [expr {$reset + $sample_delay}]] low high
-        set x_low [expr {min($x_low, $low)}]
-        set x_high [expr {max($x_high, $high)}]
+        foreach reset [list $draw $feed] way {draw feed} {
+            set start [waveform::at $times $plate $reset]
+            if {abs($start - $rail) > 0.05} {
+                error "array_start: plate at [format %.3f $start] V when the $name reset hold begins, not $rail V"
+            }
+            set held($way) [waveform::at $times $out [expr {$reset + $sample_delay}]]
+            set error [expr {1e3 * ($held($way) - $settled)}]
+            lappend errors $error
+            dict set figures settle_${name}_${way}_mv $error
+            dict set figures charge_${name}_${way}_fc [expr {1e15 * $hold_capacitor * ($held($way) - $next)}]
+            lassign [waveform::extremes $times $x $reset [expr {$reset + $sample_delay}]] low high
+            set x_low [expr {min($x_low, $low)}]
+            set x_high [expr {max($x_high, $high)}]
+        }
+        # out moved by the array current alone, from drawing to feeding
+        dict set figures current_shift_${name}_mv [expr {1e3 * ($held(feed) - $held(draw))}]
     }
     return [dict merge [dict create \
         settle_error_mv [expr {abs([waveform::worst $errors])}] \
