@@ -86,16 +86,21 @@ its plate anywhere from ``vss`` to ``vdd``, and its on-resistance may reach
 8 kOhm. The benches switch the array through a 4/0.13 um NMOS and a
 16/0.26 um PMOS. The plate may start a hold at the previous sample, or reset to
 ``vss`` or ``vdd``. While connected, the array may draw a DC current of at most
-60 nA from ``vout`` or feed that much into it, which covers the leakage of a
-plate reset pair of a 10/0.13 um NMOS and a 20/0.13 um PMOS at fast_hot.
+60 nA from ``vout`` or feed that much into it. A plate reset pair of a
+10/0.13 um NMOS and a 20/0.13 um PMOS leaks 10 to 27 nA through each device
+at fast_hot and 17 nA net at most (operating point of the pair alone, plate at
+0.24 to 0.84 V, ff models).
 
 ``en`` may rise only once ``vdd`` is within 1.08 to 1.32 V, because the
 sequencer does not watch the supply. ``ready`` rises 29 converter clocks after
 the two-stage synchroniser, 1.883 us after ``en`` in the wake-up bench and
 1.94 us at the latest clock phase, and falls at once when ``en`` falls. The
-first falling ``clk_s`` edge may follow ``ready`` by 5 ns. The 2 us wake-up
-time holds for ``clk_c`` at most 3% below 16 MHz (15.5 MHz), because ``ready``
-counts converter clocks.
+first falling ``clk_s`` edge may follow ``ready`` by 5 ns. Because ``ready``
+counts converter clocks, the 2 us wake-up time holds for ``clk_c`` down to
+15.6 MHz (2.5% slow), which scales the 1.94 us at the latest clock phase to
+1.99 us. With the clock 5% slow, ``ready`` rose 1.986 us after ``en`` (the
+wake-up deck with a 65.625 ns clock period, ``signoff sim`` at slow_hot,
+extracted), which scales to 2.04 us at the latest phase.
 
 ``iref`` must be at 1 uA when ``en`` rises and may stop while ``en`` is low.
 The power-down current is given with ``iref`` stopped, and the wake-up figures
@@ -113,7 +118,7 @@ input span                    0.24 to 0.84 V
 source impedance              up to 1 kOhm
 reference current ``iref``    1 uA while ``en`` is high
 sample clock ``clk_s``        1 MHz, 50% duty, edges of 0.2 ns
-converter clock ``clk_c``     16 MHz, at least 15.5 MHz
+converter clock ``clk_c``     16 MHz, at least 15.6 MHz
 load on ``vout``              2 pF array, switched as above
 ============================  ===========================================
 

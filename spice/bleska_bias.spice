@@ -47,7 +47,7 @@ xvcm_clamp vcm en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds vcm at vss in po
 * ready. The main divider alone was still closing the last 0.3 mv at ready,
 * and the slope left there is stored as offset in the first sample.
 xfast_on1 vdd fast_b fast_mid vdd sg13_lv_pmos w=24u l=0.2u ; with xfast_on2 three top switches, keeps the ratio
-xfast_on2 fast_mid fast_b fast_top vdd sg13_lv_pmos w=24u l=0.2u ; stacked, 20 na less leakage in power-down at fast_hot
+xfast_on2 fast_mid fast_b fast_top vdd sg13_lv_pmos w=24u l=0.2u ; stacked against power-down leakage
 xfast1 fast_top fast_upper1 vss rppd w=0.5u l=6.66u ; a third of the unit
 xfast2 fast_upper1 fast_upper2 vss rppd w=0.5u l=6.66u ; same unit
 xfast3 fast_upper2 fast_upper3 vss rppd w=0.5u l=6.66u ; same unit
