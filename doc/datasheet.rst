@@ -63,19 +63,19 @@ it sees the same drain voltage as its copy at the tail, which keeps about
 Pins
 ----
 
-=============  =========  ==========================================================
+=============  =========  =============================================================
 Pin            Direction  Description
-=============  =========  ==========================================================
+=============  =========  =============================================================
 ``vin``        in         input, 0.24 to 0.84 V, from a source of up to 1 kOhm
 ``vout``       out        held sample into the converter's 2 pF array
 ``clk_s``      in         1 MHz sample clock, 50% duty, high for track
 ``clk_c``      in         16 MHz converter clock, counted by the sequencer
-``iref``       in         1 uA reference current into the pin, returning to ``vss``
+``iref``       in         1 uA into the pin while ``en`` is high, returning to ``vss``
 ``en``         in         high to run, low for power-down
 ``ready``      out        high once the next held sample is valid
 ``vdd``        supply     1.08 to 1.32 V
 ``vss``        supply     ground
-=============  =========  ==========================================================
+=============  =========  =============================================================
 
 Hold begins at the 50% point of the falling ``clk_s`` edge at the pin, and the
 held value is valid 400 ns later. The converter's array must be open in track.
@@ -85,14 +85,26 @@ switch may leak at most 7 nA into or out of ``vout`` while it is open, with
 its plate anywhere from ``vss`` to ``vdd``, and its on-resistance may reach
 8 kOhm. The benches switch the array through a 4/0.13 um NMOS and a
 16/0.26 um PMOS. The plate may start a hold at the previous sample, or reset to
-``vss`` or ``vdd``.
+``vss`` or ``vdd``. While connected, the array may draw a DC current of at most
+60 nA from ``vout`` or feed that much into it. A plate reset pair of a
+10/0.13 um NMOS and a 20/0.13 um PMOS leaks 10 to 27 nA through each device
+at fast_hot and 17 nA net at most (operating point of the pair alone, plate at
+0.24 to 0.84 V, ff models).
 
 ``en`` may rise only once ``vdd`` is within 1.08 to 1.32 V, because the
 sequencer does not watch the supply. ``ready`` rises 29 converter clocks after
 the two-stage synchroniser, 1.883 us after ``en`` in the wake-up bench and
 1.94 us at the latest clock phase, and falls at once when ``en`` falls. The
-first falling ``clk_s`` edge may follow ``ready`` by 5 ns. ``iref`` must flow
-in power-down too.
+first falling ``clk_s`` edge may follow ``ready`` by 5 ns. Because ``ready``
+counts converter clocks, the 2 us wake-up time holds for ``clk_c`` down to
+15.6 MHz (2.5% slow), which scales the 1.94 us at the latest clock phase to
+1.99 us. With the clock 5% slow, ``ready`` rose 1.986 us after ``en`` (the
+wake-up deck with a 65.625 ns clock period, ``signoff sim`` at slow_hot,
+extracted), which scales to 2.04 us at the latest phase.
+
+``iref`` must be at 1 uA when ``en`` rises and may stop while ``en`` is low.
+The power-down current is given with ``iref`` stopped, and the wake-up figures
+with ``iref`` starting at the rising edge of ``en``.
 
 Operating conditions
 --------------------
@@ -104,9 +116,9 @@ supply ``vdd``                1.08 to 1.32 V
 temperature                   -40 to 85 C
 input span                    0.24 to 0.84 V
 source impedance              up to 1 kOhm
-reference current ``iref``    1 uA
+reference current ``iref``    1 uA while ``en`` is high
 sample clock ``clk_s``        1 MHz, 50% duty, edges of 0.2 ns
-converter clock ``clk_c``     16 MHz
+converter clock ``clk_c``     16 MHz, at least 15.6 MHz
 load on ``vout``              2 pF array, switched as above
 ============================  ===========================================
 
