@@ -44,7 +44,7 @@ xreset_high array_plate reset_high vdd_bench vdd_bench sg13_lv_pmos w=8u l=0.13u
 * the array's own current while connected, at the pin table's limit: drawn
 * from vout in the first reset hold at each level and fed into it in the
 * second, none in the reference holds
-.param array_current=60n
+.param array_current=2n
 varray_current current_sign 0 pwl(0 0 2.5u 0 2.5002u 1 3.5u 1 3.5002u -1 4.5u -1 4.5002u 0
 + 9.05u 0 9.0502u 1 10.05u 1 10.0502u -1 11.05u -1 11.0502u 0)
 barray_current array_plate 0 i={array_current}*v(current_sign)*v(array_on)/v(vdd_bench)

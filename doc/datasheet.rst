@@ -86,10 +86,14 @@ its plate anywhere from ``vss`` to ``vdd``, and its on-resistance may reach
 8 kOhm. The benches switch the array through a 4/0.13 um NMOS and a
 16/0.26 um PMOS. The plate may start a hold at the previous sample, or reset to
 ``vss`` or ``vdd``. While connected, the array may draw a DC current of at most
-60 nA from ``vout`` or feed that much into it. A plate reset pair of a
-10/0.13 um NMOS and a 20/0.13 um PMOS leaks 10 to 27 nA through each device
-at fast_hot and 17 nA net at most (operating point of the pair alone, plate at
-0.24 to 0.84 V, ff models).
+2 nA from ``vout`` or feed that much into it. The amplifier's closed-loop
+output resistance in hold is 1/(gm x feedback factor), 8.6 to 12.1 kOhm at
+the slow corners and fast_hot, so each further nA moves the held value by
+about 12 uV. A plate reset pair of a 10/0.13 um NMOS and a 20/0.13 um PMOS
+leaks 10 to 27 nA through each device at fast_hot and 17 nA net at most
+(operating point of the pair alone, plate at 0.24 to 0.84 V, ff models), so
+the converter's plate reset devices must be near minimum width or open while
+the array is connected.
 
 ``en`` may rise only once ``vdd`` is within 1.08 to 1.32 V, because the
 sequencer does not watch the supply. ``ready`` rises 29 converter clocks after
