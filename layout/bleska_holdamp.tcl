@@ -20,9 +20,9 @@ set devices {
     xpdiode     p     pdlow      pgate    vdd       vdd   20    1     4
     xcaspd      p     pgate      vbp      pdlow     vdd   40    0.5   8
     xsinkn      n     sinkn      left     foots     vss   10    2     2
-    xcasn       n     out        casgn    sinkn     vss   20    0.5   4
+    xcasn       n     out        vbn      sinkn     vss   20    0.5   4
     xsrcp       p     srcp       pgate    vdd       vdd   20    1     4
-    xcasp       p     out        casgp    srcp      vdd   80    0.5   16
+    xcasp       p     out        vbp      srcp      vdd   40    0.5   8
     xsensepa    p     senpa      pgate    vdd       vdd   20    1     4
     xcaspa      p     nodea      vbp      senpa     vdd   40    0.5   8
     xsensena    n     senna      left     foota     vss   10    2     2
@@ -44,27 +44,14 @@ set devices {
     xdiodec     p     diodec     diodec   vdd       vdd   40    0.5   20
     xboostb     p     tail       diodec   vdd       vdd   34    0.5   17
     xbleedc     n     diodec     bleed    footbc    vss   1.2   4     1
-    xbiasp1     p     vbn2       ibias    vdd       vdd   8     2     2
-    xbiasa      p     vbn2       diodea   vdd       vdd   8     0.5   4
-    xbiasc      p     vbn2       diodec   vdd       vdd   8     0.5   4
-    xbiasn1     n     vbn        vbn      nbias     vss   10    0.5   2
-    xbiasn1b    n     nbias      vbn      footn     vss   2     4     1
-    xbiasn1t    n     vbn2       vbn2     vbn       vss   8     0.5   2
-    xbiasn2     n     vbp2       vbn      nbiasp    vss   10    0.5   2
-    xbiasn2b    n     nbiasp     vbn      footp     vss   2     4     1
-    xbiasp2t    p     vbp2       vbp2     vbp       vdd   16    0.5   2
-    xbiasp2     p     vbp        vbp      pbias     vdd   20    0.5   4
-    xbiasp2b    p     pbias      vbp      vdd       vdd   8     4     1
-    xauxnt      p     auxnt      ibias    vdd       vdd   4     2     1
-    xauxn1      p     casgn      sinkn    auxnt     vdd   1     1     1
-    xauxn2      p     auxnm      leftlow  auxnt     vdd   1     1     1
-    xauxnd      n     auxnm      auxnm    vss       vss   2     4     1
-    xauxnm      n     casgn      auxnm    vss       vss   2     4     1
-    xauxpt      n     auxpt      bleed    footbr    vss   1     4     1
-    xauxp1      n     casgp      srcp     auxpt     vss   0.3   1     1
-    xauxp2      n     auxpm      pdlow    auxpt     vss   0.3   1     1
-    xauxpd      p     auxpm      auxpm    vdd       vdd   1     1     1
-    xauxpm      p     casgp      auxpm    vdd       vdd   1     1     1
+    xbiasp1     p     vbn2       ibias    vdd       vdd   16    2     4
+    xbiasa      p     vbn2       diodea   vdd       vdd   16    0.5   8
+    xbiasc      p     vbn2       diodec   vdd       vdd   16    0.5   8
+    xbiasn1     n     vbn        vbn      footn     vss   2     4     1
+    xbiasn1t    n     vbn2       vbn2     vbn       vss   16    0.5   4
+    xbiasn2     n     vbp2       vbn      footp     vss   2     4     1
+    xbiasp2t    p     vbp2       vbp2     vbp       vdd   32    0.5   4
+    xbiasp2     p     vbp        vbp      vdd       vdd   2     4     1
     xbleedref   p     bleed      ibias    vdd       vdd   4     2     1
     xbleeddiode n     bleed      bleed    footbr    vss   2     4     1
     xenp        p     enb        en       vdd       vdd   0.5   0.13  1
@@ -98,14 +85,14 @@ set devices {
 # rows from the bottom up: name, tap net, then placements left to right
 # a device named n times is split into n equal placements, name:k gives one of k fingers
 set rows {
-    footers   vss   xfootl xfoots xfoota xfootb xfootr xfootc xfootd xfootn xfootp xfootbr xfootba xfootbc xenn xclleft xclright xclvbn xclbleed xbleeda xbleedc xbleeddiode xbiasn1b xbiasn2b xauxpt xauxp1 xauxp2 xauxnd xauxnm
+    footers   vss   xfootl xfoots xfoota xfootb xfootr xfootc xfootd xfootn xfootp xfootbr xfootba xfootbc xenn xclleft xclright xclvbn xclbleed xbleeda xbleedc xbleeddiode xbiasn1 xbiasn2
     nmirror   vss   xsinkn xloadl xsensena xcopyl xcopyl xsensena xloadl xsinkn xloadr xcopyr xsensenb xsensenb xcopyr xloadr
-    ncascode  vss   xcasn xcasna xcasl xcascl xcasr xcascr xcasnb xgatea xgateb xbiasn1t xbiasn1 xbiasn2
-    pcascode  vdd   xcasp xcaspa xcaspd xcaspdl xcaspb xbiasp2t xbiasp2
+    ncascode  vss   xcasn xcasna xcasl xcascl xcasr xcascr xcasnb xgatea xgateb xbiasn1t
+    pcascode  vdd   xcasp xcaspa xcaspd xcaspdl xcaspb xbiasp2t
     pmirror   vdd   xpdiode xsrcp xsensepa xpdiodel xsensepb xsensepb xpdiodel xsensepa xsrcp xpdiode xpdiode xsrcp xsensepa xpdiodel xsensepb xsensepb xpdiodel xsensepa xsrcp xpdiode
     boosta    vdd   xbiasa xdiodea:5 xboosta:5 xdiodea:5 xboosta:4 xdiodea:5 xboosta:4 xdiodea:5 xboosta:4 xbiasa
     boostc    vdd   xbiasc xdiodec:5 xboostb:5 xdiodec:5 xboostb:4 xdiodec:5 xboostb:4 xdiodec:5 xboostb:4 xbiasc
-    pbias     vdd   xclref xclpd xclpdl xcla xclc xclvbp xenp xtail xbiasp1 xtail xtail xref xbleedref xtail xtail xbiasp1 xtail xbiasp2b xauxnt xauxn1 xauxn2 xauxpd xauxpm
+    pbias     vdd   xclref xclpd xclpdl xcla xclc xclvbp xenp xtail xbiasp1 xtail xbiasp1 xtail xref xbleedref xtail xbiasp1 xtail xbiasp1 xtail xbiasp2
     pair      tail  dpair xinl xinr xinr xinl xinl xinr xinr xinl dpair
     replica   dropa xrepa:4 xrepa:4
 }
@@ -114,9 +101,8 @@ set rows {
 set nets {
     vss en enb footl foots foota footb footr footc footd footn footp footba footbc footbr
     leftlow rightlow copylow copyllow sinkn senna sennb
-    nbias nbiasp auxpt auxnm
-    left right out nodea nodeb vbn vbn2 vbp vbp2 bleed casgn casgp
-    pgate pgatel pdlow pdllow srcp senpa senpb pbias auxnt auxpm diodea dropa diodec tail ibias vcm inp inn vdd
+    left right out nodea nodeb vbn vbn2 vbp vbp2 bleed
+    pgate pgatel pdlow pdllow srcp senpa senpb diodea dropa diodec tail ibias vcm inp inn vdd
 }
 
 # spacings in um

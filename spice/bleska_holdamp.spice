@@ -23,13 +23,13 @@ xcaspd pgate vbp pdlow vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ same cascode as ever
 
 * output stacks
 xsinkn sinkn left foots vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 copy of i_l, sinks at out
-xcasn out casgn sinkn vss sg13_lv_nmos w=20u l=0.5u ng=4 $ regulated, so that sinkn copies leftlow
+xcasn out vbn sinkn vss sg13_lv_nmos w=20u l=0.5u ng=4 $ weak inversion cascode
 xsrcp srcp pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 1:1 copy of i_r, sources at out
-xcasp out casgp srcp vdd sg13_lv_pmos w=80u l=0.5u ng=16 $ regulated. twice the width of the other pmos cascodes lowers its vsg, so the nmos aux pair below stays saturated at ss and 85 c
+xcasp out vbp srcp vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ weak inversion cascode
 
 * rectifier for i_l above i_r
 xsensepa senpa pgate vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ 1:1 sense copy of i_r
-xcaspa nodea vbp senpa vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xcaspd
+xcaspa nodea vbp senpa vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ matches xcasp
 xsensena senna left foota vss sg13_lv_nmos w=10u l=2u ng=2 $ 1:1 sense copy of i_l
 xcasna nodea vbn senna vss sg13_lv_nmos w=20u l=0.5u ng=4 $ matches xcasn, keeps the copy offset low
 xgatea diodea vbn2 nodea vss sg13_lv_nmos w=20u l=0.5u ng=4 $ common gate, passes only i_l - i_r, sized as xcasl
@@ -55,35 +55,14 @@ xboostb tail diodec vdd vdd sg13_lv_pmos w=34u l=0.5u ng=17 $ 17 of 20 units set
 xbleedc diodec bleed footbc vss sg13_lv_nmos w=1.2u l=4u ng=1 $ matches xbleeda
 
 * cascode bias
-* The output cascodes no longer hang on vbn and vbp, so the legs run at 2 ua.
-* Each leg is a cascode replica on a bottom device in triode with its gate on
-* the cascode bias, so that the bottom drains sit a few ut above ground at
-* every temperature instead of a fixed vgs difference.
-xbiasp1 vbn2 ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2 $ 2 ua, two reference units
-xbiasa vbn2 diodea vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ 4 of 20 units, so vbn follows the boosted tail
-xbiasc vbn2 diodec vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 $ 4 of 20 units, so vbn follows the boosted tail
-xbiasn1 vbn vbn nbias vss sg13_lv_nmos w=10u l=0.5u ng=2 $ replica of the nmos cascodes at their idle current density
-xbiasn1b nbias vbn footn vss sg13_lv_nmos w=2u l=4u ng=1 $ triode, sets the bottom drains near 0.1 v cold and 0.14 v hot
-xbiasn1t vbn2 vbn2 vbn vss sg13_lv_nmos w=8u l=0.5u ng=2 $ lifts vbn2 about a vgs above vbn for the rectifier gates
-xbiasn2 vbp2 vbn nbiasp vss sg13_lv_nmos w=10u l=0.5u ng=2 $ copy of the vbn leg for the pmos side
-xbiasn2b nbiasp vbn footp vss sg13_lv_nmos w=2u l=4u ng=1 $ matches xbiasn1b
-xbiasp2t vbp2 vbp2 vbp vdd sg13_lv_pmos w=16u l=0.5u ng=2 $ drops vbp2 about a vsg below vbp. no gate has used vbp2 since both rectifiers' common-gate devices became nmos; the device stays, because without it the vbp leg and vbp move
-xbiasp2 vbp vbp pbias vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ replica of the pmos cascodes at their idle current density
-xbiasp2b pbias vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 $ triode, as xbiasn1b
-
-* output cascode regulation
-* Each aux amplifier holds the output bottom drain at the drain of its diode
-* side, so the output copies match the load and the stack gains about 25 db.
-xauxnt auxnt ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 1 ua, one reference unit
-xauxn1 casgn sinkn auxnt vdd sg13_lv_pmos w=1u l=1u ng=1 $ pmos pair, since sinkn sits near 0.1 v
-xauxn2 auxnm leftlow auxnt vdd sg13_lv_pmos w=1u l=1u ng=1 $ matches xauxn1
-xauxnd auxnm auxnm vss vss sg13_lv_nmos w=2u l=4u ng=1 $ long l for the aux gain
-xauxnm casgn auxnm vss vss sg13_lv_nmos w=2u l=4u ng=1 $ matches xauxnd
-xauxpt auxpt bleed footbr vss sg13_lv_nmos w=1u l=4u ng=1 $ 0.5 ua. at 1 ua the boosted phase margin at slow_cold fell to 37 degrees
-xauxp1 casgp srcp auxpt vss sg13_lv_nmos w=0.3u l=1u ng=1 $ low w/l lifts its vgs above the cascode vsg, so it stays saturated
-xauxp2 auxpm pdlow auxpt vss sg13_lv_nmos w=0.3u l=1u ng=1 $ matches xauxp1
-xauxpd auxpm auxpm vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ short l keeps the mirror pole above the boosted crossover
-xauxpm casgp auxpm vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ matches xauxpd
+xbiasp1 vbn2 ibias vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ 4 ua, four reference units, so the bias lines recover from a step within 100 ns
+xbiasa vbn2 diodea vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ 8 of 20 units, so vbn follows the boosted tail
+xbiasc vbn2 diodec vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ 8 of 20 units, so vbn follows the boosted tail
+xbiasn1 vbn vbn footn vss sg13_lv_nmos w=2u l=4u ng=1 $ low w/l puts vbn one vdsat above the cascode vgs
+xbiasn1t vbn2 vbn2 vbn vss sg13_lv_nmos w=16u l=0.5u ng=4 $ lifts vbn2 about a vgs above vbn for the rectifier gates
+xbiasn2 vbp2 vbn footp vss sg13_lv_nmos w=2u l=4u ng=1 $ 4 ua copy for the pmos side
+xbiasp2t vbp2 vbp2 vbp vdd sg13_lv_pmos w=32u l=0.5u ng=4 $ drops vbp2 about a vsg below vbp. no gate has used vbp2 since both rectifiers' common-gate devices became nmos; the device stays, because without it the vbp leg and vbp move
+xbiasp2 vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 $ low w/l puts vbp one vdsat below the cascode vsg
 
 * bleed bias, fixed so that the bleeds do not follow the boost
 xbleedref bleed ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 1 ua copy of the reference
