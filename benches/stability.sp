@@ -40,12 +40,14 @@ rsourcet vin vint 1k
 
 * hold: phi2 high, phi1 and phi1e low, the array connected through its switch
 * The pass devices are the bench fixture's array switch.
-* x and y float on their capacitors, so 1e9 h inductors give them an
-* operating point and leave the loop open above 1 hz. Resistive 1 gohm paths
-* left the operating point of the boosted loops unsolved at slow_cold once
-* both output cascodes were regulated, and the transient that ngspice falls
-* back on is too short for them. Nodes behind the open switches leak almost
-* nothing at -40 C, so every node also gets a 100 gohm shunt.
+* x and y float on their capacitors, so 1e15 h inductors give them an
+* operating point and leave the loop open from 1 hz up. Their resonance with
+* the capacitors must stay below 1 hz, and 1e9 h put it at 3 hz, where the
+* boosted crossover was then read. With resistive 1 gohm
+* paths a regulated output stack left the boosted operating point unsolved at
+* slow_cold, and the transient that ngspice then falls back on is too short
+* for those paths. Nodes behind the open switches leak almost nothing at
+* -40 C, so every node also gets a 100 gohm shunt.
 .option rshunt=1e11
 xhold yh xh drvh ibiash vcmh en vdd vss bleska_holdamp
 vzh outh drvh dc 0 ac 0
@@ -56,8 +58,8 @@ rsourceh vin vinh 1k
 xpassnh outh vdd plateh vss sg13_lv_nmos w=4u l=0.13u ng=1
 xpassph outh vss plateh vdd sg13_lv_pmos w=16u l=0.26u ng=2
 xarrayh plateh vss cap_cmim w=36.5u l=36.5u
-ldcxh outh xh 1e9
-ldcyh vcmh yh 1e9
+ldcxh outh xh 1e15
+ldcyh vcmh yh 1e15
 
 * hold with the array switch open, as in the first 60 ns of each hold
 xholdo yo xo drvo ibiaso vcmo en vdd vss bleska_holdamp
@@ -69,8 +71,8 @@ rsourceo vin vino 1k
 xpassno outo vss plateo vss sg13_lv_nmos w=4u l=0.13u ng=1
 xpasspo outo vdd plateo vdd sg13_lv_pmos w=16u l=0.26u ng=2
 xarrayo plateo vss cap_cmim w=36.5u l=36.5u
-ldcxo outo xo 1e9
-ldcyo vcmo yo 1e9
+ldcxo outo xo 1e15
+ldcyo vcmo yo 1e15
 
 * boosted: both hold connections with ibias raised until the balanced tail equals the peak tail
 xboost yb xb drvb ibiasb vcmb en vdd vss bleska_holdamp
@@ -82,8 +84,8 @@ rsourceb vin vinb 1k
 xpassnb outb vdd plateb vss sg13_lv_nmos w=4u l=0.13u ng=1
 xpasspb outb vss plateb vdd sg13_lv_pmos w=16u l=0.26u ng=2
 xarrayb plateb vss cap_cmim w=36.5u l=36.5u
-ldcxb outb xb 1e9
-ldcyb vcmb yb 1e9
+ldcxb outb xb 1e15
+ldcyb vcmb yb 1e15
 
 xboostp yp xp drvp ibiasp vcmp en vdd vss bleska_holdamp
 vzp outp drvp dc 0 ac 0
@@ -94,8 +96,8 @@ rsourcep vin vinp 1k
 xpassnp outp vss platep vss sg13_lv_nmos w=4u l=0.13u ng=1
 xpasspp outp vdd platep vdd sg13_lv_pmos w=16u l=0.26u ng=2
 xarrayp platep vss cap_cmim w=36.5u l=36.5u
-ldcxp outp xp 1e9
-ldcyp vcmp yp 1e9
+ldcxp outp xp 1e15
+ldcyp vcmp yp 1e15
 
 * dc step for the peak tail: x swept about vcm, out held at 0 V or vdd
 xstep vcms xs outs ibiass vcms en vdd vss bleska_holdamp
@@ -115,7 +117,7 @@ vgin gin vcmg 0
 xprobesinkn probedsinkn probegsinkn probessinkn vss sg13_lv_nmos w=10u l=2u ng=2
 xprobecasn probedcasn probegcasn probescasn vss sg13_lv_nmos w=20u l=0.5u ng=4
 xprobesrcp probedsrcp probegsrcp probessrcp vdd sg13_lv_pmos w=20u l=1u ng=4
-xprobecasp probedcasp probegcasp probescasp vdd sg13_lv_pmos w=80u l=0.5u ng=16
+xprobecasp probedcasp probegcasp probescasp vdd sg13_lv_pmos w=40u l=0.5u ng=8
 vprobedsinkn probedsinkn 0 0
 vprobegsinkn probegsinkn 0 0
 vprobessinkn probessinkn 0 0
@@ -133,9 +135,9 @@ vprobescasp probescasp 0 0
 set num_threads=1
 
 * idle and peak tail from the output currents of the dc step
-* Each sweep starts at the balanced input and runs outwards, because the
-* operating point with the pair fully steered and out on a rail does not
-* converge from scratch with the regulated cascodes.
+* Each sweep starts at the balanced input and runs outwards, because with a
+* regulated output stack the operating point with the pair fully steered and
+* out on a rail does not converge from scratch.
 dc vstep 0 -0.3 -0.002
 let current = i(vmeas)
 let supply = v(vdd)[0]
@@ -249,13 +251,13 @@ foreach levelvalue $lowinput $highinput
   let terminals[1] = v(xgain.left)
   let terminals[2] = v(xgain.foots)
   let terminals[3] = v(outg)
-  let terminals[4] = v(xgain.casgn)
+  let terminals[4] = v(xgain.vbn)
   let terminals[5] = v(xgain.sinkn)
   let terminals[6] = v(xgain.srcp)
   let terminals[7] = v(xgain.pgate)
   let terminals[8] = v(vdd)
   let terminals[9] = v(outg)
-  let terminals[10] = v(xgain.casgp)
+  let terminals[10] = v(xgain.vbp)
   let terminals[11] = v(xgain.srcp)
   set position = 0
   foreach device sinkn casn srcp casp
