@@ -580,6 +580,89 @@ Switch devices above vdd at the clock edges
    of the logic edges, which the bench's own inverter output shows as well.
    Not fixed, since the transient rating of sg13_lv is not in the project.
 
+Accurate sample and fair benches
+--------------------------------
+
+Figures in this section are from ``signoff sim signoff/bleska.toml BENCH
+--corner CORNER`` on the extracted amplifier with the other blocks as
+schematics, unless another run is named.
+
+Array plate emptied at t = 0
+   The wake-up, hold, offset, track, supply and model decks set the array
+   plate with ``.ic`` under ``uic``. Every node then starts at 0 V, the array
+   gate's inverter too, so its PMOS conducted at once and emptied the plate
+   into ``vout``, and the first hold always began from a plate near ``vss``.
+   An ideal switch in the fixture now holds the plate at ``plate_start``
+   until ``plate_release``, before the first hold, and every post prints the
+   plate at the first sampling edge (``plate_first_v``). The two model decks
+   carry the same switch. No deck under ``benches/`` uses ``.ic`` now.
+
+First sample after ready with a fair plate
+   With the plate held at 0.84 V until the first 0.24 V sample and ``iref``
+   starting with ``en``, the first sample at slow_hot was 0.391 mV off
+   (0.088 mV for the reverse step), because ``vcm`` was still rising about
+   2 mV/us when ready rose and the reference switch stored its slope. An
+   ideal ``vcm`` behind 1 kOhm gave 0.116 mV, and a divider of half the
+   resistance 0.188 mV for 4.9 uA more. The bias block now starts ``vcm``
+   through a second divider of a third of the resistance, switched off about
+   0.55 us after ``en`` by a timer whose edge is squared first. Without the
+   squaring, the top switch opened nanoseconds before the bottom one and
+   pulled ``vcm`` 23 mV down (0.69 mV). The wake-up deck runs two fresh
+   transients, one for each step direction, since a second wake-up in the
+   same transient read 12% better than a fresh one. The row takes the worse:
+   0.268 mV at slow_hot, 0.152 mV at fast_hot, and ``vcm`` within 0.049 mV
+   of its level at ready at every corner. The fast start adds about 15 nA
+   of power-down current (182 nA at fast_hot) and no active current.
+
+vcm still moving after a full-scale hold
+   ``vcm`` jumps about 1.4 mV when track begins, from the reference switch's
+   channel charge, and recovers through the divider. At the sampling edge of
+   the track after a full-scale hold it is still 0.13 to 0.39 mV off its
+   settled level at the four corners and 0.61 mV at fast_hot_wcs. This is
+   printed as the stretch row vcm_recovery.
+
+Connected array current
+   At 60 nA drawn or fed while connected, array_start read 0.548, 0.962 and
+   0.735 mV at slow_cold, slow_hot and fast_hot. In hold the amplifier's
+   closed-loop output resistance is 1/(gm x feedback factor), 8.6 to
+   12.1 kOhm, and gm is set by the idle tail, which is at its row. The reset
+   plate alone costs 0.236 mV at slow_hot, which leaves room for about
+   2.8 nA there. The pin table states 2 nA and the bench runs at it both
+   ways.
+
+vmax warning of the divider resistors
+   The kit's rppd model defaults ``vmax`` to 9.9e9 V, so its warning only
+   fires on a diverging solver iteration. A 2e10 V source on one unit
+   reproduces it, and no bench run of this issue printed it. The units carry
+   at most 17 uA and 57 mV each, and the kit's Process Specification
+   (section Rppd) gives a current density limit of 1.2 mA/um and no voltage
+   rating.
+
+Sequencer current after ready
+   With the routed kit cells and the flow's wire capacitance in place of
+   d_cosim, the supply bench read 58.37 uA at tt, of which the sequencer and
+   its rail drew 3.41 uA while its flip-flops kept counting at 16 MHz. Its
+   registers now run on a clock gated off once ``ready`` is set and opened
+   again by a new ``en``, through the kit's clock-gating cell. The sequencer
+   then draws 0.22 uA and the macro 55.21 uA at tt (61.20 uA at fast_hot).
+
+DC transfer read at the end of each hold
+   The hold bench takes 13 levels from 0.24 to 0.84 V in 50 mV steps in an
+   order that jumps, at 1 MS/s, and reads each at the end of its hold. On
+   the landed amplifier the endpoint-fit INL was 0.170, 0.108, 0.389 and
+   0.641 mV at tt, slow_cold, slow_hot and fast_hot, the largest near 0.34 V
+   at fast_hot, where the output cascodes run short.
+
+Model's x error from a cubic fit
+   The model's track error was a cubic through the track sweep from -4 to
+   4 uA, while a 490 kHz sine draws at most 2.9 uA. The fit put the third
+   harmonic at 0.50 mV where the sweep itself gives 0.75 mV, so the model
+   read 55.9 dB at tt against 52.6 dB on the transistors. The model now
+   interpolates the sweep at 17 points 0.5 uA apart, which reads 52.5 dB at
+   tt. The 13 transfer levels of the model's hold path are read at the end of
+   1 us holds, because the model adds its own settling: read at 480 ns they
+   put the slow_hot agreement at 0.332 mV, and read settled at 0.202 mV.
+
 Sequencer
 ---------
 
