@@ -10,6 +10,14 @@ xautozero x phi1e out vss sg13_lv_nmos w=10u l=0.13u ng=2 ; under 5 kohm at vcm 
 xreference y phi1e vcm vss sg13_lv_nmos w=10u l=0.13u ng=2 ; same device as the autozero switch
 xreference_cap y vss cap_cmim w=44.7u l=44.7u ; 3.0 pf, matches the hold capacitor seen from x
 
+* reference switch compensation
+* The dummy takes back from vcm the channel charge that the reference switch
+* leaves there at each sampling edge and returns it at track start, so that
+* the divider no longer recovers it during the track. It is clocked by phi2,
+* which rises after phi1e falls, because a dummy turning on before the switch
+* opens would pull y down at the sampling edge.
+xreference_dummy vcm phi2 vcm vss sg13_lv_nmos w=10u l=0.13u ng=2 ; same device as the reference switch, since a half-size dummy left vcm 0.08 mv high at slow_hot
+
 * flip switch, a transmission gate sized from the slow_cold sweep
 xflip_n a phi2 out vss sg13_lv_nmos w=20u l=0.13u ng=2 ; under 3 kohm at mid-span with the pmos, slow_cold, wide fingers conduct better there
 xflip_p a phi2_b out vdd sg13_lv_pmos w=40u l=0.13u ng=4 ; twice the nmos, carries the upper span
