@@ -615,11 +615,64 @@ First sample after ready with a fair plate
    of power-down current (182 nA at fast_hot) and no active current.
 
 vcm still moving after a full-scale hold
-   ``vcm`` jumps about 1.4 mV when track begins, from the reference switch's
-   channel charge, and recovers through the divider. At the sampling edge of
-   the track after a full-scale hold it is still 0.13 to 0.39 mV off its
-   settled level at the four corners and 0.61 mV at fast_hot_wcs. This is
-   printed as the stretch row vcm_recovery.
+   At the sampling edge of the track after a full-scale hold, ``vcm`` was
+   0.13 to 0.39 mV off its settled level at the four corners and 0.61 mV at
+   fast_hot_wcs. Meters on ``vcm`` at each block showed two causes. The
+   reference switch leaves about 5 to 7 fC on each side when it opens, and
+   takes its channel charge back from ``y`` and ``vcm`` together when track
+   begins, which left 0.22 mV at the edge at slow_hot. The amplifier's
+   ``vcm`` pin, the gate of the rectifier's replica device, draws or feeds
+   8 to 26 fC while the rectifier fires in the first 100 ns of a track after
+   a 0.84 V hold. Four attempts on the first cause, at slow_hot and fast_hot:
+
+   1. A half-size dummy on phi1e_b: 0.130 and 0.330 mV, since phi1e_b rises
+      while the switch is still closed.
+   2. A half-size dummy on phi2: 0.077 and 0.271 mV.
+   3. The same with the divider units 17 um long instead of 20 um (about
+      0.9 uA more): 0.068 and 0.226 mV.
+   4. A full-size dummy on phi2, which cancels the switch's charge exactly:
+      0.103 and 0.193 mV, with the divider as it was.
+
+   The fourth is built. It takes the first sample after ready at slow_hot
+   from 0.268 to 0.115 mV. What is left comes from the amplifier's pin and
+   changes sign with the corner (-0.279 mV at slow_cold, 0.193 mV at
+   fast_hot), so the stretch row vcm_recovery stays missed. Between phi2
+   falling and phi1e rising ``vcm`` is cut off for 2 to 4 ns and dips by up
+   to 77 mV at slow_cold before ``y`` connects; no row sees it.
+
+Attempts on the output stacks
+   The stability bench now prints each output-stack device's drain-source
+   and saturation voltage at the span ends. On the landed core at 85 C and
+   out = 0.24 V the NMOS bottom device has 207 to 217 mV against a
+   saturation voltage of 148 to 150 mV and its cascode 22 to 33 mV against
+   134 to 139 mV, and at slow_hot and out = 0.84 V the PMOS cascode has
+   27 mV against 135 mV. A plain stack needs about 0.29 V at 85 C and has
+   0.24 V, and even saturated it gives 58 to 63 dB at mid-span.
+
+   1. Cascode-bias legs as cascode replicas on a bottom device in triode
+      with its gate on the cascode bias, plain cascodes (schematic, a probe
+      deck of the open loop on the bias block): with a 4 um wide replica the
+      lowest end-of-span gain was 52.8, 53.4, 45.6 and 44.4 dB at tt,
+      slow_cold, slow_hot and fast_hot. Widening the old diodes instead took
+      fast_hot to 45.5 dB and slow_cold down to 33 dB.
+   2. The same legs at 2 uA with regulated output cascodes, a PMOS
+      auxiliary pair holding sinkn at leftlow and an NMOS pair holding srcp
+      at pdlow (extracted, 10,637 um2 drawn): 70.9 dB at fast_hot, 72.2 to
+      78.8 dB at slow_cold, but 64.1 dB at 0.84 V at slow_hot. The stability
+      bench emulates the boosted tail by raising ibias, which multiplied the
+      auxiliary currents by about 7, and the PMOS auxiliary loop then peaked
+      near the main crossover (boosted margin 20.4 degrees at slow_cold).
+      With a 0.5 uA auxiliary tail the margin was 46.1 degrees, but the hold
+      settling at slow_hot read 0.311 mV (0.302 mV with the legs back at
+      4 uA, which took the active current at tt to 61.96 uA). The auxiliary
+      loops at 0.5 to 1 uA are slow against the 30 ns closed-loop time
+      constant. Reverted.
+
+   With both stacks regulated, the operating point from scratch failed at
+   slow_cold, and ngspice's fallback transient left x and y unsettled and
+   read the hold loop at about -3 dB. The stability bench now takes the hold
+   loops' DC point through 1e15 H inductors (at 1e9 H they resonated with the
+   hold capacitors near 3 Hz) and sweeps the DC step outwards from balance.
 
 Connected array current
    At 60 nA drawn or fed while connected, array_start read 0.548, 0.962 and

@@ -469,3 +469,133 @@ other corners were not run for the review.
      - Not fixed. The budget of the boost sensing is 14 uA, and the active
        current row holds with 4 uA to spare.
      - ``supply`` at tt (row active_current).
+
+Review of the built brief
+-------------------------
+
+The landed design was reviewed again from outside (Bleska design review,
+section Review of the built brief), with benches that the design had not yet
+run. Each finding is kept below with what was done. Runs are ``signoff sim
+signoff/bleska.toml BENCH --corner CORNER`` on the extracted amplifier with
+the other blocks as schematics, or the CI run named in the README, and the
+crossings are ``tclsh scripts/crossings.tcl BENCH CORNER`` (corner crossings
+note).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - what was done
+     - covered by
+   * - T1
+     - The wake-up bench's ``.ic`` on the array plate was emptied into
+       ``vout`` at t = 0 under ``uic``, so every first hold began from a
+       plate near ``vss``.
+     - high
+     - The fixture holds the plate through an ideal switch that opens before
+       the first hold, and every post prints the plate at the first sampling
+       edge. The wake-up deck runs two fresh transients, plate at 0.84 V with
+       a 0.24 V first sample and the reverse, and the row takes the worse.
+       ``vcm`` now starts through a fast divider for its first 0.55 us
+       (design notes, first sample after ready with a fair plate).
+     - ``wakeup`` at four corners (rows wakeup_settling, wakeup_vcm), and at
+       the crossings.
+   * - T2
+     - The power-down row left out ``iref``, which the pin table required
+       in power-down.
+     - medium
+     - ``iref`` starts and stops with ``en`` in every bench, and the pin
+       table lets it stop in power-down.
+     - ``wakeup`` at four corners, ``powerdown`` at fast_hot.
+   * - T3
+     - The supply bench ran the sequencer through d_cosim, which draws no
+       current.
+     - high
+     - The supply bench simulates the routed kit cells with the flow's wire
+       capacitance and prints the current of every block. The sequencer's
+       registers run on a clock gated off once ``ready`` is set.
+     - ``supply`` at tt (row active_current), and a planted fault that opens
+       the clock gate with ``en`` (row sequencer_bench).
+   * - T4
+     - The stability bench kept the array on ``out`` for the whole hold.
+     - medium
+     - Each phase-margin row takes the worse of the array open and the array
+       connected through its switch, in one deck. The open array is the worse
+       at every corner.
+     - ``stability`` at four corners (rows phase_margin_idle,
+       phase_margin_boosted).
+   * - T5
+     - The track phase stores a compressed error at 490 kHz (49.8 dB at
+       fast_hot).
+     - high
+     - Not fixed. The row runs at four corners on nine phases and prints its
+       largest harmonic. The boost cut through the boost diodes' gate clamps
+       was not tried, and the earlier attempts stand.
+     - ``track`` at four corners (stretch row track_linearity, pending).
+   * - T6
+     - The held value bows over the span at the hot corners.
+     - high
+     - The hold bench holds 13 levels in an order that jumps and prints the
+       endpoint-fit INL. The bow follows the open-loop gain (T13).
+     - ``hold`` at four corners (row transfer_inl).
+   * - T7
+     - The connected array's own current was not in the pin table.
+     - medium
+     - The pin table states 2 nA in either direction and the closed-loop
+       output resistance, and ``array_start`` draws and feeds it. At 60 nA
+       the row missed at every corner (design notes, connected array
+       current).
+     - ``array_start`` at slow_cold, slow_hot and fast_hot.
+   * - T8
+     - The model out of the box was not the datasheet's model.
+     - medium
+     - The defaults are written from the model bench at tt by
+       ``scripts/model_defaults.tcl`` (``make model-defaults``). The static
+       error comes from 13 transfer levels and the track error from the
+       track sweep itself. ``agreement_mv`` is in ``as_printed``. Seeded
+       noise in the model and the effective bits behind an ideal converter
+       are not built.
+     - ``model`` at four corners (rows model_agreement, sfdr and the stretch
+       rows), and the 490 kHz comparison in the datasheet.
+   * - T9
+     - The macro cannot be placed, since only the amplifier is drawn.
+     - high
+     - Belongs to the drawing and integration work that follows. The locked
+       limits of the remaining blocks and of the macro are in ``signoff/``
+       and the undrawn cells are in the pending list.
+     - Later work.
+   * - T10
+     - Wake-up left 3% for the converter clock's tolerance.
+     - low
+     - The pin table states that the 2 us wake-up holds for ``clk_c`` down
+       to 15.6 MHz (2.5% slow). With a 5% slow clock ``ready`` rose at
+       1.986 us at slow_hot.
+     - ``wakeup`` with ``clock_period`` set to 65.625 ns at slow_hot, a
+       figure outside CI.
+   * - T11
+     - A newcomer's path has rough edges.
+     - low
+     - Belongs to the integration work that follows.
+     - Later work.
+   * - T12
+     - The first sample after ``ready`` missed at a crossing, and ``vcm``
+       was still moving.
+     - high
+     - ``vcm`` is within 0.05 mV of its level at ``ready`` at every corner
+       (fast start, T1). Its recovery in a track after a full-scale hold is
+       printed as a stretch row. The vmax warning was traced to the kit's
+       default and never fires at a real bias (design notes).
+     - ``wakeup`` at four corners and the crossings (rows wakeup_vcm and
+       stretch row vcm_recovery).
+   * - T13
+     - The output stacks lose their gain through the cascode.
+     - medium
+     - The stability bench prints each output-stack device's drain-source
+       and saturation voltage at the span ends, and the pending reason is
+       written from them. Replica-biased and regulated cascodes were tried
+       (design notes, attempts on the output stacks).
+     - ``stability`` at four corners and the crossings (row open_loop_gain,
+       pending).
