@@ -47,11 +47,14 @@ set devices {
     xbiasp1     p     vbn2       ibias    vdd       vdd   16    2     4
     xbiasa      p     vbn2       diodea   vdd       vdd   16    0.5   8
     xbiasc      p     vbn2       diodec   vdd       vdd   16    0.5   8
-    xbiasn1     n     vbn        vbn      footn     vss   2     4     1
+    xbiasn1     n     vbn        vbn      nbias     vss   20    0.5   4
+    xbiasn1b    n     nbias      vbn      footn     vss   4      4     1
     xbiasn1t    n     vbn2       vbn2     vbn       vss   16    0.5   4
-    xbiasn2     n     vbp2       vbn      footp     vss   2     4     1
+    xbiasn2     n     vbp2       vbn      nbiasp    vss   20    0.5   4
+    xbiasn2b    n     nbiasp     vbn      footp     vss   4      4     1
     xbiasp2t    p     vbp2       vbp2     vbp       vdd   32    0.5   4
-    xbiasp2     p     vbp        vbp      vdd       vdd   2     4     1
+    xbiasp2     p     vbp        vbp      pbias     vdd   40    0.5   8
+    xbiasp2b    p     pbias      vbp      vdd       vdd   16    4     1
     xbleedref   p     bleed      ibias    vdd       vdd   4     2     1
     xbleeddiode n     bleed      bleed    footbr    vss   2     4     1
     xenp        p     enb        en       vdd       vdd   0.5   0.13  1
@@ -85,14 +88,14 @@ set devices {
 # rows from the bottom up: name, tap net, then placements left to right
 # a device named n times is split into n equal placements, name:k gives one of k fingers
 set rows {
-    footers   vss   xfootl xfoots xfoota xfootb xfootr xfootc xfootd xfootn xfootp xfootbr xfootba xfootbc xenn xclleft xclright xclvbn xclbleed xbleeda xbleedc xbleeddiode xbiasn1 xbiasn2
+    footers   vss   xfootl xfoots xfoota xfootb xfootr xfootc xfootd xfootn xfootp xfootbr xfootba xfootbc xenn xclleft xclright xclvbn xclbleed xbleeda xbleedc xbleeddiode xbiasn1b xbiasn2b
     nmirror   vss   xsinkn xloadl xsensena xcopyl xcopyl xsensena xloadl xsinkn xloadr xcopyr xsensenb xsensenb xcopyr xloadr
-    ncascode  vss   xcasn xcasna xcasl xcascl xcasr xcascr xcasnb xgatea xgateb xbiasn1t
-    pcascode  vdd   xcasp xcaspa xcaspd xcaspdl xcaspb xbiasp2t
+    ncascode  vss   xcasn xcasna xcasl xcascl xcasr xcascr xcasnb xgatea xgateb xbiasn1t xbiasn1 xbiasn2
+    pcascode  vdd   xcasp xcaspa xcaspd xcaspdl xcaspb xbiasp2t xbiasp2
     pmirror   vdd   xpdiode xsrcp xsensepa xpdiodel xsensepb xsensepb xpdiodel xsensepa xsrcp xpdiode xpdiode xsrcp xsensepa xpdiodel xsensepb xsensepb xpdiodel xsensepa xsrcp xpdiode
     boosta    vdd   xbiasa xdiodea:5 xboosta:5 xdiodea:5 xboosta:4 xdiodea:5 xboosta:4 xdiodea:5 xboosta:4 xbiasa
     boostc    vdd   xbiasc xdiodec:5 xboostb:5 xdiodec:5 xboostb:4 xdiodec:5 xboostb:4 xdiodec:5 xboostb:4 xbiasc
-    pbias     vdd   xclref xclpd xclpdl xcla xclc xclvbp xenp xtail xbiasp1 xtail xbiasp1 xtail xref xbleedref xtail xbiasp1 xtail xbiasp1 xtail xbiasp2
+    pbias     vdd   xclref xclpd xclpdl xcla xclc xclvbp xenp xtail xbiasp1 xtail xbiasp1 xtail xref xbleedref xtail xbiasp1 xtail xbiasp1 xtail xbiasp2b
     pair      tail  dpair xinl xinr xinr xinl xinl xinr xinr xinl dpair
     replica   dropa xrepa:4 xrepa:4
 }
@@ -101,8 +104,9 @@ set rows {
 set nets {
     vss en enb footl foots foota footb footr footc footd footn footp footba footbc footbr
     leftlow rightlow copylow copyllow sinkn senna sennb
+    nbias nbiasp
     left right out nodea nodeb vbn vbn2 vbp vbp2 bleed
-    pgate pgatel pdlow pdllow srcp senpa senpb diodea dropa diodec tail ibias vcm inp inn vdd
+    pgate pgatel pdlow pdllow srcp senpa senpb pbias diodea dropa diodec tail ibias vcm inp inn vdd
 }
 
 # spacings in um

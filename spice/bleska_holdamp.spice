@@ -55,14 +55,20 @@ xboostb tail diodec vdd vdd sg13_lv_pmos w=34u l=0.5u ng=17 $ 17 of 20 units set
 xbleedc diodec bleed footbc vss sg13_lv_nmos w=1.2u l=4u ng=1 $ matches xbleeda
 
 * cascode bias
+* Each leg is a replica of an output cascode on a triode bottom device, so
+* that the short output stacks keep the same split between cascode and bottom
+* device at every corner. A long-l diode leg left the cascodes in triode hot.
 xbiasp1 vbn2 ibias vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ 4 ua, four reference units, so the bias lines recover from a step within 100 ns
 xbiasa vbn2 diodea vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ 8 of 20 units, so vbn follows the boosted tail
 xbiasc vbn2 diodec vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ 8 of 20 units, so vbn follows the boosted tail
-xbiasn1 vbn vbn footn vss sg13_lv_nmos w=2u l=4u ng=1 $ low w/l puts vbn one vdsat above the cascode vgs
+xbiasn1 vbn vbn nbias vss sg13_lv_nmos w=20u l=0.5u ng=4 $ replica of xcasn at its idle current
+xbiasn1b nbias vbn footn vss sg13_lv_nmos w=4u l=4u ng=1 $ triode, gate on vbn. 3u and 5u both raised the worst transfer inl
 xbiasn1t vbn2 vbn2 vbn vss sg13_lv_nmos w=16u l=0.5u ng=4 $ lifts vbn2 about a vgs above vbn for the rectifier gates
-xbiasn2 vbp2 vbn footp vss sg13_lv_nmos w=2u l=4u ng=1 $ 4 ua copy for the pmos side
+xbiasn2 vbp2 vbn nbiasp vss sg13_lv_nmos w=20u l=0.5u ng=4 $ copy of the vbn leg for the pmos side
+xbiasn2b nbiasp vbn footp vss sg13_lv_nmos w=4u l=4u ng=1 $ matches xbiasn1b
 xbiasp2t vbp2 vbp2 vbp vdd sg13_lv_pmos w=32u l=0.5u ng=4 $ drops vbp2 about a vsg below vbp. no gate has used vbp2 since both rectifiers' common-gate devices became nmos; the device stays, because without it the vbp leg and vbp move
-xbiasp2 vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 $ low w/l puts vbp one vdsat below the cascode vsg
+xbiasp2 vbp vbp pbias vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ replica of xcasp at its idle current
+xbiasp2b pbias vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=1 $ triode, as xbiasn1b
 
 * bleed bias, fixed so that the bleeds do not follow the boost
 xbleedref bleed ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 1 ua copy of the reference
