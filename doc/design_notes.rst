@@ -587,6 +587,58 @@ Figures in this section are from ``signoff sim signoff/bleska.toml BENCH
 --corner CORNER`` on the extracted amplifier with the other blocks as
 schematics, unless another run is named.
 
+Current by block
+   The supply bench simulates the routed sequencer as kit cells with the
+   flow's wire capacitance and meters each block's supply in a copy of the
+   top netlist that ``scripts/supply_meters.tcl`` writes into the deck. The
+   mean over two 1 MS/s periods after ``ready``, in uA:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - block
+        - tt, before the clock gate
+        - tt, this issue
+        - fast_hot, this issue
+      * - sequencer with its rail
+        - 3.410
+        - 0.223
+        - 0.563
+      * - pin buffers and gates
+        - 0.450
+        - 0.477
+        - 0.563
+      * - bias
+        - 5.044
+        - 5.044
+        - 6.095
+      * - clock generator
+        - 0.660
+        - 0.673
+        - 0.925
+      * - input switch
+        - 0.240
+        - 0.240
+        - 0.306
+      * - hold capacitor block
+        - 0.000
+        - 0.000
+        - 0.000
+      * - hold amplifier
+        - 48.567
+        - 48.567
+        - 52.749
+      * - total
+        - 58.370
+        - 55.221
+        - 61.201
+
+   The changes of this issue are paid for in it: the clock gate saves
+   3.19 uA, the fast start of ``vcm`` draws nothing once the wake-up is
+   over, and the reference switch's dummy adds 13 nA to the clock generator's
+   load. The boost sensing chain (about 14 uA) and the two cascode-bias legs
+   (4 uA each) were not cut. The 54 uA aim is missed by 1.2 uA.
+
 Array plate emptied at t = 0
    The wake-up, hold, offset, track, supply and model decks set the array
    plate with ``.ic`` under ``uic``. Every node then starts at 0 V, the array
@@ -667,6 +719,20 @@ Attempts on the output stacks
       4 uA, which took the active current at tt to 61.96 uA). The auxiliary
       loops at 0.5 to 1 uA are slow against the 30 ns closed-loop time
       constant. Reverted.
+   3. The legs of the first attempt with the 4 uA of the landed legs and
+      plain cascodes, drawn and extracted, with the NMOS triode replica swept
+      (PMOS replica 16/4 um): the DC transfer's INL at slow_hot and fast_hot
+      was 0.315 and 0.225 mV at 3 um, 0.296 and 0.153 mV at 4 um, and 0.343
+      and 0.155 mV at 5 um, against 0.389 and 0.641 mV on the landed core.
+      8 um put xsinkn in triode over the whole span (41.1 dB at slow_hot on
+      the schematic). At 4 um and out = 0.24 V, xsinkn has 170 mV and xcasn
+      69 mV at fast_hot (saturation voltages 150 and 135 mV), and the lowest
+      gain is 44.4 dB at fast_hot and 53.2 dB at slow_cold. The active
+      current at tt rose from 55.21 to 58.43 uA, all of it in the amplifier,
+      although the idle tail did not rise, and the boost loop gain at
+      slow_cold over 40 seeds fell from 0.789 to 0.771. This is built, since
+      it halves the worst bow and keeps every binding row. Legs at 2 uA were
+      not tried.
 
    With both stacks regulated, the operating point from scratch failed at
    slow_cold, and ngspice's fallback transient left x and y unsettled and
