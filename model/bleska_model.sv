@@ -32,26 +32,26 @@ module bleska_model (
 
   // hold capacitor and the loads on out
   real c_hold = 3.10679e-12;
-  real c_out = 2.85639e-12;
+  real c_out = 2.86006e-12;
 
   // track: x against the current into it, x_track + x_shift at -4 to 4 uA in steps of 0.5 uA
-  real x_track = 0.521243;
-  real x_shift[17] = '{-0.0301382, -0.027042, -0.0238136, -0.020427, -0.0168558, -0.0130761, -0.00904444, -0.00470853, 0, 0.00468003, 0.00899275, 0.0130053, 0.0167728, 0.0203251, 0.0236979, 0.0269154, 0.0299975};
+  real x_track = 0.521238;
+  real x_shift[17] = '{-0.0298492, -0.0267919, -0.0235962, -0.0202407, -0.0167073, -0.0129621, -0.00896577, -0.00466726, 0, 0.00463958, 0.00891703, 0.0128972, 0.0166337, 0.0201556, 0.0234977, 0.0266813, 0.0297339};
 
   // hold: boosted slew, then the closed loop
-  real i_branch = 3.91551e-06;
-  real a_rise = 0.852086;
-  real a_fall = 0.847183;
-  real f_cross = 3.35527e+06;
-  real phase_margin = 79.5982;
-  real t_boost_rise = 4.3974e-08;
-  real t_boost_fall = 6.41029e-08;
+  real i_branch = 3.91475e-06;
+  real a_rise = 0.85416;
+  real a_fall = 0.848693;
+  real f_cross = 3.42439e+06;
+  real phase_margin = 78.7331;
+  real t_boost_rise = 4.365e-08;
+  real t_boost_fall = 6.49785e-08;
 
   // held error at 0.24 to 0.84 V in steps of 50 mV
-  real held_error[13] = '{0.000398974, 0.000203416, 0.000133811, 4.21251e-05, -2.71015e-05, -9.25681e-05, -0.000135843, -0.000330375, -0.000389717, -0.000438786, -0.0004819, -0.000522703, -0.000562091};
+  real held_error[13] = '{0.000460635, 0.000345378, 0.000259703, 0.000173735, 9.68779e-05, 2.52227e-05, -3.37075e-05, -0.000203899, -0.000265623, -0.000315131, -0.000359992, -0.00040192, -0.000440778};
 
   // bias lines after bias_en
-  real t_bias = 1.87223e-07;
+  real t_bias = 1.89467e-07;
   // end of written defaults
 
   // state
