@@ -32,7 +32,8 @@ First review
        The nominal tt run reads 0.861 with the pair fully switched one way,
        within 0.02 of the designed 17/20, and 0.816 the other way, 0.034 low
        because the tail loses headroom when the input device at vcm carries
-       it all. Row boost_loop_gain is listed in the pending list.
+       it all. Row boost_loop_gain has since been met (Review of the boost
+       rectifier change, R1).
    * - R2
      - A loop with A at or above 1 clips at its headroom and passes both boost
        rows with a ratio of 13 and a loop gain of 0.85.
@@ -130,20 +131,20 @@ Second review
        harmonics. At tt it gives 25 mV at the fundamental, a third harmonic of
        0.77 mV and 52.3 dB spur-free, which confirms the case. The suggested
        fix (x held by a low-impedance vcm in track) needs a vcm buffer and
-       gives up the autozero, so it waits for its own review. Listed in the
-       pending list.
-     - Stretch row track_linearity on ``track`` at tt; the model is not built.
+       gives up the autozero, so it waits for its own review. Still open
+       (T5 below).
+     - Stretch row track_linearity on ``track``, now at four corners on nine
+       phases, and the model's sfdr row.
    * - C2
      - Charge left on the converter's array, or a noise capacitor discharged
        to vss, pulls out down when the flip switch closes, and x then falls
        below vss for a 0.84 V sample.
      - high
-     - The noise capacitor is never discharged; it stays on out. The array's
-       connection time and starting voltage are not yet agreed in the pin
-       table, and the benches keep the array connected.
-     - Row x_headroom on ``hold.x_min_v`` at every corner, 0.056 V at
-       fast_hot. The array behind a switch at its worst starting voltage is
-       listed in the pending list.
+     - The noise capacitor is never discharged; it stays on out. The pin
+       table now states the array's connection time (60 to 400 ns into hold)
+       and its starting voltage, and every whole-circuit bench switches it.
+     - Row x_headroom on ``hold.x_min_v`` at every corner, and
+       ``array_start`` with the plate reset to vss and vdd.
    * - C3
      - With the PMOS output cascode out of saturation at slow_cold and a 0.84
        V sample, the gain falls to 40 dB and the held value is 4 mV off, yet
@@ -151,12 +152,11 @@ Second review
        and the offset bench samples only 0.54 V.
      - medium
      - Still open. The lowest open-loop gain over out from 0.24 to 0.84 V
-       is printed by ``stability``. It is 58.3 dB at slow_cold, lowest at
-       0.24 V, because the bottom devices of the output stacks sit at the
-       weak-inversion knee. Longer cascodes gained 1 to 2 dB at mid-span and
-       lost 6 dB at 0.24 V, so a regulated cascode is the next step.
-     - Row open_loop_gain on ``stability.gain_min_db`` at slow_cold, listed in
-       the pending list.
+       is printed by ``stability`` at every corner, with the output stacks'
+       node voltages (T13 below). The hold bench's 13-level transfer now
+       samples the whole span.
+     - Row open_loop_gain on ``stability.gain_min_db`` at four corners, and
+       row transfer_inl, both in the pending list.
    * - C4
      - The loop gain was the largest of the sweep, so a loop with A of 0.90
        in one direction and 0.60 in the other passed both limits.
@@ -249,7 +249,8 @@ as their runs are made.
        of the input device were simulated (design notes, attempts on the
        open-loop gain, third attempt) and read 0.83 at tt, but they belong to
        the amplifier that was not kept.
-     - ``boost`` at four corners and 40 seeds (row boost_loop_gain, pending).
+     - ``boost`` at four corners and 40 seeds (row boost_loop_gain, met since
+       the rectifier change).
    * - D4
      - The planted runaway fault can catch nothing while boost_loop_gain
        fails without it.
@@ -257,7 +258,9 @@ as their runs are made.
      - Not fixed, since the row is missed. The fault now patches the drawn
        core as well as the schematic, because every whole-circuit bench
        simulates the extracted core.
-     - The faults check of ``signoff run`` (pending).
+     - The faults check of ``signoff run``. The fault is now aimed at the row
+       boost_tail_ratio of the stability bench, which it fails at tt and
+       fast_hot, so it reruns four short runs instead of 160 boost runs.
    * - D5
      - The offset row bounds the spread about the mean only.
      - low
@@ -292,7 +295,8 @@ as their runs are made.
      - The noise bench prints each term and the largest devices of each at
        the real loads (D1). Six mirror devices give about 64% of the hold
        term at fast_hot.
-     - ``noise`` at four corners (row noise, pending).
+     - ``noise`` at four corners (row noise, met since the noise capacitor
+       change).
    * - D10
      - A switched array leaves out lighter in track.
      - high
@@ -302,10 +306,9 @@ as their runs are made.
    * - D11
      - The noise levers of the plan do not fit the headroom.
      - high
-     - Not fixed. The noise row keeps its three recorded attempts and its
-       best figure in the pending list, and the terms at the real loads are
-       in the table below.
-     - ``noise`` at four corners (row noise, pending).
+     - The noise row was met later (design notes, held noise over 150 uV at
+       85 C), and the terms at the real loads are in the table below.
+     - ``noise`` at four corners (row noise).
    * - D12
      - The boosted margin falls once the loop gain is restored.
      - high
