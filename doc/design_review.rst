@@ -542,8 +542,11 @@ note).
      - The held value bows over the span at the hot corners.
      - high
      - The hold bench holds 13 levels in an order that jumps and prints the
-       endpoint-fit INL. The bow follows the open-loop gain (T13).
-     - ``hold`` at four corners (row transfer_inl).
+       endpoint-fit INL. The bow follows the open-loop gain (T13). The
+       cascode-bias legs are now cascode replicas on triode bottom devices,
+       which took the worst INL from 0.641 mV (fast_hot) to 0.296 mV
+       (slow_hot), still over the 0.29 mV of the row.
+     - ``hold`` at four corners (row transfer_inl, pending).
    * - T7
      - The connected array's own current was not in the pin table.
      - medium
@@ -598,7 +601,8 @@ note).
      - medium
      - The stability bench prints each output-stack device's drain-source
        and saturation voltage at the span ends, and the pending reason is
-       written from them. Replica-biased and regulated cascodes were tried
-       (design notes, attempts on the output stacks).
+       written from them. Replica-biased legs with plain cascodes are built
+       (44.4 dB at fast_hot against 34.7 dB), and regulated cascodes were
+       tried and reverted (design notes, attempts on the output stacks).
      - ``stability`` at four corners and the crossings (row open_loop_gain,
        pending).
