@@ -205,11 +205,14 @@ gnuplot-nox, rsync, time) and fails when a tool or a path is missing.
 | `make test` | the tests of the project's measurement code, Tcl and the layout rule script |
 | `make all` | builds the sequencer for d_cosim, its netlist of kit cells, the drawn core, the routed sequencer and the model |
 | `make model` | verilates the real-number model and its bench into `build/model/` |
+| `make model-defaults` | runs the model bench at tt on the extracted core and writes the model's defaults from it |
 | `make layout` | draws the hold amplifier with Magic, extracts it, and writes `doc/layout_holdamp.png` |
 | `make flow` | places and routes the sequencer with the stock OpenROAD flow and writes its routed netlist of kit cells |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, and fails on any violation |
 | `make datasheet` | draws the datasheet's curves into `doc/` from the sign-off run in `build/signoff/bleska` (`RUN_FOLDER` and `OUT_FOLDER` choose others) |
 | `make sequencer` | the sequencer in d_cosim at tt, and its netlist of kit cells at fast_hot: wake-up, clear and leakage |
+| `tclsh scripts/crossings.tcl BENCH CORNER` | one bench at a corner crossing on the extracted core, with its figures (corner crossings note) |
+| `tclsh scripts/supply_meters.tcl --write` | writes the supply bench's metered copy of the top netlist again, which `make test` requires after any change to `spice/bleska.spice` |
 | `signoff run signoff/bleska.toml` | the sign-off of the whole circuit, with the extracted core, the model, the sequencer's benches and its flow |
 | `signoff run signoff/bleska_holdamp.toml` | the sign-off of the drawn core alone: DRC, LVS, area and the stability bench |
 
@@ -297,16 +300,18 @@ the metal edge that lies on each wide edge shields that edge.
 `model/bleska_model.sv` is a real-number SystemVerilog model of the macro with
 the pins of `bleska`, the analog ones as `real`. It instantiates the
 sequencer's RTL, so `ready` and the bias follow the same count. Its parameters
-are plusargs whose defaults are the model bench's figures at tt, and the
-model bench gives every corner its own from block runs in the same sign-off
-run. The datasheet describes the equations, the parameters and the agreement
-with the transistors.
+are plusargs. Their defaults are written into the model by
+`scripts/model_defaults.tcl` from the model bench's run at tt on the extracted
+core (`make model-defaults`), and the model bench gives every corner its own
+from block runs in the same sign-off run. The datasheet describes the
+equations, the parameters and the agreement with the transistors.
 
 The `model` bench (`scripts/model_bench.tcl`) runs the input switch bench, an
 amplifier deck (`benches/model/amplifier.sp`: output currents, boost build-up,
-track error, loads and hold loop) and a hold-path deck
-(`benches/model/hold_path.sp`: settled held error at 0.24, 0.54 and 0.84 V
-after a step, bias settling) through the sign-off's models and cells, runs the
+track sweep, loads and hold loop) and a hold-path deck
+(`benches/model/hold_path.sp`: settled held error at 13 levels from 0.24 to
+0.84 V taken in an order that jumps, bias settling) through the sign-off's
+models and cells, runs the
 model on the 0.6 V steps and on a 4096-sample 490 kHz full-scale sine, and
 runs the whole circuit on the same steps (`benches/model/steps.sp`).
 
