@@ -428,15 +428,18 @@ Track
 
       (r_source + ron(v)) i + x_error(i) = vin - v
       dv/dt = i / c_hold
-      x_error(i) = e1 i + e2 i^2 + e3 i^3
 
    where ``v`` is the sampled level. ``ron`` is linear between its seven
-   levels, and ``x_error`` runs on straight outside the swept 4 uA.
+   levels. ``x_error`` is ``x_shift`` at 17 track currents from -4 to 4 uA
+   in steps of 0.5 uA, linear between them and straight past the ends, read
+   from a DC sweep of a current into ``x`` with the amplifier in its track
+   connection.
 
 Hold
-   On the falling ``clk_s`` edge the target is ``v + held_error(v)``, the
-   quadratic through the settled held errors at 0.24, 0.54 and 0.84 V, which
-   carry the offset, the pedestal and the gain error. ``out`` starts from
+   On the falling ``clk_s`` edge the target is ``v + held_error(v)``, linear
+   between the settled held errors at 13 levels from 0.24 to 0.84 V in steps
+   of 50 mV, each read at the end of a 1 us hold that follows a jump, which
+   carry the offset, the pedestal, the gain error and the bow. ``out`` starts from
    ``x_track``. While the error is larger than the linear loop can follow,
    ``out`` slews with an output current that builds up from the idle
    ``2 i_branch`` to ``I0 / (1 - A) = 2 i_branch / (1 - a)`` with the boost
@@ -455,9 +458,17 @@ Wake-up
    ``1 - exp(-t / t_bias)`` after ``bias_en``, and with ``iref`` / 1 uA.
    In power-down ``vout`` is ``vss``.
 
-Parameters are plusargs (``+name=value``, SI units). The defaults are the tt
-figures of the model bench, rounded, and the model bench gives each corner its
-own from block runs. The table gives them at the four corners of the CI run.
+Parameters are plusargs (``+name=value``, SI units, arrays as ``ron0`` to
+``ron6``, ``x_shift0`` to ``x_shift16`` and ``held_error0`` to
+``held_error12``). The defaults of the measured parameters are written into
+the model by ``scripts/model_defaults.tcl`` from the model bench's run at tt on
+the extracted core (``make model-defaults``), and the model bench gives each
+corner its own from block runs. The integration parameters are set by hand:
+``r_source`` (1 kOhm), ``c_array`` (2 pF), ``t_array_connect`` (60 ns),
+``t_array_leave`` (401 ns) and ``plate_start`` (0 V, the array plate before
+the first hold). The model is built with ``make model`` and run as
+``build/model/bleska_model_tb +name=value ...``. The table gives the measured
+parameters at the four corners of the CI run.
 
 =====================  ==========  ==========  ==========  ==========  =======================================================
 Parameter              tt          slow_cold   slow_hot    fast_hot    Block run
