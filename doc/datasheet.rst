@@ -476,44 +476,43 @@ Parameter              tt          slow_cold   slow_hot    fast_hot    Block run
 ``ron`` at 0.24 V      110.4       149.2       162.0       103.7       switch bench (Ohm)
 ``ron`` at 0.84 V      140.8       217.4       218.5       121.4       switch bench (Ohm)
 ``c_hold``             3.107       3.413       3.415       2.803       capacitance at ``a``, switches open (pF)
-``c_out``              2.856       3.109       3.137       2.617       capacitance on ``out`` in hold, amplifier off (pF)
+``c_out``              2.860       3.113       3.140       2.621       capacitance on ``out`` in hold, amplifier off (pF)
 ``c_array``            2.004       2.204       2.205       1.805       the benches' array (pF)
-``x_track``            0.521       0.469       0.469       0.574       ``x`` in track at zero current (V)
-``e1``                 8.76        7.50        10.79       9.95        slope of ``x`` against track current (kOhm)
-``e3``                 -84.4       -72.1       -107.5      -97.9       cubic term of ``x`` (uV/uA^3)
-``i_branch``           3.92        3.54        3.76        4.38        idle output-branch current (uA)
-``a_rise``             0.852       0.824       0.833       0.868       from the peak sourced current
-``a_fall``             0.847       0.835       0.835       0.851       from the peak sunk current
-``t_boost_rise``       44          34          52          68          63% of the boost after a step of ``x`` (ns)
-``t_boost_fall``       64          58          77          93          the same, sinking (ns)
-``f_cross``            3.36        3.67        2.48        3.35        hold loop crossover, array on (MHz)
-``phase_margin``       79.6        83.5        82.4        76.2        hold loop, array on (deg)
-``held_error`` 0.24 V  0.366       0.242       0.904       1.045       hold path, after a step (mV)
-``held_error`` 0.54 V  -0.190      -0.116      -0.266      -0.360      hold path, after a step (mV)
-``held_error`` 0.84 V  -0.577      -0.296      -0.923      -1.036      hold path, after a step (mV)
-``t_bias``             187         213         220         157         ibias and ``vcm`` within 1%, over ln 100 (ns)
+``x_track``            0.521       0.469       0.469       0.573       ``x`` in track at zero current (V)
+``x_shift`` at -3 uA   -23.60      -20.25      -28.77      -26.81      track sweep (mV)
+``x_shift`` at 3 uA    23.50       20.04       28.62       26.65       track sweep (mV)
+``i_branch``           3.91        3.55        3.74        4.23        idle output-branch current (uA)
+``a_rise``             0.854       0.784       0.828       0.866       from the peak sourced current
+``a_fall``             0.849       0.838       0.839       0.847       from the peak sunk current
+``t_boost_rise``       44          35          52          54          63% of the boost after a step of ``x`` (ns)
+``t_boost_fall``       65          58          73          82          the same, sinking (ns)
+``f_cross``            3.42        3.74        2.55        3.29        hold loop crossover, array on (MHz)
+``phase_margin``       78.7        82.6        81.8        76.9        hold loop, array on (deg)
+``held_error`` 0.24 V  0.461       0.490       0.687       0.497       hold path, settled (mV)
+``held_error`` 0.54 V  -0.034      -0.039      -0.064      -0.221      hold path, settled (mV)
+``held_error`` 0.84 V  -0.441      -0.311      -0.590      -0.867      hold path, settled (mV)
+``t_bias``             189         215         222         159         ibias and ``vcm`` within 1%, over ln 100 (ns)
 =====================  ==========  ==========  ==========  ==========  =======================================================
 
 The agreement with the extracted transistors on the 0.6 V steps, 400 ns into
-hold, and the model's spur-free range were:
+hold, the model's spur-free range on its 4096 samples, and the transistors'
+on nine phases of the same sine (``track``) were:
 
-=========  ===========  ============  ==============  ===========
-Corner     first hold   step up       step down       spur-free
-=========  ===========  ============  ==============  ===========
-tt         -0.080 mV    -0.002 mV     -0.014 mV       55.9 dB
-slow_cold  -0.081 mV    -0.006 mV     -0.009 mV       54.8 dB
-slow_hot   -0.028 mV    0.034 mV      -0.149 mV       51.6 dB
-fast_hot   0.035 mV     0.043 mV      0.082 mV        57.3 dB
-=========  ===========  ============  ==============  ===========
+=========  ===========  ============  ==============  ===========  ============
+Corner     first hold   step up       step down       model        transistors
+=========  ===========  ============  ==============  ===========  ============
+tt         0.043 mV     0.022 mV      -0.006 mV       52.6 dB      53.6 dB
+slow_cold  0.051 mV     -0.012 mV     -0.022 mV       52.7 dB      52.7 dB
+slow_hot   0.072 mV     0.059 mV      -0.161 mV       49.4 dB      50.3 dB
+fast_hot   0.086 mV     0.025 mV      0.017 mV        52.9 dB      52.4 dB
+=========  ===========  ============  ==============  ===========  ============
 
 The first hold after ``ready`` is printed but not judged, because its plate
-and its track history differ from the steps. The model's spur is the third
-harmonic. With ``e3`` set to zero the model gave 82.3 dB at tt, and with a
-flat switch resistance 55.9 dB, so the amplifier's track-path error limits the
-spur-free range. These two figures are from a run of the model at tt with the
-tt parameters of the earlier CI run of 961768b and those plusargs, outside
-either CI run, and they were not repeated with this run's parameters. The
-transistors give 53.1 dB on twelve phases of the same sine.
+and its track history differ from the steps. Both spurs are the third
+harmonic, and the model's range lies within 1 dB of the transistors' at every
+corner. The model's ``x_shift`` table is what carries it: the cubic fit that
+it replaced put the third harmonic at 0.50 mV where the sweep gives 0.75 mV
+(design notes, model's x error from a cubic fit).
 
 .. image:: model_step.png
 
@@ -540,12 +539,13 @@ What was not run
   described above.
 - Mismatch was run on the rows that name seeds (offset at slow_cold, the boost
   rows at four corners), not on the settling, wake-up or model rows.
-- The corners are the four of the sign-off. Crossings of process with other
-  supply and temperature ends are in the corner crossings note, which was run
-  before the last changes to the amplifier and the array gate.
-- The model's parameters at each corner come from its own block runs, but the
-  model was compared with the transistors only on the 0.6 V steps. Its
-  spur-free range has no transistor run of the same 4096 samples.
+- The corners are the four of the sign-off. The crossings of process with
+  other supply and temperature ends, and the skewed sf and fs process, are in
+  the corner crossings note, run once on the final circuit outside CI.
+- The model's parameters at each corner come from its own block runs. The
+  model was compared with the transistors on the 0.6 V steps, and its
+  490 kHz spur-free range with the transistors' on nine phases of the same
+  sine, not on the same 4096 samples. Noise is not in the model.
 - The sequencer's flow was timed by OpenSTA on its own extracted parasitics.
   The flow's GDS was checked with the kit's KLayout main and extra decks, not
   for density or by LVS.
