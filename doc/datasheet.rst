@@ -13,7 +13,7 @@ device is sg13_lv or a kit passive. A SystemVerilog sequencer releases the
 bias when ``en`` rises and raises ``ready`` once the next held sample is valid.
 
 Figures in this datasheet are from the CI run of ``.ci/run`` on a clean clone
-of commit 0e3d12f on 2026-12-26, unless a figure names another run, and its
+of commit 8c40f9f on 2026-12-26, unless a figure names another run, and its
 curves are drawn from that run's output by ``make datasheet``
 (``scripts/plots.tcl``). Each
 figure says what it was simulated on. "Extracted" means the whole circuit with
@@ -151,79 +151,93 @@ corner at which it did not run.
      - Limit
      - Source
    * - Settling error of a 0.6 V step 400 ns into hold, against the settled value
-     - 0.016
-     - 0.016
-     - 0.235
+     - 0.022
+     - 0.028
+     - 0.189
      - mV
      - at most 0.3
      - extracted
    * - Settled held value against the input, 0.24, 0.54 and 0.84 V (magnitude)
-     - 0.282
-     - 0.569
-     - 1.037
+     - 0.457
+     - 0.457
+     - 0.800
      - mV
      - at most 15
      - extracted
+   * - Endpoint-fit INL of the held value at 13 levels from 0.24 to 0.84 V
+     - 0.150
+     - 0.160
+     - 0.291
+     - mV
+     - at most 0.29
+     - extracted
    * - Offset with pedestal, 40 seeds at slow_cold, mean and 3 sigma about it
-     - -0.223
-     - -0.058
-     - 0.107
+     - -0.173
+     - -0.097
+     - -0.020
      - mV
      - within 15
      - extracted
    * - Peak over quiescent output current of the amplifier
-     - 6.13
-     - 7.58
-     - 8.47
+     - 5.24
+     - 7.09
+     - 8.49
      -
      - at least 4
      - extracted
    * - Quiescent amplifier tail
-     - 6.71
+     - 6.85
      - 7.86
-     - 9.03
+     - 8.72
      - uA
      - at most 10
      - extracted
    * - Tail-boost loop gain A
-     - 0.789
-     - 0.844
-     - 0.878
+     - 0.771
+     - 0.847
+     - 0.870
      -
      - 0.75 to 1
      - extracted
    * - Tail 3 us after a full-scale kick, against the tail before it
-     - 0.01
-     - 1.19
-     - 4.43
+     - 0.06
+     - 1.23
+     - 4.12
      - %
      - at most 10
      - extracted
+   * - Peak over idle tail along the stability bench's DC step
+     - 6.19
+     - 6.87
+     - 7.55
+     -
+     - at most 20
+     - extracted
    * - Held-output noise at 85 C, estimate
-     - 130.4
-     - 137.1
-     - 145.9
-     - uV rms
+     - 130.5
+     - 137.0
+     - 145.2
+     - uV
      - at most 150
      - extracted
-   * - Phase margin, track and hold connections, idle
-     - 75.6
-     - 78.7
-     - 80.3
+   * - Phase margin, track and hold connections, idle, worse load state
+     - 66.8
+     - 68.7
+     - 71.3
      - deg
      - at least 60
      - extracted
-   * - Phase margin, hold connection, tail at its boosted peak
-     - 68.5
-     - 73.8
-     - 73.8
+   * - Phase margin, hold connection, tail at its boosted peak, worse load state
+     - 49.2
+     - 58.4
+     - 58.6
      - deg
      - at least 45
      - extracted
    * - Lowest open-loop gain, out from 0.24 to 0.84 V
-     - 34.7
-     - 44.7
-     - 58.3
+     - 44.4
+     - 52.7
+     - 53.2
      - dB
      - at least 66
      - extracted
@@ -232,25 +246,39 @@ corner at which it did not run.
      - 1.883
      - 1.883
      - us
-     - at most 2.0
+     - at most 2
      - extracted
-   * - First held sample after ``ready``, against its settled value
-     - 0.033
-     - 0.139
-     - 0.187
+   * - First held sample after ``ready``, against its settled value, both step directions
+     - 0.018
+     - 0.018
+     - 0.093
      - mV
      - at most 0.3
      - extracted
+   * - ``vcm`` at ``ready``, against its settled level
+     - 0.022
+     - 0.031
+     - 0.070
+     - mV
+     - at most 0.1
+     - extracted
+   * - ``vcm`` at the sampling edge of a track after a full-scale hold (stretch)
+     - 0.045
+     - 0.045
+     - 0.279
+     - mV
+     - at most 0.05
+     - extracted
    * - Margin of ``ready`` after every bias line settled within 1%
-     - 0.720
-     - 0.895
-     - 1.048
+     - 0.75
+     - 1.13
+     - 1.14
      - us
      - at least 0
      - extracted
-   * - Supply current at 1 MS/s, tt
+   * - Supply current at 1 MS/s, tt, routed sequencer
      - -
-     - 55.7
+     - 58.4
      - -
      - uA
      - at most 60
@@ -258,83 +286,85 @@ corner at which it did not run.
    * - Supply current in power-down, fast_hot
      - -
      - -
-     - 168.8
+     - -
      - nA
      - at most 300
-     - extracted, routed sequencer
+     - extracted
    * - Lowest level of ``x`` while a hold settles
-     - 0.085
-     - 0.175
-     - 0.175
+     - 0.083
+     - 0.156
+     - 0.156
      - V
      - at least 0.05
      - extracted
-   * - Held value 400 ns into hold after a plate reset to ``vss`` or ``vdd``, slow_cold, slow_hot, fast_hot
-     - 0.027
+   * - Held value 400 ns into hold after a plate reset to ``vss`` or ``vdd``, 2 nA drawn or fed, slow_cold, slow_hot, fast_hot
+     - 0.063
      - -
-     - 0.235
+     - 0.217
      - mV
      - at most 0.3
      - extracted
    * - Input switch resistance, 0.24 to 0.84 V, slow_cold and slow_hot (stretch)
-     - 149
+     - 217.4
      - -
-     - 219
+     - 218.5
      - Ohm
      - at most 400
      - schematic
-   * - Spur-free range of a 490 kHz full-scale sine held at twelve phases, tt (stretch)
-     - -
-     - 53.1
-     - -
+   * - Spur-free range of a 490 kHz full-scale sine held at nine phases (stretch)
+     - 50.3
+     - 53.6
+     - 53.6
      - dB
      - at least 66
      - extracted
    * - Spur-free range of 4096 held samples of a 490 kHz full-scale sine, tt (stretch)
      - -
-     - 55.9
+     - 52.6
      - -
      - dB
      - at least 66
      - model
    * - Held value at 400 ns, model against transistors, 0.6 V steps, tt
      - -
-     - 0.014
+     - 0.022
      - -
      - mV
      - at most 0.3
-     - model, extracted
+     - model
    * - The same at every corner (stretch)
-     - 0.009
-     - 0.014
-     - 0.149
+     - 0.022
+     - 0.022
+     - 0.161
      - mV
      - at most 0.3
-     - model, extracted
+     - model
    * - Held value 400 ns into each hold of the 4096-sample record, against the model's settled value, tt
      - -
-     - 0.000028
+     - 0.000038
      - -
      - mV
      - at most 0.3
      - model
    * - Phase margin of the drawn core alone, tail at its boosted peak
-     - 68.5
-     - 73.8
-     - 73.8
+     - 49.2
+     - 58.4
+     - 58.6
      - deg
      - at least 45
      - extracted core alone
 
-The open-loop gain is the one row that misses its limit. It stays on the
-project's pending list with its three recorded attempts. The two spur-free rows
-also miss theirs, but they are stretch rows, which gate nothing.
+Two rows miss their limits and stay on the project's pending list with
+their recorded attempts: the open-loop gain, and the DC transfer's INL, which
+reads 0.291 mV against 0.29 mV at slow_hot. The two spur-free rows and the
+recovery of ``vcm`` miss theirs too, but they are stretch rows, which gate
+nothing.
 
 The offset row is the spread about the mean. Over the 40 seeds at slow_cold
-the held offset has a mean of -0.058 mV and a sigma of 0.055 mV, so the mean
-less and plus 3 sigma are -0.223 and 0.107 mV, and \|mean\| + 3 sigma is
-0.223 mV. The largest offset of a single seed was -0.250 mV. The row ran at
-slow_cold alone, as the specification names, on the extracted core.
+the held offset has a mean of -0.097 mV and a sigma of 0.025 mV, so the mean
+less and plus 3 sigma are -0.173 and -0.020 mV, and \|mean\| + 3 sigma is
+0.173 mV. The row ran at slow_cold alone, as the specification names, on the
+extracted core.
 
 Noise is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The noise bench runs .noise on the circuit in
@@ -343,9 +373,9 @@ switched in, integrates each output spectrum, and adds the kT/C of the hold
 and reference capacitors. The held figure is the root sum of squares of the
 amplifier's share in track, the whole hold term and the two kT/C terms. The
 switches and the source in track are printed beside it and not added, because
-the kT/C terms stand for what they sample. At fast_hot the terms are 86.3 uV
-from the amplifier in track, 99.9 uV in hold (99.6 uV of it from the
-amplifier) and 44.0 uV from each kT/C, 145.9 uV in all, with 41.9 uV from the
+the kT/C terms stand for what they sample. At fast_hot the terms are 86.0 uV
+from the amplifier in track, 99.1 uV in hold (98.8 uV of it from the
+amplifier) and 44.0 uV from each kT/C, 145.2 uV in all, with 41.9 uV from the
 switches and source in track beside them. Every noise figure is at 85 C, as
 the row asks, so slow_cold runs at slow_hot's temperature there.
 
@@ -359,10 +389,10 @@ the settling row, and the earlier ones show the doublet that the read hides.
 =========  =========  =========  =========  =========
 Corner     100 ns     200 ns     300 ns     400 ns
 =========  =========  =========  =========  =========
-tt         78.9 mV    1.63 mV    0.165 mV   0.016 mV
-slow_cold  90.0 mV    1.97 mV    0.180 mV   0.027 mV
-slow_hot   122.2 mV   6.16 mV    1.044 mV   0.235 mV
-fast_hot   89.6 mV    1.10 mV    0.266 mV   0.117 mV
+tt         87.3 mV    1.39 mV    0.119 mV   0.028 mV
+slow_cold  94.5 mV    2.24 mV    0.134 mV   0.022 mV
+slow_hot   116.8 mV   5.57 mV    0.885 mV   0.189 mV
+fast_hot   86.0 mV    0.55 mV    0.117 mV   0.093 mV
 =========  =========  =========  =========  =========
 
 .. image:: hold_step.png
@@ -391,12 +421,12 @@ Figure                                                          Value        Lim
 ==============================================================  ===========  ==========
 failures of the Verilator bench and of the Icarus reset test    0            0
 outputs unknown after reset, Icarus, RTL and kit-cell netlist   0            0
-worst setup slack, slow Liberty, 5% derate, routed              61.51 ns     at least 0
-worst hold slack, fast Liberty, 5% derate, routed               0.124 ns     at least 0
+worst setup slack, slow Liberty, 5% derate, routed              61.56 ns     at least 0
+worst hold slack, fast Liberty, 5% derate, routed               0.118 ns     at least 0
 routing, DRC and antenna violations, routed                     0            0
 sequencer die area, routed                                      8072 um2     reported
-sequencer cell area without fill                                519 um2      reported
-drawn hold amplifier area                                       7451 um2     reported
+sequencer cell area without fill                                539 um2      reported
+drawn hold amplifier area                                       8302 um2     reported
 DRC errors and LVS of the drawn hold amplifier                  0, match     0, match
 LU.b and wide-metal spacing violations, drawn hold amplifier    0 and 0      0 and 0
 ==============================================================  ===========  ==========
@@ -404,9 +434,11 @@ LU.b and wide-metal spacing violations, drawn hold amplifier    0 and 0      0 a
 The Verilator bench ran 300 events from a fixed seed (54 glitches shorter than
 the synchroniser, 61 re-enables in mid-count, 32 short drops and 63 clock
 stops), checked 240 two-microsecond deadlines and 167 first holds after
-``ready``, and found the largest first held sample 0.57 mV from its input.
+``ready``, and found the largest first held sample 0.46 mV from its input.
+It also checked that the sequencer's gated clock stays stopped while
+``ready`` is high (5653 stopped clocks).
 
-The drawn hold amplifier is 56.71 x 131.40 um. Its input pair is
+The drawn hold amplifier is 56.71 x 146.40 um. Its input pair is
 common-centroid with a dummy at each end.
 
 .. image:: layout_holdamp.png

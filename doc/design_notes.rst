@@ -591,53 +591,49 @@ Current by block
    The supply bench simulates the routed sequencer as kit cells with the
    flow's wire capacitance and meters each block's supply in a copy of the
    top netlist that ``scripts/supply_meters.tcl`` writes into the deck. The
-   mean over two 1 MS/s periods after ``ready``, in uA:
+   mean over two 1 MS/s periods after ``ready``, in uA, at tt (``signoff
+   sim`` of supply before the clock gate, and the CI run named in the README
+   for the final circuit):
 
    .. list-table::
       :header-rows: 1
 
       * - block
-        - tt, before the clock gate
-        - tt, this issue
-        - fast_hot, this issue
+        - landed, routed sequencer
+        - final
       * - sequencer with its rail
         - 3.410
         - 0.223
-        - 0.563
       * - pin buffers and gates
         - 0.450
         - 0.477
-        - 0.563
       * - bias
         - 5.044
         - 5.044
-        - 6.095
       * - clock generator
         - 0.660
-        - 0.673
-        - 0.925
+        - 0.674
       * - input switch
         - 0.240
         - 0.240
-        - 0.306
       * - hold capacitor block
-        - 0.000
         - 0.000
         - 0.000
       * - hold amplifier
         - 48.567
-        - 48.567
-        - 52.749
+        - 51.787
       * - total
         - 58.370
-        - 55.221
-        - 61.201
+        - 58.445
 
-   The changes of this issue are paid for in it: the clock gate saves
-   3.19 uA, the fast start of ``vcm`` draws nothing once the wake-up is
-   over, and the reference switch's dummy adds 13 nA to the clock generator's
-   load. The boost sensing chain (about 14 uA) and the two cascode-bias legs
-   (4 uA each) were not cut. The 54 uA aim is missed by 1.2 uA.
+   Each change of this issue is in it. The clock gate saves 3.19 uA, the
+   replica-biased cascode legs cost 3.22 uA in the amplifier, the fast start
+   of ``vcm`` draws nothing once the wake-up is over, and the reference
+   switch's dummy adds 13 nA to the clock generator's load. The boost
+   sensing chain (about 14 uA) and the two cascode-bias legs (4 uA each) were
+   not cut, so the 54 uA aim is missed by 4.4 uA, and the row keeps 1.55 uA
+   (2.6%) to its limit. At fast_hot the total was 61.20 uA before the legs
+   (``signoff sim`` of supply), and was not run on the final circuit.
 
 Array plate emptied at t = 0
    The wake-up, hold, offset, track, supply and model decks set the array
