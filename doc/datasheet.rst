@@ -8,7 +8,7 @@ bottom-plate timing on the falling edge of the sample clock, and drives the
 sample into the converter's 2 pF capacitor array through a flip-around
 connection. The amplifier is a single-stage current-mirror OTA whose tail is
 boosted by the rectified difference of its load currents, so an idle tail of
-about 8 uA slews with six to eight and a half times its quiescent output current. Every
+about 8 uA slews with five to eight and a half times its quiescent output current. Every
 device is sg13_lv or a kit passive. A SystemVerilog sequencer releases the
 bias when ``en`` rises and raises ``ready`` once the next held sample is valid.
 
@@ -158,8 +158,8 @@ corner at which it did not run.
      - at most 0.3
      - extracted
    * - Settled held value against the input, 0.24, 0.54 and 0.84 V (magnitude)
-     - 0.457
-     - 0.457
+     - 0.458
+     - 0.458
      - 0.800
      - mV
      - at most 15
@@ -249,8 +249,8 @@ corner at which it did not run.
      - at most 2
      - extracted
    * - First held sample after ``ready``, against its settled value, both step directions
-     - 0.018
-     - 0.018
+     - 0.017
+     - 0.017
      - 0.093
      - mV
      - at most 0.3
@@ -327,14 +327,14 @@ corner at which it did not run.
      - model
    * - Held value at 400 ns, model against transistors, 0.6 V steps, tt
      - -
-     - 0.022
+     - 0.023
      - -
      - mV
      - at most 0.3
      - model
    * - The same at every corner (stretch)
      - 0.022
-     - 0.022
+     - 0.023
      - 0.161
      - mV
      - at most 0.3
@@ -401,8 +401,8 @@ fast_hot   86.0 mV    0.55 mV    0.117 mV   0.093 mV
 
 The amplifier's supply current through a full-scale kick, one seed at each
 corner, is below. It rises to about three times its quiescent level within
-100 ns of the kick, while the output current reaches six to eight and a half
-times its quiescent level (the peak ratio row), and it is back within 4.5% of
+100 ns of the kick, while the output current reaches five to eight and a half
+times its quiescent level (the peak ratio row), and it is back within 4.2% of
 its level before the kick 3 us later.
 
 .. image:: boost_tail.png

@@ -30,7 +30,7 @@ valid.
 
 ## Results
 
-Figures are from the CI run of `.ci/run` on a clean clone of commit 0e3d12f on
+Figures are from the CI run of `.ci/run` on a clean clone of commit 8c40f9f on
 2026-12-26. In `signoff run signoff/bleska.toml` every whole-circuit bench
 simulates the hold amplifier as its extracted layout and the other blocks as
 their schematics, the model bench takes its parameters from block runs of the
@@ -42,82 +42,99 @@ row names fewer. The run ended in SIGNOFF OPEN for the whole circuit, with
 every failing item on the pending list, and SIGNOFF PASS for the drawn core.
 Rows that are missed are listed with their reasons and best figures in
 `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives the minimum,
-typical and maximum of each row.
+typical and maximum of each row. The margin is the distance of the worst
+figure from its limit, as a share of the limit. Each binding row aims at 10%
+inside its limit. Five rows are met short of that aim: the boost loop gain
+(2.8%) and the active current (2.6%) since the replica-biased cascode legs
+(design notes, attempts on the output stacks), the noise (3.2%) as before this
+work, the boosted phase margin (9%, slow_cold) and `en` to `ready` (6%,
+which leaves 2.5% for the converter clock's tolerance stated in the pin
+table).
 
-| row | figure | limit | worst | status |
-|---|---|---|---|---|
-| function_typical | 0.6 V step held 400 ns into hold, against its settled value, tt | at most 0.3 mV | 0.016 mV | met |
-| function | settled held value against the input at 0.24, 0.54 and 0.84 V | at most 15 mV | 1.04 mV (fast_hot) | met |
-| settling | as function_typical, every corner | at most 0.3 mV | 0.235 mV (slow_hot) | met |
-| offset | held offset with pedestal, mean and 3 sigma of 40 seeds, slow_cold | within 15 mV | -0.223 mV (mean -0.058 mV, sigma 0.055 mV) | met |
-| boost | peak over quiescent output current, 40 seeds | at least 4 | 6.13 (fast_hot, seed 20) | met |
-| idle_tail | quiescent OTA tail, 40 seeds | at most 10 uA | 9.03 uA (fast_hot, seed 1) | met |
-| boost_loop_gain | loop gain A, each direction fully switched, 40 seeds | 0.75 to 1 | 0.789 (slow_cold, seed 3) to 0.878 (fast_hot, seed 21) | met |
-| boost_release | tail 3 us after a kick against the tail before it, 40 seeds | at most 10 % | 4.43 % (slow_hot, seed 36) | met |
-| noise | held-output noise at 85 C, estimate from .noise and kT/C | at most 150 uV | 145.9 uV (fast_hot) | met |
-| phase_margin_idle | OTA loop, track and hold connections, idle | at least 60 deg | 75.6 deg (fast_hot) | met |
-| phase_margin_boosted | hold connection, pair balanced, tail at its boosted peak | at least 45 deg | 68.5 deg (fast_hot) | met |
-| phase_margin_boosted_drawn | as phase_margin_boosted, extracted core alone | at least 45 deg | 68.5 deg (fast_hot) | met |
-| open_loop_gain | lowest open-loop gain, out from 0.24 to 0.84 V | at least 66 dB | 34.7 dB (fast_hot; 58.3 dB at slow_cold) | missed |
-| wakeup | en to ready | at most 2 us | 1.883 us | met |
-| wakeup_settling | first held sample after ready, against its settled value | at most 0.3 mV | 0.187 mV (fast_hot) | met |
-| startup | ready after every bias line settled within 1 % | at least 0 us | 0.720 us (slow_hot) | met |
-| active_current | supply current at 1 MS/s, tt | at most 60 uA | 55.7 uA | met |
-| powerdown_current | supply current, en low, clocks stopped, fast_hot, routed sequencer | at most 300 nA | 169 nA | met |
-| x_headroom | lowest level of x while a hold settles, plate at the previous sample | at least 0.05 V | 0.085 V (fast_hot) | met |
-| array_start_settling | held value 400 ns into a hold after a plate reset to vss or vdd, slow_cold, slow_hot, fast_hot | at most 0.3 mV | 0.235 mV (slow_hot) | met |
-| model_agreement | held value at 400 ns, model against extracted transistors, 0.6 V steps, tt | at most 0.3 mV | 0.014 mV | met |
-| model_agreement_corners | as model_agreement, every corner (stretch) | at most 0.3 mV | 0.149 mV (slow_hot) | met |
-| model_settling | held value 400 ns into each hold of a 4096-sample full-scale sine against the model's settled value, tt | at most 0.3 mV | 0.00003 mV | met |
-| sfdr | spur-free range of held samples of a 490 kHz full-scale sine, model, tt (stretch) | at least 66 dB | 55.9 dB | missed |
-| track_linearity | the same sine held at twelve phases, transistors, tt (stretch) | at least 66 dB | 53.1 dB | missed |
-| switch_resistance | input switch resistance, 0.24 to 0.84 V, slow corners (stretch) | at most 400 Ohm | 218.5 Ohm (slow_hot) | met |
-| sequencer_bench | failures of the Verilator bench around the model and of the Icarus reset test | 0 | 0 | met |
-| sequencer_unknowns | outputs unknown after reset, Icarus, RTL and kit-cell netlist | 0 | 0 | met |
-| flow_setup_slack | worst setup slack of the routed sequencer, slow Liberty, 5 % derate | at least 0 ns | 61.51 ns | met |
-| flow_hold_slack | worst hold slack, fast Liberty, 5 % derate | at least 0 ns | 0.124 ns | met |
-| flow_violations | routing, DRC and antenna violations of the routed sequencer | 0 | 0 | met |
-| latchup_ties | N+ regions of the drawn core farther than 20 um from a tie (LU.b) | 0 | 0 | met |
-| wide_metal_spacing | wide-metal spacing violations of the drawn core | 0 | 0 | met |
-| drawn core | DRC errors, LVS, area (bleska_holdamp configuration) | no errors, a match | 0 errors, match, 7451 um2 | met |
-| faults | planted faults of the whole-circuit configuration | each caught | all four caught: boost_mirror_runaway, tail_reference_units, tie_strips_at_row_ends and sequencer_synchronous_clear | met |
+| row | figure | limit | worst | margin | status |
+|---|---|---|---|---|---|
+| function_typical | 0.6 V step held 400 ns into hold, against its settled value, tt | at most 0.3 mV | 0.028 mV | 91 % | met |
+| function | settled held value against the input at 0.24, 0.54 and 0.84 V | at most 15 mV | 0.80 mV (fast_hot) | 95 % | met |
+| settling | as function_typical, every corner | at most 0.3 mV | 0.189 mV (slow_hot) | 37 % | met |
+| transfer_inl | endpoint-fit INL of the held value, 13 levels in an order that jumps | at most 0.29 mV | 0.291 mV (slow_hot) | missed by 0.2 % | missed |
+| offset | held offset with pedestal, mean and 3 sigma of 40 seeds, slow_cold | within 15 mV | -0.173 mV (mean -0.097 mV, sigma 0.025 mV) | 99 % | met |
+| boost | peak over quiescent output current, 40 seeds | at least 4 | 5.24 (fast_hot seed 22) | 31 % | met |
+| idle_tail | quiescent OTA tail, 40 seeds | at most 10 uA | 8.72 uA (fast_hot seed 12) | 13 % | met |
+| boost_loop_gain | loop gain A, each direction fully switched, 40 seeds | 0.75 to 1 | 0.771 (slow_cold seed 39) | 2.8 % | met |
+| boost_release | tail 3 us after a kick against the tail before it, 40 seeds | at most 10 % | 4.12 % (slow_hot seed 35) | 59 % | met |
+| boost_tail_ratio | peak over idle tail along the stability bench's DC step | at most 20 | 7.55 (fast_hot) | 62 % | met |
+| noise | held-output noise at 85 C, estimate from .noise and kT/C | at most 150 uV | 145.2 uV (fast_hot) | 3.2 % | met |
+| phase_margin_idle | OTA loop, track and hold connections, idle, worse of array open and connected | at least 60 deg | 66.8 deg (fast_hot) | 11 % | met |
+| phase_margin_boosted | hold connection, tail at its boosted peak, worse of array open and connected | at least 45 deg | 49.2 deg (slow_cold) | 9 % | met |
+| open_loop_gain | lowest open-loop gain, out from 0.24 to 0.84 V | at least 66 dB | 44.4 dB (fast_hot) | missed by 33 % | missed |
+| wakeup | en to ready | at most 2 us | 1.883 us (slow_cold) | 6 % | met |
+| wakeup_settling | first held sample after ready, against its settled value, both step directions | at most 0.3 mV | 0.093 mV (slow_hot) | 69 % | met |
+| wakeup_vcm | vcm at ready, against its settled level | at most 0.1 mV | 0.070 mV (slow_cold) | 30 % | met |
+| vcm_recovery | vcm at the sampling edge of a track after a full-scale hold (stretch) | at most 0.05 mV | 0.279 mV (slow_cold) | missed by 457 % | missed |
+| startup | ready after every bias line settled within 1 % | at least 0 us | 0.746 us (fast_hot) | - | met |
+| active_current | supply current at 1 MS/s, tt, routed sequencer with its wire capacitance | at most 60 uA | 58.4 uA | 2.6 % | met |
+| powerdown_current | supply current, en low, clocks and iref stopped, fast_hot, routed sequencer | at most 300 nA | 182 nA | 39 % | met |
+| x_headroom | lowest level of x while a hold settles, plate at the previous sample | at least 0.05 V | 0.083 V (fast_hot) | 66 % | met |
+| array_start_settling | held value 400 ns into a hold after a plate reset, 2 nA drawn or fed, slow_cold, slow_hot, fast_hot | at most 0.3 mV | 0.217 mV (slow_hot) | 28 % | met |
+| model_agreement | held value at 400 ns, model against extracted transistors, 0.6 V steps, tt | at most 0.3 mV | 0.023 mV | 92 % | met |
+| model_agreement_corners | as model_agreement, every corner (stretch) | at most 0.3 mV | 0.161 mV (slow_hot) | 46 % | met |
+| model_settling | held value 400 ns into each hold of a 4096-sample full-scale sine against the model's settled value, tt | at most 0.3 mV | 0.00004 mV | 100 % | met |
+| sfdr | spur-free range of held samples of a 490 kHz full-scale sine, model, tt (stretch) | at least 66 dB | 52.6 dB | missed by 20 % | missed |
+| track_linearity | the same sine held at nine phases, transistors, four corners (stretch) | at least 66 dB | 50.3 dB (slow_hot) | missed by 24 % | missed |
+| switch_resistance | input switch resistance, 0.24 to 0.84 V, slow corners (stretch) | at most 400 Ohm | 218.5 Ohm (slow_hot) | 45 % | met |
+| sequencer_bench | failures of the Verilator bench around the model and of the Icarus reset test | 0 | 0 | - | met |
+| sequencer_unknowns | outputs unknown after reset, Icarus, RTL and kit-cell netlist | 0 | 0 | - | met |
+| flow_setup_slack | worst setup slack of the routed sequencer, slow Liberty, 5 % derate | at least 0 ns | 61.56 ns | - | met |
+| flow_hold_slack | worst hold slack, fast Liberty, 5 % derate | at least 0 ns | 0.118 ns | - | met |
+| flow_violations | routing, DRC and antenna violations of the routed sequencer | 0 | 0 | - | met |
+| latchup_ties | N+ regions of the drawn core farther than 20 um from a tie (LU.b) | 0 | 0 | - | met |
+| wide_metal_spacing | wide-metal spacing violations of the drawn core | 0 | 0 | - | met |
+| phase_margin_boosted_drawn | as phase_margin_boosted, extracted core alone | at least 45 deg | 49.2 deg (slow_cold) | 9 % | met |
+| drawn core | DRC errors, LVS, area (bleska_holdamp configuration) | no errors, a match | 0 errors, match, 8302 um2 | - | met |
+| faults | planted faults of the whole-circuit configuration | each caught | all five caught: boost_mirror_runaway, tail_reference_units, tie_strips_at_row_ends, sequencer_synchronous_clear and clock_gate_on_en | - | met |
 
-The routed sequencer's die is 8072 um2 (87.36 x 92.4 um), with 519 um2 of
+The routed sequencer's die is 8072 um2 (87.36 x 92.4 um), with 539 um2 of
 cells without fill. The hold bench prints the settling error at 100, 200 and
 300 ns beside the 400 ns figure, so that a slow doublet shows; in the same run
-the worst were 122 mV, 6.16 mV and 1.04 mV, all at slow_hot.
+the worst were 116.8 mV, 5.57 mV and 0.885 mV, all at slow_hot.
 
 The CPU time of each bench in that run, one ngspice thread a run and one
 process at a time in each command bench, is given below, as
-`scripts/bench_times.tcl` reads it from the sign-off's logs.
+`scripts/bench_times.tcl` reads it from the sign-off's logs, beside the CI
+run of 0e3d12f before this work.
 
-| bench | runs | CPU minutes |
-|---|---|---|
-| array_start | 3 | 5.9 |
-| boost | 160 | 18.7 |
-| flow | 1 | 0.3 |
-| hold | 4 | 9.9 |
-| layout_rules | 1 | 0.0 |
-| model | 4 | 7.2 |
-| noise | 4 | 0.1 |
-| offset | 40 | 16.1 |
-| powerdown | 1 | 0.2 |
-| sequencer | 1 | 0.4 |
-| stability | 4 | 2.9 |
-| supply | 1 | 0.7 |
-| switch | 2 | 0.1 |
-| track | 1 | 2.6 |
-| wakeup | 4 | 3.7 |
-| all benches, whole circuit | 231 | 68.8 |
-| stability, drawn core alone | 4 | 3.5 |
+| bench | runs | CPU minutes | before | change |
+|---|---|---|---|---|
+| array_start | 3 | 8.4 | 5.9 | the array draws and feeds its current in two more reset holds |
+| boost | 160 | 23.0 | 18.7 | none to the deck |
+| flow | 1 | 0.2 | 0.3 | |
+| hold | 4 | 22.6 | 9.9 | 13 transfer holds, 13 us more a run |
+| layout_rules | 1 | 0.0 | 0.0 | |
+| model | 4 | 13.2 | 7.2 | 13 settled transfer levels in the hold path |
+| noise | 4 | 0.2 | 0.1 | |
+| offset | 40 | 19.1 | 16.1 | none to the deck |
+| powerdown | 1 | 0.2 | 0.2 | |
+| sequencer | 1 | 0.4 | 0.4 | |
+| stability | 4 | 9.6 | 2.9 | both load states, stack voltages, DC steps on seven amplifiers |
+| supply | 1 | 2.8 | 0.7 | the routed kit cells in place of d_cosim |
+| switch | 2 | 0.1 | 0.1 | |
+| track | 4 | 9.8 | 2.6 | four corners, nine phases in place of twelve |
+| wakeup | 4 | 10.4 | 3.7 | two fresh wake-ups, one each step direction |
+| all benches, whole circuit | 231 | 120.1 | 68.8 | |
+| stability, drawn core alone | 4 | 7.4 | 3.5 | as stability |
 
-`make all` took 1.2 CPU minutes, the stock flow of the sequencer included.
+`make all` took 1.4 CPU minutes, the stock flow of the sequencer included.
 The faults check rebuilds the circuit for each planted fault and reruns its
-row, which is most of the rest: the boost fault reruns the boost bench at
-every corner and seed. The whole `.ci/run`, from the package check to the
-offset statistics, used 92.7 CPU minutes (user and system time of the run and
-all its children, read by `/usr/bin/time -v`), within the 120 core-minutes
-that CI is given, and took 21.0 minutes of wall time on the machine it ran on.
+row. The boost runaway fault now fails the row boost_tail_ratio of the
+stability bench, four runs, in place of boost_loop_gain over 160 boost runs,
+and the sequencer's clock gate brings a fifth fault on the logic bench. The
+whole `.ci/run`, from the package check to the offset statistics, used
+140.8 CPU minutes (user and system time of the run and all its children, read
+by `/usr/bin/time -v`), over the 120 core-minutes that CI is given, and took
+28.3 minutes of wall time. The two benches whose decks did not change,
+offset and boost, took 19% and 23% more CPU time than in the run of 0e3d12f,
+so part of the rise is the machine's; that share was not measured. The
+overrun is listed in `signoff/pending`.
 
 ![hold waveform at tt](doc/hold_waveform.png)
 
