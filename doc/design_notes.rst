@@ -766,7 +766,9 @@ DC transfer read at the end of each hold
    order that jumps, at 1 MS/s, and reads each at the end of its hold. On
    the landed amplifier the endpoint-fit INL was 0.170, 0.108, 0.389 and
    0.641 mV at tt, slow_cold, slow_hot and fast_hot, the largest near 0.34 V
-   at fast_hot, where the output cascodes run short.
+   at fast_hot, where the output cascodes run short. With the replica-biased
+   cascode legs below it reads 0.160, 0.176, 0.291 and 0.150 mV in the CI run
+   of 8c40f9f, 1 uV over the row at slow_hot.
 
 Model's x error from a cubic fit
    The model's track error was a cubic through the track sweep from -4 to
