@@ -13,7 +13,9 @@ set posts {
     boost {post_boost.tcl}
     noise {post_noise.tcl}
 }
-set printed [exec cat [file join $folder run.log]]
+set channel [open [file join $folder run.log]]
+set printed [read $channel]
+close $channel
 if {[dict exists $posts $bench]} {
     lassign [dict get $posts $bench] script argument
     set printed [exec tclsh [file join $root scripts $script] {*}$argument]

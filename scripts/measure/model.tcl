@@ -103,7 +103,7 @@ proc model::track_parameters {table} {
     return $parameters
 }
 
-# settled held error at the three levels, and the bias settling constant,
+# settled held error at the 13 transfer levels, and the bias settling constant,
 # from the last time that ibias or vcm lay 1% off
 proc model::hold_path_parameters {table supply} {
     set times [waveform::column $table time]
