@@ -780,6 +780,16 @@ Model's x error from a cubic fit
    1 us holds, because the model adds its own settling: read at 480 ns they
    put the slow_hot agreement at 0.332 mV, and read settled at 0.202 mV.
 
+CI time over its budget
+   The CI run of 8c40f9f used 140.8 CPU minutes against 120 (README, bench
+   table). The new figures ride in the transients that existed, but the
+   13 transfer holds add 13 us to every hold run, the stability deck solves
+   seven amplifiers at every DC point in both load states, and the wake-up
+   deck runs two fresh transients. The boost runaway fault, which reran 160
+   boost runs, now fails the row boost_tail_ratio on the stability bench
+   (21.9 at tt and 25.6 at fast_hot against 6.8 and 7.6 without it, ``signoff
+   sim`` of stability on a patched copy), so it reruns four. Not yet cut.
+
 Sequencer
 ---------
 
