@@ -632,8 +632,9 @@ Current by block
    switch's dummy adds 13 nA to the clock generator's load. The boost
    sensing chain (about 14 uA) and the two cascode-bias legs (4 uA each) were
    not cut, so the 54 uA aim is missed by 4.4 uA, and the row keeps 1.55 uA
-   (2.6%) to its limit. At fast_hot the total was 61.20 uA before the legs
-   (``signoff sim`` of supply), and was not run on the final circuit.
+   (2.6%) to its limit. At fast_hot, where the row does not apply, the final
+   circuit draws 62.75 uA, 54.25 uA of it in the amplifier (``signoff sim
+   signoff/bleska.toml supply --corner fast_hot`` on 8c40f9f).
 
 Array plate emptied at t = 0
    The wake-up, hold, offset, track, supply and model decks set the array
