@@ -5,14 +5,10 @@ The four signed-off corners pair the slow process with the low supply and
 worst-case passives, and the fast process with the high supply and best-case
 passives. The specification's ranges allow the other pairings as well, and a
 block can fail at one of them while every signed-off corner passes. Each
-block's shortest bench was therefore run once at five crossings, outside CI,
-on the schematic, and judged against the specification and against what the
-block must deliver to the whole circuit. The runs were made before the pmos
-mirrors on pgate went from 40/1 um to 20/1 um and before the array gate was
-resized (design notes, idle margin under 60 deg at fast_hot on the extracted
-core, and reset plate off by 1.3 mV at fast_hot), and were not repeated after
-those changes; the hold amplifier's margins below are those of the earlier
-mirrors.
+block's shortest bench was therefore run once on the final circuit at nine
+crossings and skewed corners, outside CI, on the extracted hold amplifier with
+the other blocks as their schematics, and judged against the specification and
+against what the block must deliver to the whole circuit.
 
 Corners
 -------
@@ -20,53 +16,395 @@ Corners
 The crossings are corners of ``scripts/simulate.tcl`` only. They are not in
 the sign-off configuration, whose corners are locked.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - MOS
-     - supply (V)
-     - temperature (C)
-     - resistors and capacitors
-     - nearest signed-off corner
-   * - ss_high_cold
-     - ss
-     - 1.32
-     - -40
-     - wcs
-     - slow_cold
-   * - ff_low_hot
-     - ff
-     - 1.08
-     - 85
-     - bcs
-     - fast_hot
-   * - slow_cold_bcs
-     - ss
-     - 1.08
-     - -40
-     - bcs
-     - slow_cold
-   * - slow_hot_bcs
-     - ss
-     - 1.08
-     - 85
-     - bcs
-     - slow_hot
-   * - fast_hot_wcs
-     - ff
-     - 1.32
-     - 85
-     - wcs
-     - fast_hot
-
-The two supply crossings keep the passives of their signed-off neighbour, so
-each differs from slow_cold or fast_hot in the supply alone, and the passives
-are crossed by the last three corners. The diode library follows the MOS
-process. The macro has no kit diode, so it changes nothing.
+=============  =====  ==========  ===============  ======================  =========================
+corner         MOS    supply (V)  temperature (C)  resistors, capacitors   nearest signed-off corner
+=============  =====  ==========  ===============  ======================  =========================
+ss_high_cold   ss     1.32        -40              wcs                     slow_cold
+ff_low_hot     ff     1.08        85               bcs                     fast_hot
+slow_cold_bcs  ss     1.08        -40              bcs                     slow_cold
+slow_hot_bcs   ss     1.08        85               bcs                     slow_hot
+fast_hot_wcs   ff     1.32        85               wcs                     fast_hot
+sf_low_cold    sf     1.08        -40              typ                     none
+sf_high_hot    sf     1.32        85               typ                     none
+fs_low_cold    fs     1.08        -40              typ                     none
+fs_high_hot    fs     1.32        85               typ                     none
+=============  =====  ==========  ===============  ======================  =========================
 
 Runs
 ----
+
+Every run is ngspice on one thread from ``scripts/crossings.tcl``, which
+includes the extracted core (``build/layout/bleska_holdamp.spice``, from
+``make layout``), runs the deck through ``scripts/simulate.tcl`` and its post,
+and prints the figures. The boost bench runs without mismatch, and noise at
+the five 85 C corners. The runs were made on the sources of commit 8c40f9f,
+after ``make all``, with::
+
+   for corner in ss_high_cold ff_low_hot slow_cold_bcs slow_hot_bcs fast_hot_wcs \
+                 sf_low_cold sf_high_hot fs_low_cold fs_high_hot; do
+     for bench in hold wakeup stability boost; do
+       tclsh scripts/crossings.tcl $bench $corner
+     done
+   done
+   for corner in ff_low_hot slow_hot_bcs fast_hot_wcs sf_high_hot fs_high_hot; do
+     tclsh scripts/crossings.tcl noise $corner
+   done
+
+Results
+-------
+
+Each table gives the figure, what it must meet, and its value at each corner.
+A need of "none" marks a figure printed for diagnosis.
+
+Hold
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - need
+     - ss_high_cold
+     - ff_low_hot
+     - slow_cold_bcs
+     - slow_hot_bcs
+     - fast_hot_wcs
+     - sf_low_cold
+     - sf_high_hot
+     - fs_low_cold
+     - fs_high_hot
+   * - settling (mV)
+     - at most 0.3
+     - 0.016
+     - 0.055
+     - 0.022
+     - 0.039
+     - 0.104
+     - 0.010
+     - 0.091
+     - 0.012
+     - 0.075
+   * - transfer INL (mV)
+     - at most 0.29
+     - 0.168
+     - 0.169
+     - 0.162
+     - 0.235
+     - 0.175
+     - 0.154
+     - 0.161
+     - 0.117
+     - 0.170
+   * - lowest x (V)
+     - at least 0.05
+     - 0.147
+     - 0.108
+     - 0.110
+     - 0.112
+     - 0.073
+     - 0.111
+     - 0.148
+     - 0.108
+     - 0.100
+   * - held error (mV)
+     - at most 15
+     - 0.51
+     - 0.89
+     - 0.48
+     - 0.61
+     - 0.74
+     - 0.43
+     - 0.67
+     - 0.32
+     - 0.71
+
+Wake-up
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - need
+     - ss_high_cold
+     - ff_low_hot
+     - slow_cold_bcs
+     - slow_hot_bcs
+     - fast_hot_wcs
+     - sf_low_cold
+     - sf_high_hot
+     - fs_low_cold
+     - fs_high_hot
+   * - en to ready (us)
+     - at most 2
+     - 1.883
+     - 1.883
+     - 1.883
+     - 1.883
+     - 1.883
+     - 1.883
+     - 1.883
+     - 1.883
+     - 1.883
+   * - first sample (mV)
+     - at most 0.3
+     - 0.079
+     - 0.119
+     - 0.062
+     - 0.054
+     - 0.093
+     - 0.096
+     - 0.091
+     - 0.094
+     - 0.062
+   * - vcm at ready (mV)
+     - at most 0.1
+     - 0.025
+     - 0.010
+     - 0.026
+     - 0.026
+     - 0.093
+     - 0.040
+     - 0.040
+     - 0.043
+     - 0.050
+   * - vcm after a full-scale hold (mV)
+     - 0.05 (stretch)
+     - 0.244
+     - 0.228
+     - 0.162
+     - 0.026
+     - 0.254
+     - 0.210
+     - 0.258
+     - 0.220
+     - 0.203
+   * - startup margin (us)
+     - at least 0
+     - 1.03
+     - 0.90
+     - 1.10
+     - 0.93
+     - 0.57
+     - 1.00
+     - 1.24
+     - 1.13
+     - 0.68
+
+Stability
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - need
+     - ss_high_cold
+     - ff_low_hot
+     - slow_cold_bcs
+     - slow_hot_bcs
+     - fast_hot_wcs
+     - sf_low_cold
+     - sf_high_hot
+     - fs_high_hot
+   * - lowest open-loop gain (dB)
+     - at least 66
+     - 54.0
+     - 44.8
+     - 53.2
+     - 46.5
+     - 44.4
+     - 54.4
+     - 45.8
+     - 45.0
+   * - idle margin (deg)
+     - at least 60
+     - 68.5
+     - 67.4
+     - 64.4
+     - 67.7
+     - 70.4
+     - 67.3
+     - 69.3
+     - 68.9
+   * - boosted margin (deg)
+     - at least 45
+     - 59.8
+     - 56.9
+     - 46.6
+     - 54.2
+     - 59.6
+     - 54.9
+     - 58.8
+     - 57.9
+   * - tail ratio
+     - at most 20
+     - 6.70
+     - 6.93
+     - 6.19
+     - 6.23
+     - 7.55
+     - 6.68
+     - 7.40
+     - 6.92
+   * - xcasn Vds at 0.24 V (mV)
+     - none
+     - 146
+     - 71
+     - 149
+     - 87
+     - 69
+     - 145
+     - 80
+     - 73
+   * - xcasn Vdsat (mV)
+     - none
+     - 89
+     - 134
+     - 88
+     - 131
+     - 135
+     - 89
+     - 133
+     - 134
+   * - xcasp Vds at 0.84 V (mV)
+     - none
+     - 356
+     - 75
+     - 155
+     - 91
+     - 305
+     - 124
+     - 307
+     - 305
+   * - xcasp Vdsat (mV)
+     - none
+     - 87
+     - 132
+     - 87
+     - 130
+     - 132
+     - 89
+     - 131
+     - 130
+
+Boost, no mismatch
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - need
+     - ss_high_cold
+     - ff_low_hot
+     - slow_cold_bcs
+     - slow_hot_bcs
+     - fast_hot_wcs
+     - sf_low_cold
+     - sf_high_hot
+     - fs_low_cold
+     - fs_high_hot
+   * - loop gain A
+     - 0.75 to 1
+     - 0.848
+     - 0.851
+     - 0.784
+     - 0.835
+     - 0.856
+     - 0.847
+     - 0.853
+     - 0.825
+     - 0.851
+   * - peak ratio
+     - at least 4
+     - 8.06
+     - 5.87
+     - 6.63
+     - 6.23
+     - 6.87
+     - 7.39
+     - 6.37
+     - 7.41
+     - 6.10
+   * - release (%)
+     - at most 10
+     - 2.54
+     - 0.08
+     - 0.12
+     - 0.13
+     - 2.65
+     - 0.80
+     - 1.09
+     - 0.81
+     - 1.17
+   * - idle tail (uA)
+     - at most 10
+     - 7.68
+     - 8.06
+     - 7.10
+     - 7.48
+     - 8.46
+     - 7.36
+     - 8.09
+     - 7.44
+     - 8.21
+
+Noise at 85 C
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - need
+     - ff_low_hot
+     - slow_hot_bcs
+     - fast_hot_wcs
+     - sf_high_hot
+     - fs_high_hot
+   * - held noise (uV)
+     - at most 150
+     - 144.6
+     - 143.9
+     - 131.5
+     - 137.0
+     - 137.5
+
+
+What breaks
+-----------
+
+- The stability bench did not run at fs_low_cold: the operating point with
+  the reference raised to the boosted tail failed ("timestep too small", with
+  the vcm divider's resistors over their model's vmax in the failing
+  iteration), so its margins and gain there are not known. Not diagnosed;
+  it is listed in the pending list.
+- The open-loop gain misses its 66 dB at every corner run, as at the
+  signed-off corners (44.4 to 54.4 dB, lowest at 85 C).
+- ``vcm`` after a full-scale hold misses its 0.05 mV stretch figure at eight
+  of the nine corners, as at the signed-off corners.
+
+Every other figure meets its need at every corner that ran. The closest are
+the boosted margin at slow_cold_bcs (46.6 degrees against 45), ``vcm`` at
+``ready`` at fast_hot_wcs (0.093 mV against 0.1), and the noise at
+ff_low_hot (144.6 uV against 150). The DC transfer meets its 0.29 mV at every
+crossing (0.235 mV at most, at slow_hot_bcs), and the held value keeps its
+mid-span figures.
+
+Block benches on an earlier circuit
+-----------------------------------
+
+The block benches below (bias, clock generator, hold capacitor block, switch
+stress and stability on the schematic) were run at five of the crossings on
+an earlier circuit, before the pmos mirrors on pgate went from 40/1 um to
+20/1 um, before the array gate was resized, and before the changes of the
+accurate-sample work (fast start of ``vcm``, the reference switch's dummy, the
+replica-biased cascode legs). They were not repeated and are kept as a
+record of those runs.
+
+Runs
+~~~~
 
 Every run is ngspice 45 on one thread, from the schematic, one run at a time.
 The amplifier's shortest bench is ``stability``, which took 38 s at tt against
@@ -102,7 +440,7 @@ No other whole-circuit bench, no mismatch seed and no extracted layout was run
 at the crossings.
 
 Results
--------
+~~~~~~~
 
 Each table gives the figure, what it must meet, and its value at each corner,
 every crossing beside its nearest signed-off corner. A need of "none" marks a
@@ -112,7 +450,7 @@ track-and-hold architecture (section Budgets), and apply at fast_hot, where
 the macro must stay under 300 nA in all.
 
 Bias
-~~~~
+^^^^
 
 ``vcm`` must keep ``x`` above 0.05 V after a 0.84 V sample and below
 ``vdd`` - 0.3 V after a 0.24 V sample, which 0.469 V at 1.08 V and 0.573 V at
@@ -235,7 +573,7 @@ of the first at every corner, because the level of ``out`` does not reach
      - 4.257
 
 Clock generator
-~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^
 
 Times are in ns and currents in uA, leakage in nA.
 
@@ -414,7 +752,7 @@ Times are in ns and currents in uA, leakage in nA.
      - 34.7
 
 Hold capacitor block
-~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^
 
 Resistances are in Ohm, the ``x`` parasitic in fF and leakage in nA. The
 reference switch reads the same as the autozero switch at every corner and is
@@ -485,7 +823,7 @@ left out.
      - 0.377
 
 Input switch
-~~~~~~~~~~~~
+^^^^^^^^^^^^
 
 Voltages are in V, currents in uA and leakage in nA. The last four rows are
 the deck's ``meas`` lines.
@@ -575,7 +913,7 @@ the deck's ``meas`` lines.
      - 1.168
 
 Hold amplifier
-~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^
 
 The ``stability`` bench holds ``y`` at 0.45 V and feeds ``ibias`` from 1 uA
 bench sources at every corner. Margins are in degrees, crossovers in MHz, gains
@@ -747,7 +1085,7 @@ alone.
      - 75.5
 
 Whole circuit at ff_low_hot
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The ``hold`` bench at ff_low_hot is given beside fast_hot and beside slow_hot,
 which shares its supply and temperature. Voltages are in V and errors in mV.
@@ -791,8 +1129,8 @@ which shares its supply and temperature. Voltages are in V and errors in mV.
      - 0.065
      - 0.362
 
-Findings
---------
+Findings of those runs
+~~~~~~~~~~~~~~~~~~~~~~
 
 No block stopped working at a crossing, and no figure missed a limit at a
 crossing that it meets at the nearest signed-off corner. Nothing in
