@@ -107,8 +107,10 @@ wake-up deck with a 65.625 ns clock period, ``signoff sim`` at slow_hot,
 extracted), which scales to 2.04 us at the latest phase.
 
 ``iref`` must be at 1 uA when ``en`` rises and may stop while ``en`` is low.
-The power-down current is given with ``iref`` stopped, and the wake-up figures
-with ``iref`` starting at the rising edge of ``en``.
+The power-down current is given with ``iref`` stopped. A reference left
+flowing while ``en`` is low returns to ``vss`` and adds its own current to that
+figure. The wake-up figures are given with ``iref`` starting at the rising edge
+of ``en``.
 
 Operating conditions
 --------------------

@@ -510,8 +510,8 @@ note).
      - The power-down row left out ``iref``, which the pin table required
        in power-down.
      - medium
-     - ``iref`` starts and stops with ``en`` in every bench, and the pin
-       table lets it stop in power-down.
+     - ``iref`` starts and stops with ``en`` in every bench, as the pin
+       table and the datasheet allow.
      - ``wakeup`` at four corners, ``powerdown`` at fast_hot.
    * - T3
      - The supply bench ran the sequencer through d_cosim, which draws no

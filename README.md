@@ -149,7 +149,7 @@ commit 0e3d12f, and copied to `doc/`.
 | `vout` | out | held sample into the converter's 2 pF array, which is connected from 60 ns to 400 ns into hold |
 | `clk_s` | in | 1 MHz sample clock, high for track, 50% duty |
 | `clk_c` | in | 16 MHz converter clock, counted by the sequencer |
-| `iref` | in | 1 uA reference current into the pin and on to `vss`, also in power-down |
+| `iref` | in | 1 uA reference current into the pin and on to `vss` while `en` is high. It may stop while `en` is low, and a reference left flowing then returns to `vss` on top of the power-down current |
 | `en` | in | high to run, low for power-down, and may rise only after `vdd` is within 1.08 to 1.32 V |
 | `ready` | out | high once the next held sample is valid |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
