@@ -31,7 +31,8 @@ valid.
 ## Results
 
 Figures are from the CI run of `.ci/run` on a clean clone of commit 8c40f9f on
-2026-12-26. In `signoff run signoff/bleska.toml` every whole-circuit bench
+2026-12-26. The CI run on the tree of commit 23db84e, which changed documents
+only, printed the same figure for every row below. In `signoff run signoff/bleska.toml` every whole-circuit bench
 simulates the hold amplifier as its extracted layout and the other blocks as
 their schematics, the model bench takes its parameters from block runs of the
 same cells at the same corner, and the sequencer's benches and flow run once;
@@ -133,8 +134,12 @@ whole `.ci/run`, from the package check to the offset statistics, used
 by `/usr/bin/time -v`), over the 120 core-minutes that CI is given, and took
 28.3 minutes of wall time. The two benches whose decks did not change,
 offset and boost, took 19% and 23% more CPU time than in the run of 0e3d12f,
-so part of the rise is the machine's; that share was not measured. The
-overrun is listed in `signoff/pending`.
+so part of the rise is the machine's; that share was not measured. In the CI
+run on the tree of 23db84e, with no deck changed, the benches took 146.3 CPU
+minutes for the whole circuit and 11.8 for the drawn core alone, as
+`scripts/bench_times.tcl` read them, and the run took 36.5 minutes of wall
+time; that run's whole CPU time was not read. The overrun is listed in
+`signoff/pending`.
 
 ![hold waveform at tt](doc/hold_waveform.png)
 
