@@ -32,8 +32,9 @@ valid.
 
 Figures are from the CI run of `.ci/run` on a clean clone of commit 8c40f9f on
 2026-12-26. The CI run on the tree of commit 23db84e, which changed documents
-only, printed the same figure for every row below. In `signoff run signoff/bleska.toml` every whole-circuit bench
-simulates the hold amplifier as its extracted layout and the other blocks as
+only, printed the same figure for every row below. In
+`signoff run signoff/bleska.toml` every whole-circuit bench simulates the hold
+amplifier as its extracted layout and the other blocks as
 their schematics, the model bench takes its parameters from block runs of the
 same cells at the same corner, and the sequencer's benches and flow run once;
 `signoff run signoff/bleska_holdamp.toml` simulates the extracted core alone.
