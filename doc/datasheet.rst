@@ -15,7 +15,11 @@ bias when ``en`` rises and raises ``ready`` once the next held sample is valid.
 Figures in this datasheet are from the CI run of ``.ci/run`` on a clean clone
 of commit 8c40f9f on 2026-12-26, unless a figure names another run, and its
 curves are drawn from that run's output by ``make datasheet``
-(``scripts/plots.tcl``). Each
+(``scripts/plots.tcl``). The CI run on a clean clone of d082b62, whose
+extraction writes the core's capacitors in one order, gave the same minimum,
+typical and maximum for every row of the characteristics table at the
+precision shown; the other figures and the curves were not compared with it.
+Each
 figure says what it was simulated on. "Extracted" means the whole circuit with
 the hold amplifier as its extracted layout (capacitance only) and the other
 blocks as their schematics with estimated wire loads, "model" means the
@@ -288,7 +292,7 @@ corner at which it did not run.
    * - Supply current in power-down, fast_hot
      - -
      - -
-     - -
+     - 182
      - nA
      - at most 300
      - extracted

@@ -431,6 +431,27 @@ Layout rules as a bench
    and wide_metal_spacing there, and the planted fault
    tie_strips_at_row_ends fails latchup_ties.
 
+Extraction that changed with every build
+   The CI run on the tree of 23db84e failed where a clean clone of the same
+   tree had passed on the same machine: one boost run of 160, fast_hot
+   sample 18, stopped with "timestep too small" at 0.502 us. Magic wrote the
+   core's coupling capacitors in another order, with their nets swapped, on
+   every extraction (30 extractions of one layout gave 30 files), so each
+   build gave the benches another matrix order and other rounding;
+   transfer_inl read 0.290658 mV in the clean clone and 0.290654 mV in CI.
+   Six of those extractions, each run with the 40 fast_hot boost samples,
+   failed once in 240 runs, in the same way. In the failing run the input
+   switch's gate and steer nodes, the cross-coupled pair that cuts the boost
+   path, turn over 2 ns into the hold. At a 0.25 ns step Newton swung on
+   them by up to 0.26 V, then diverged to kilovolts; a transistor model
+   returned NaN there, and every retry at a shorter step began from NaN
+   values, down to 6.25e-21 s. The extraction script now writes the
+   capacitors in one order (zeros dropped, pairs merged, rounded to 0.1 aF,
+   sorted by net names), and 30 further extractions gave one file, so a
+   build on a clean clone repeats the netlist of any other. The divergence
+   itself is not removed: with another netlist or on another machine, a run
+   that meets it still fails.
+
 Input switch, hold capacitor, clock generator and bias
 -----------------------------------------------------
 

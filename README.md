@@ -31,8 +31,11 @@ valid.
 ## Results
 
 Figures are from the CI run of `.ci/run` on a clean clone of commit 8c40f9f on
-2026-12-26. The CI run on the tree of commit 23db84e, which changed documents
-only, printed the same figure for every row below. In
+2026-12-26. The CI runs on the tree of commit 23db84e, which changed documents
+only, and on a clean clone of d082b62, whose extraction writes the core's
+capacitors in one order (design notes, extraction that changed with every
+build), printed the same figure for every row below at the precision shown,
+with the same corners and seeds. In
 `signoff run signoff/bleska.toml` every whole-circuit bench simulates the hold
 amplifier as its extracted layout and the other blocks as
 their schematics, the model bench takes its parameters from block runs of the
@@ -136,10 +139,10 @@ by `/usr/bin/time -v`), over the 120 core-minutes that CI is given, and took
 28.3 minutes of wall time. The two benches whose decks did not change,
 offset and boost, took 19% and 23% more CPU time than in the run of 0e3d12f,
 so part of the rise is the machine's; that share was not measured. In the CI
-run on the tree of 23db84e, with no deck changed, the benches took 146.3 CPU
-minutes for the whole circuit and 11.8 for the drawn core alone, as
-`scripts/bench_times.tcl` read them, and the run took 36.5 minutes of wall
-time; that run's whole CPU time was not read. The overrun is listed in
+run of d082b62, with no deck changed, the benches took 141.5 CPU minutes for
+the whole circuit and 8.9 for the drawn core alone, as
+`scripts/bench_times.tcl` read them, and the whole run used 164.4 CPU minutes
+(`/usr/bin/time -v`) in 31.8 minutes of wall time. The overrun is listed in
 `signoff/pending`.
 
 ![hold waveform at tt](doc/hold_waveform.png)
